@@ -1,0 +1,40 @@
+# novtank phase rotator: build, size, test and sign off.
+# Everything generated goes under build/ (not committed).
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all gmid size test pytest signoff rotate clean
+
+all: gmid size
+
+# gm/ID tables from ngspice at the three corners (build/gmid/DEVICE.CORNER.csv)
+gmid: build/gmid/.stamp
+build/gmid/.stamp: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --corner tt
+	$(PYTHON) sizing/gmid.py --corner ss_cold
+	$(PYTHON) sizing/gmid.py --corner ff_hot
+	touch $@
+
+# every block's sizes, as its sizing script derives them
+size: gmid
+	@for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || exit 1; done
+
+pytest: gmid
+	$(PYTHON) -m pytest -q tests
+
+# the project's test command: unit tests, then the sign-off of every configuration in signoff/
+test: pytest signoff
+
+signoff:
+	@echo "== signoff/pending (figures not met yet and parts not built yet)"
+	@cat signoff/pending
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# the main job: the trimmed circuit at tt through the quadrants, phases printed, a PNG written
+rotate:
+	signoff sim signoff/novtank.toml rotation --corner tt
+	$(PYTHON) -m novtank.plot_rotation build/signoff/novtank.sim.rotation/spec docs/rotation.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+ppf quadrature, amplitude balance and loss at the carrier (reference source, qmux load)
+* The reference source (50 ohm a side, 0.8 V pp differential, 50 ps edges) drives the ppf;
+* the ppf drives the real quadrant mux (code 0 from the real ctl, pins from kit inverters) and,
+* through it, a model of the gm input (60 fF MIM per side). vcmp is tied to vss as at the top.
+* Figures, on the fundamentals at fclk (Hann-windowed DFT over 8 whole cycles after 4 ns, which
+* rejects the slow settling of the coupling capacitors):
+*   quad_err_deg  (phase(i) - phase(q)) - 90, signed, i = i_p - i_n, q = q_p - q_n
+*                 (q lags i by 90 deg when right; a reversed rotation shows -180)
+*   imb_db        20 log10 |q| / |i|
+*   loss_db       20 log10 |clk_p - clk_n| / |i|  (from the pins)
+*   amp_i_mv      differential fundamental amplitude of i (peak, mV)
+*   vcm_mv        mean of i_p over the window (the low common mode)
+* Carrier: .param fclk (1.25e9 default); range_lo = 1 selects 1.0625e9.
+.param range_lo=0
+.param fclk={1.25e9 - range_lo*0.1875e9}
+.csparam fclk={fclk}
+.include benches/lib/refclk.spice
+.include benches/lib/pindrv.spice
+Vdd vdd 0 {vdd}
+Vlo lo 0 0
+Xs clk_p clk_n ref_p ref_n 0 refclk f={fclk} tr2080=50p t0=0
+Xppf clk_p clk_n 0 i_p q_p i_n q_n 0 ppf
+Xmux vdd 0 i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
+* static pins, all low: quadrant 0
+Xdq1 lo pq1 vdd 0 pindrv
+Xdq0 lo pq0 vdd 0 pindrv
+Xdlo lo plo vdd 0 pindrv
+Xdhi vdd pen vdd 0 pindrv
+Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
++ s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
+* gm input model: 60 fF MIM per side
+XCG1 mx_p 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XCG2 mx_n 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+.save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
+.tran 1p {4n + 8/fclk + 20p}
+.control
+run
+linearize v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
+let t = time
+let t1 = 4e-9
+let tw = 8/fclk
+let hw = (t ge t1) * (t le t1+tw) * (1 - cos(2*pi*(t-t1)/tw))
+let cw = cos(2*pi*fclk*t)*hw
+let sw = sin(2*pi*fclk*t)*hw
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+let vp = v(clk_p) - v(clk_n)
+let zi = mean(vi*cw) - j(mean(vi*sw))
+let zq = mean(vq*cw) - j(mean(vq*sw))
+let zp = mean(vp*cw) - j(mean(vp*sw))
+let lag = ph(zi/zq)*180/pi
+let quad_err_deg = lag - 90
+let imb_db = db(zq/zi)
+let loss_db = db(zp/zi)
+let amp_i_mv = 2000*mag(zi)/mean(hw)
+let win = (t ge t1) * (t le t1+tw)
+let vcm_mv = 1000*mean(v(i_p)*win)/mean(win)
+let fclk_ghz = fclk/1e9
+echo "fclk_ghz = $&fclk_ghz"
+echo "quad_err_deg = $&quad_err_deg"
+echo "imb_db = $&imb_db"
+echo "loss_db = $&loss_db"
+echo "amp_i_mv = $&amp_i_mv"
+echo "vcm_mv = $&vcm_mv"
+.endc
+.end

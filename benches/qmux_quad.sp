@@ -1,0 +1,72 @@
+qmux quadrant steps: ppf, ctl and qmux from the clock pins to mx, code stepped 0-1-2-3
+* The reference source drives the ppf; the real ctl (pins from kit inverters, q1 q0 stepped
+* 00, 01, 10, 11 every 4 ns from 4 ns) selects the quadrant; mx_p/mx_n drive the gm input model
+* (60 fF MIM a side). Each quadrant is measured over 4 whole cycles that start 0.8 ns after its
+* pins change (Hann-windowed DFT). delay_k = phase(ref) - phase(mx) of quadrant k, degrees.
+* Figures (each quadrant must add 90 degrees of delay; the wrap 3 -> 0 is 360 - the other three):
+*   qstep01_deg, qstep12_deg, qstep23_deg, qstep30_deg   delay steps, degrees
+*   qstep_err_deg   the largest |step - 90| of the four
+*   mx_amp_mv       differential amplitude at mx in quadrant 0 (peak, mV)
+.param range_lo=0
+.param fclk={1.25e9 - range_lo*0.1875e9}
+.csparam fclk={fclk}
+.include benches/lib/refclk.spice
+.include benches/lib/pindrv.spice
+Vdd vdd 0 {vdd}
+Vlo lo 0 0
+Vq0 lq0 0 pwl(0 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd})
+Vq1 lq1 0 pwl(0 0 12n 0 12.05n {vdd})
+Xs clk_p clk_n ref_p ref_n 0 refclk f={fclk} tr2080=50p t0=0
+Xppf clk_p clk_n 0 i_p q_p i_n q_n 0 ppf
+Xmux vdd 0 i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
+Xdq1 lq1 pq1 vdd 0 pindrv
+Xdq0 lq0 pq0 vdd 0 pindrv
+Xdlo lo plo vdd 0 pindrv
+Xdhi vdd pen vdd 0 pindrv
+Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
++ s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
+XCG1 mx_p 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XCG2 mx_n 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+.save v(ref_p) v(ref_n) v(mx_p) v(mx_n)
+.tran 1p {16.8n + 4/fclk + 20p}
+.control
+run
+linearize v(ref_p) v(ref_n) v(mx_p) v(mx_n)
+let t = time
+let vr = v(ref_p) - v(ref_n)
+let vm = v(mx_p) - v(mx_n)
+let tw = 4/fclk
+let d = vector(4)
+let k = 0
+while k < 4
+  let t1 = 4.8e-9 + 4e-9*k
+  let hw = (t ge t1) * (t le t1+tw) * (1 - cos(2*pi*(t-t1)/tw))
+  let cw = cos(2*pi*fclk*t)*hw
+  let sw = sin(2*pi*fclk*t)*hw
+  let zr = mean(vr*cw) - j(mean(vr*sw))
+  let zm = mean(vm*cw) - j(mean(vm*sw))
+  let d[k] = ph(zr/zm)*180/pi
+  if k = 0
+    let mx_amp_mv = 2000*mag(zm)/mean(hw)
+  end
+  let k = k + 1
+end
+let s = vector(4)
+let s[0] = d[1] - d[0]
+let s[1] = d[2] - d[1]
+let s[2] = d[3] - d[2]
+let s[3] = d[0] - d[3]
+let s = s - 360*floor(s/360)
+let qstep01_deg = s[0]
+let qstep12_deg = s[1]
+let qstep23_deg = s[2]
+let qstep30_deg = s[3]
+let qstep_err_deg = vecmax(abs(s - 90))
+echo "qstep01_deg = $&qstep01_deg"
+echo "qstep12_deg = $&qstep12_deg"
+echo "qstep23_deg = $&qstep23_deg"
+echo "qstep30_deg = $&qstep30_deg"
+echo "qstep_err_deg = $&qstep_err_deg"
+echo "mx_amp_mv = $&mx_amp_mv"
+.endc
+.end

@@ -1,0 +1,112 @@
+* buf: limiting output buffer of novtank: tank voltage in, rail-to-rail differential clock out.
+* Ports (in order): vdd vss tank_p tank_n nb_buf en enb out_p out_n
+*   nb_buf: gate of the bias's NMOS mirror (reference nfet_01v8 w=2 l=1 at 50 uA); 0 V when
+*   en = 0. en = 0: tails off, CMOS inputs and vm at vss, replica open, out_p/out_n low,
+*   no current. out_p follows tank_p (an even number of inversions).
+* Chain: input AC coupling (200 fF MIM, 27 kOhm res_high_po to vcmb; the tank CM runs 0.5 to
+*   1.2 V over corners) -> stage 1, linear resistively loaded NMOS pair (gain about 3, 400 uA)
+*   -> second AC coupling (100 fF, 20 kOhm to vcmb: removes stage 1's offset) -> six CML
+*   limiting stages (150 uA each) -> AC coupling (100 fF) into a CMOS inverter per side, biased
+*   at a replica inverter's switching point through 40 kOhm (parked low by enb) -> inverter
+*   taper, fan-out 3, into the sampler load. vcmb is stage 1's own output common mode,
+*   averaged by two 20 kOhm resistors.
+* Budget (architecture sections 5 and 6): AM-to-PM <= 1 deg from 25 to 150 mV pk differential
+*   at 1.25 and 1.0625 GHz; input coupling loss <= 1 % of G = 2.75 mS; CML about 2.7 mW, CMOS
+*   drivers and sampler about 2.0 mW at tt; power-down current in the budget's 2 uA.
+* Sizes come from sizing/size_buf.py. MOSFET junctions, one finger: ad = as = 0.29*W um^2,
+*   pd = ps = 2*(W + 0.29) um. res_high_po bodies on vss.
+
+.subckt buf vdd vss tank_p tank_n nb_buf en enb out_p out_n
+* input coupling, 200 fF, top plate at the tank; 27 kOhm to vcmb keeps the reflected loss
+* near 0.5 % of G (R7)
+XC1P tank_p g1p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC1N tank_n g1n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XRB1P g1p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=28.01
+XRB1N g1n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=28.01
+* stage 1, linear: gm/ID = 10 at 200 uA a side, load 1.5 kOhm (gain about 3)
+XM1P d1n g1p s1 vss sky130_fd_pr__nfet_01v8 w=7.28 l=0.15 nf=1 ad=2.1112 as=2.1112 pd=15.14 ps=15.14
+XM1N d1p g1n s1 vss sky130_fd_pr__nfet_01v8 w=7.28 l=0.15 nf=1 ad=2.1112 as=2.1112 pd=15.14 ps=15.14
+* tail 8 x 50 uA from nb_buf
+XT1 s1 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRL1P vdd d1p vss sky130_fd_pr__res_high_po w=1 l=3.44
+XRL1N vdd d1n vss sky130_fd_pr__res_high_po w=1 l=3.44
+* vcmb: stage 1's output common mode, input and second-coupling bias
+XRA1 d1p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRA2 d1n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+* second coupling: 100 fF, 20 kOhm to vcmb; removes stage 1's offset
+XC2P d1p g2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC2N d1n g2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRB2P g2p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRB2N g2n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+* stages 2 to 7, CML limiting: gm/ID = 12 at 75 uA a side, tail 3 x 50 uA, load 3 kOhm
+XM2P d2n g2p s2 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM2N d2p g2n s2 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT2 s2 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL2P vdd d2p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL2N vdd d2n vss sky130_fd_pr__res_high_po w=1 l=8.05
+XM3P d3n d2p s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM3N d3p d2n s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT3 s3 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL3P vdd d3p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL3N vdd d3n vss sky130_fd_pr__res_high_po w=1 l=8.05
+XM4P d4n d3p s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM4N d4p d3n s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT4 s4 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL4P vdd d4p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL4N vdd d4n vss sky130_fd_pr__res_high_po w=1 l=8.05
+XM5P d5n d4p s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM5N d5p d4n s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT5 s5 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL5P vdd d5p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL5N vdd d5n vss sky130_fd_pr__res_high_po w=1 l=8.05
+XM6P d6n d5p s6 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM6N d6p d5n s6 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT6 s6 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL6P vdd d6p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL6N vdd d6n vss sky130_fd_pr__res_high_po w=1 l=8.05
+XM7P d7n d6p s7 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM7N d7p d6n s7 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XT7 s7 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL7P vdd d7p vss sky130_fd_pr__res_high_po w=1 l=8.05
+XRL7N vdd d7n vss sky130_fd_pr__res_high_po w=1 l=8.05
+* coupling into the CMOS inverters, 100 fF
+XC3P d7p i1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC3N d7n i1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* replica inverter (input = output), a copy of the first inverters: vm is their switching point,
+* the bias of their AC-coupled inputs; header XRPS (gate enb) opens in power-down, vm falls to vss
+XRPN vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRPP vm vm vrh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRPS vrh enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* side p: first inverter, input biased at vm through 40 kOhm, parked at vss when en = 0
+XI1NP o1p i1p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1PP o1p i1p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRFP vm i1p vss sky130_fd_pr__res_high_po w=0.35 l=41.97
+XZP i1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* side p: taper, fan-out 3, into the sampler
+XI2NP o2p o1p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2PP o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XI3NP o3p o2p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI3PP o3p o2p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XI4NP out_p o3p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI4PP out_p o3p vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* side n: first inverter, input biased at vm through 40 kOhm, parked at vss when en = 0
+XI1NN o1n i1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1PN o1n i1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRFN vm i1n vss sky130_fd_pr__res_high_po w=0.35 l=41.97
+XZN i1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* side n: taper, fan-out 3, into the sampler
+XI2NN o2n o1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2PN o2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XI3NN o3n o2n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI3PN o3n o2n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XI4NN out_n o3n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI4PN out_n o3n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* estimated wire load: tank taps, bias and enable lines, outputs to the sampler
+CWTP tank_p vss 10f
+CWTN tank_n vss 10f
+CWB nb_buf vss 5f
+CWE en vss 5f
+CWEB enb vss 5f
+CWOP out_p vss 10f
+CWON out_n vss 10f
+.ends buf

@@ -1,0 +1,23 @@
+* novtank phase rotator: the top level (benches include this file; its leaves are the listed
+* cells). A differential reference clock in (clk_p/clk_n, AC-coupled inside the ppf), any of 256
+* phases out (out_p/out_n, rail to rail): code[7:6] = q1 q0 picks the quadrant, code[5:0] =
+* b5..b0 steps the tank's switched-MIM bank; range_lo = 1 for the 1.0625 GHz range; ct3..ct0
+* trims the tank's fixed capacitance, rt3..rt0 the bias resistor (load conductance); en = 0
+* powers it down. tank_p/tank_n go to the off-core 16 nH coil.
+*
+*   clk -> ppf -> qmux -> gm => tank (bank, tankfix, load, coil) -> buf -> out
+*                ctl: selects and drivers          bias: constant-gm reference and start-up
+.subckt novtank vdd vss clk_p clk_n q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0
++ rt3 rt2 rt1 rt0 en tank_p tank_n out_p out_n
+Xppf clk_p clk_n vss i_p q_p i_n q_n vss ppf
+Xctl vdd vss q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0 en
++ s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
+Xqmux vdd vss i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
+Xgm vdd vss mx_p mx_n vcmi nb_gm en enb tank_p tank_n gm
+Xload vdd vss tank_p tank_n nb_load range_lo en enb load
+Xbias vdd vss en enb rt3 rt2 rt1 rt0 range_lo nb_gm nb_load nb_buf vcmi bias
+Xbank tank_p tank_n vss g5 g4 g3 g2 g1 g0 bank
+Xfix tank_p tank_n vss gc3 gc2 gc1 gc0 gr tankfix
+Xbuf vdd vss tank_p tank_n nb_buf en enb out_p out_n buf
+* vcmp (the polyphase filter's common mode) is vss: the NMOS halves of the mux conduct best there
+.ends novtank

@@ -1,0 +1,1 @@
+"""novtank phase rotator: measurement, trim search and bench runners (product code)."""

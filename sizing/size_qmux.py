@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Sizes of cells/qmux.spice: transmission-gate quadrant mux at the low common mode.
+
+Budget (architecture section 5, R6): w * Ron * Cload <= 0.1 at ss_cold at 1.25 GHz, so that
+a 5 % Ron mismatch moves a quadrant <= 0.3 deg. The mux sits at vcmp = 0 V; the signal swings
+about +-0.15 V, so the NMOS half sees VGS >= 1.62 - 0.15 = 1.47 V at ss_cold.
+
+Ron of the NMOS half (triode, VDS -> 0) from the ss_cold gm/ID table at L = 0.15:
+  VT from the linear extrapolation at the gm peak, g0 = 2 ID / (VGS - VT) per um
+  (the square-law ratio of triode conductance to saturation current, which holds within a few
+  per cent against a direct ngspice Ron sweep of this device at ss_cold).
+Load per output: the gm input (60 fF assumed) + 10 fF of wire + the four transmission gates
+on the node (drain junction and overlap, 1.2 fF per um of NMOS width with its PMOS, from the
+qmux_ron bench at ss_cold).
+W is the smallest 0.5 um step that gives w Ron Cload <= WRC_TARGET (0.09, 10 % margin to 0.1;
+the table estimate of Ron is itself 7 % above the simulated one). A wider switch loads the ppf
+more (4 switches on each of its outputs) and raises its loss.
+The PMOS half is off at this common mode (VSG ~ 0); it is the minimum useful width.
+The dummy outputs dp/dn carry a replica of the gm input plus the mx wire, 70 fF (MIM), so that
+every ppf output sees one switch into one equal load whatever the code.
+Prints: INSTANCE key=value ... exactly as in the netlist.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gmid_lookup import Table  # noqa: E402
+
+F_CARRIER = 1.25e9
+VDD_MIN = 1.62
+V_SIG_MAX = 0.15          # CM 0 V plus the largest positive excursion
+C_GM = 60e-15             # gm input, assumed until the gm block states it
+C_WIRE = 10e-15
+C_TG_PER_UM = 1.2e-15     # per um of NMOS width, NMOS + PMOS junctions and overlaps (qmux_ron, ss_cold: 126 fF in all at W 10)
+N_TG = 4                  # transmission gates on each mx node
+WRC_TARGET = 0.09
+L_SW = 0.15
+W_P = 1.0
+CA_MIM, DW_MIM = 2.0e-15, 0.15
+
+t = Table("nfet_01v8", L_SW, "ss_cold")
+d = t.data
+gm = d["gm_id"] * d["id_per_um"]
+k = int(np.argmax(gm))
+vt = d["vgs"][k] - d["id_per_um"][k] / gm[k]
+vgs = VDD_MIN - V_SIG_MAX
+op = t.at_vgs(vgs)
+ron_w = (vgs - vt) / (2 * op["id_per_um"])     # ohm * um
+w = 2 * math.pi * F_CARRIER
+
+wn = 0.5
+while True:
+    cload = C_GM + C_WIRE + N_TG * C_TG_PER_UM * wn
+    wrc = w * ron_w / wn * cload
+    if wrc <= WRC_TARGET or wn > 40:
+        break
+    wn += 0.5
+if wrc > WRC_TARGET:
+    raise SystemExit("qmux: no width meets the w Ron C target")
+
+
+def fet(wu):
+    a = round(0.29 * wu, 3)
+    p = round(2 * (wu + 0.29), 3)
+    return f"w={wu:g} l={L_SW:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}"
+
+
+c_dum = C_GM + C_WIRE
+s_d = round(math.sqrt(c_dum / CA_MIM) - DW_MIM, 2)
+print(f"# ss_cold: VT {vt:.3f} V, VGS {vgs:.2f} V, Ron*W {ron_w:.0f} ohm um; W {wn:g} um: "
+      f"Ron {ron_w / wn:.0f} ohm, Cload {cload * 1e15:.0f} fF, wRC {wrc:.3f}")
+for i in range(1, 17):
+    print(f"XN{i} {fet(wn)}")
+for i in range(1, 17):
+    print(f"XP{i} {fet(W_P)}")
+print(f"XCD1 w={s_d} l={s_d}")
+print(f"XCD2 w={s_d} l={s_d}")

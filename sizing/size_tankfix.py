@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Sizing of the fixed tank capacitors (cells/tankfix.spice): ctrim unit, range unit, centring MIM.
+
+Same unit family as the bank (sizing/size_bank.py for the switch model): two MIMs, one from each
+tank node, bottom plates joined by an NMOS switch, two minimum pull-downs on the switch's gate.
+- ctrim (tf_trim, bit k = 2^k units): dC = 30 fF differential a unit at tt (span 15 x 30 =
+  450 fF); all 15 units on add at most 3 % of G = 2.75 mS at 1.25 GHz at ss_cold.
+- range (tf_range, on in the 1.0625 GHz range): dC = 390 fF differential at tt; its switch is
+  sized for a differential off capacitance of about 30 fF (the Cmin budget), which costs a fixed
+  loss of about 4 % of G = 2.34 mS at 1.0625 GHz at ss_cold while on (the load's bias, scaled by
+  range_lo and trimmed by rtrim, absorbs a fixed loss). Drawn as two halves of nf = 4 in opposite
+  orientation so both plates see the same junctions; C_JOV_MF is the per-um plate load of that
+  form (0.45 fF/um gate overlap + 0.62 x the one-finger junction, ngspice .ac of off devices).
+- estimated plate wiring: 1 fF (ctrim) and 5 fF (range) a plate, as drawn areas scale.
+- centring MIM: 130 fF differential, a cross-connected pair across the tank (first estimate).
+Prints one line per sized device: INSTANCE key=value ...
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gmid_lookup import Table  # noqa: E402
+from size_bank import (CA_SS, CA_TT, C_JOV, C_PLATE, DW_SS, DW_TT, K_TRIODE, L_SW,  # noqa: E402
+                       VDD_SS, W_PD)
+
+C_JOV_MF = 0.74e-15
+G_HI, F_HI = 2.75e-3, 1.25e9
+G_LO, F_LO = 2.34e-3, 1.0625e9
+
+
+def size_unit(dc_target, loss, g, f, n, c_jov, grid, wc0, wsw0, c_plate=C_PLATE):
+    """Cu and switch width for a unit: Cu/2 - Coff = dc_target, n units on lose loss*g."""
+    op = Table("nfet_01v8", L_SW, "ss_cold").at_vgs(VDD_SS)
+    ron_um = K_TRIODE / (op["gm_id"] * op["id_per_um"])
+    w = 2 * math.pi * f
+    wc, wsw = wc0, wsw0
+    for _ in range(30):
+        cu = CA_TT * (wc + DW_TT) ** 2
+        cx = c_jov * wsw + C_JOV * W_PD + c_plate
+        coff = cu * cx / (cu + cx) / 2
+        wc = round(math.sqrt(2 * (dc_target + coff) / CA_TT) - DW_TT, 2)
+        cu_ss = CA_SS * (wc + DW_SS) ** 2
+        r_eff = loss * g / n / (w * cu_ss / 2) ** 2
+        r_sw = 1 / (1 / r_eff - W_PD / (2 * ron_um))
+        wsw = round(ron_um / r_sw / grid) * grid
+    return wc, round(wsw, 2), coff, ron_um / wsw
+
+
+def main():
+    wc_t, wsw_t, coff_t, r_t = size_unit(30e-15, 0.029, G_HI, F_HI, 15, C_JOV, 0.5, 6.0, 25.0, 1e-15)
+    # range: loss chosen so that its off capacitance is about 30 fF
+    wc_r, wsw_r, coff_r, r_r = size_unit(390e-15, 0.04, G_LO, F_LO, 1, C_JOV_MF, 8.0, 20.0, 80.0, 5e-15)
+    wc_c = round(math.sqrt(65e-15 / CA_TT) - DW_TT, 2)   # 65 fF each, two across the tank
+    print(f"# ctrim unit: Coff {coff_t*1e15:.2f} fF, switch {r_t:.1f} ohm at ss_cold")
+    print(f"# range unit: Coff {coff_r*1e15:.2f} fF, switch {r_r:.2f} ohm at ss_cold")
+    for name in ("XCP", "XCN"):
+        print(f"{name} w={wc_t:g} l={wc_t:g}")
+    print(f"XMS w={wsw_t:g} l={L_SW:g}")
+    for name in ("XRCP", "XRCN"):
+        print(f"{name} w={wc_r:g} l={wc_r:g}")
+    for name in ("XRS1", "XRS2"):
+        print(f"{name} w={wsw_r/2:g} l={L_SW:g} nf=4")
+    for name in ("XMPA", "XMPB", "XRPA", "XRPB"):
+        print(f"{name} w={W_PD:g} l={L_SW:g}")
+    for name in ("XCC1", "XCC2"):
+        print(f"{name} w={wc_c:g} l={wc_c:g}")
+
+
+if __name__ == "__main__":
+    main()
