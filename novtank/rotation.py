@@ -1,14 +1,15 @@
 """Command bench `rotation`: the trimmed circuit through the four quadrants.
 
-Codes held for HOLD each, one transient a quadrant (side by side): the quadrant ends and
-the mid codes. Prints the delay at each
-code (d<code>_deg), the four boundary steps 63 -> 64, 127 -> 128, 191 -> 192 and 255 -> 0, and
-boundary_min_deg and boundary_max_deg; writes rotation.csv (code, delay) in the run folder.
-Also printed, for design-review findings: the crossing error of each quadrant against quadrant 0
-at codes 0 and 63 (R5: xerr_q<k>_c<code>_deg = delay(64k + code) - delay(code) - 90k), and the
-boundary steps of the rising and of the falling output edges taken apart (an offset in the
-buffer moves them in opposite directions, which whole-cycle demodulation averages away):
-edge_step_min_deg and edge_step_max_deg over both edges and all four boundaries.
+Each code is held for HOLD, one transient a quadrant (side by side): the quadrant ends and the
+mid codes. Prints the delay at each code (d<code>_deg), the four boundary steps 63 -> 64,
+127 -> 128, 191 -> 192 and 255 -> 0, and boundary_min_deg and boundary_max_deg; writes
+rotation.csv (code, delay) in the run folder. Also printed, for design-review findings: the
+crossing error of each quadrant against quadrant 0 at codes 0 and 63 (R5: xerr_q<k>_c<code>_deg
+= delay(64k + code) - delay(code) - 90k) and the part of it that alternates between I and Q
+quadrants (xalt_c<code>_deg = (x0 - x1 + x2 - x3)/4, x0 = 0); and the boundary steps of the
+rising and of the falling output edges taken apart (an offset in the buffer moves them in
+opposite directions, which whole-cycle demodulation averages away): edge_step_min_deg and
+edge_step_max_deg over both edges and all four boundaries.
 """
 import os
 import sys
@@ -46,9 +47,12 @@ def main():
         emit(f"d{code}_deg", d[code])
         edges[code] = ph.edge_delays_deg(w["t"], w["ref_p"] - w["ref_n"],
                                          w["out_p"] - w["out_n"], b.f, t_end - 3 / b.f, 3)
-    for k in range(1, 4):
-        for c in (0, 63):
-            emit(f"xerr_q{k}_c{c}_deg", ph.wrap180(d[64 * k + c] - d[c] - 90 * k))
+    for c in (0, 63):
+        x = [0.0] + [ph.wrap180(d[64 * k + c] - d[c] - 90 * k) for k in range(1, 4)]
+        for k in range(1, 4):
+            emit(f"xerr_q{k}_c{c}_deg", x[k])
+        # the part that alternates between I and Q quadrants (R5)
+        emit(f"xalt_c{c}_deg", (x[0] - x[1] + x[2] - x[3]) / 4)
     esteps = [ph.step_deg(edges[a][e], edges[c][e]) for a, c in BOUNDARIES for e in (0, 1)]
     emit("edge_step_min_deg", ph.worst_min(esteps)[0])
     emit("edge_step_max_deg", ph.worst_max(esteps)[0])
