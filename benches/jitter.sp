@@ -1,0 +1,64 @@
+jitter: added rms jitter from 10 kHz to 100 MHz, an ESTIMATE from .noise (not a periodic noise analysis)
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
+* estimate: the whole circuit at its operating point (code 32, ctrim 7, rtrim 14: the typical
+* design point), .noise at the buffer's linear first stage output (tank, load, gm, bank, bias and
+* buffer input stage noise; later stages are divided by stage 1's gain), integrated over the
+* carrier +-100 MHz, over the carrier's slope there: sigma_t = v_n,rms / (2 pi f A). A is the
+* stage-1 output amplitude from a .ac at the carrier, scaled to the fundamental of the reference
+* source (0.8 V pp differential, 50 ps edges: 0.50 V pk).
+.param range_lo=0
+.param fc={1.25e9 - range_lo*0.1875e9}
+.csparam fcs={fc}
+.include cells/novtank.spice
+.include benches/lib/coil.spice
+.include benches/lib/sampler.spice
+.include benches/lib/pindrv.spice
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Vrp ref_p 0 dc 0.9 ac 0.2
+Vrn ref_n 0 dc 0.9 ac 0.2 180
+Rsp ref_p clk_p 50
+Rsn ref_n clk_n 50
+Xdut vdd 0 clk_p clk_n q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0 rt3 rt2 rt1 rt0 en
++ tank_p tank_n out_p out_n novtank
+Xcoil tank_p tank_n 0 coil fc={fc}
+Xload out_p out_n 0 sampler
+* code 32 (q1 q0 = 0, b5 = 1), range_lo from the row, ctrim 7 (0111), rtrim 14 (1110), en = 1
+Vhi hi 0 {vdd}
+Vrl rl 0 {range_lo*vdd}
+Xd1 0 q1 vdrv 0 pindrv
+Xd2 0 q0 vdrv 0 pindrv
+Xd3 hi b5 vdrv 0 pindrv
+Xd4 0 b4 vdrv 0 pindrv
+Xd5 0 b3 vdrv 0 pindrv
+Xd6 0 b2 vdrv 0 pindrv
+Xd7 0 b1 vdrv 0 pindrv
+Xd8 0 b0 vdrv 0 pindrv
+Xd9 rl range_lo vdrv 0 pindrv
+Xd10 0 ct3 vdrv 0 pindrv
+Xd11 hi ct2 vdrv 0 pindrv
+Xd12 hi ct1 vdrv 0 pindrv
+Xd13 hi ct0 vdrv 0 pindrv
+Xd14 hi rt3 vdrv 0 pindrv
+Xd15 hi rt2 vdrv 0 pindrv
+Xd16 hi rt1 vdrv 0 pindrv
+Xd17 0 rt0 vdrv 0 pindrv
+Xd18 hi en vdrv 0 pindrv
+.control
+let f = fcs
+let f1 = f - 100e6
+let f2 = f + 100e6
+ac lin 1 $&f $&f
+let a1 = mag(v(xdut.xbuf.d1p) - v(xdut.xbuf.d1n)) / mag(v(ref_p) - v(ref_n)) * 0.50
+noise v(xdut.xbuf.d1p, xdut.xbuf.d1n) vrp lin 101 $&f1 $&f2
+setplot noise2
+let vn = onoise_total
+let sig = vn / (2 * 3.14159265 * ac1.f * ac1.a1)
+let rms_fs = sig * 1e15
+let a1_mv = ac1.a1 * 1e3
+let vn_uv = vn * 1e6
+echo "a1_mv = $&a1_mv"
+echo "vn_uv = $&vn_uv"
+echo "rms_fs = $&rms_fs"
+.endc
+.end

@@ -1,0 +1,60 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix (or why it is still open). Figures
+name the bench and corner that showed them; "schematic" throughout.
+
+## Front end (ppf, qmux, ctl)
+- **Quadrature error 3.1 to 3.3 deg from an unequal load.** Only the selected ppf outputs carried
+  the gm load; RC-CR quadrature is exact only with a symmetric load (nodal calculation). Fix: a
+  second, rotated mux inside qmux drives replica loads, so every ppf output sees one on-switch
+  into an equal load in every code.
+- **Mux Ron estimated 2.3x too high.** Ron was estimated from the saturation gm; an ngspice Ron
+  sweep at ss_cold gave 125 to 147 ohm for W = 6 um. Fix: triode estimate 2 ID/(VGS - VT) with
+  VT from the gm/ID table, within 7 % of the simulation.
+- **g5 edge 81 ps into 175 fF, about 95 ps at the full load.** The pre-stage and pin edges were
+  slower than the first calibration assumed. Fix: driver constant recalibrated on ctl_edges at
+  ss_cold.
+- **PMOS leakage over budget at ff_hot.** L = 0.15 um PMOS leak about 3.9 nA/um at 85 C. Fix:
+  L = 0.18 um in ctl; ctl_edges ff_hot: 51 nA.
+
+## Core (gm, load, bias)
+- **Tail 0.63 mA instead of 0.9 mA.** Copies and load devices used other finger widths than the
+  reference device and fell into other model bins (about 11 % error). Fix: every matched PMOS is
+  built of fingers of the reference width.
+- **Load conductance 2.21 mS instead of 1.95 mS.** A diode's conductance is gm + gds. Fix: design
+  point moved to gm/ID 7.5.
+- **Binary resistor trim could not give steps <= 3.5 % over a 1.68 : 1 span** (a linear trim
+  gives 4.5 % steps at the low-R end). Fix: a res_high_po string with geometric taps selected by
+  a tree of equal switches.
+- **Start-up ringing, 88 ns to settle.** Capacitance on the resistor node made the start-up loop
+  ring and the injector was too strong. Fix: bulk of M2 to vdd, smaller switches, a weaker
+  injector; startup bench: 22 to 30 ns.
+- **Power-down leakage 8.2 uA at ff_hot** through low-Vt mirror copies. Fix: regular-Vt header
+  switches on every branch; startup bench ff_hot: 0.17 uA.
+- **Tank swing 41 mV.** The degeneration was sized with the differential Gm, a factor of 2.
+  Fix: pair gm/ID 12, degeneration 1.8; gm_lin tt: 63 mV (still under the 70 mV row).
+
+## Tank capacitors and buffer (bank, tankfix, buf)
+- **Bank budgets conflict.** With the on-loss budget (3 % of G at ss_cold) and a 10.7 fF step, the
+  switch's junction and overlap capacitance (about 0.9 fF/um) sets Coff near 3.7 fF, over the
+  2 to 3 fF budget. Open: bank_coff stands in signoff/pending.
+- **Buffer AM-to-PM of 58 deg.** Two CML stages of gain 1.8 left the CMOS inverter's input
+  amplitude-dependent. Fix: six CML stages; buf_ampm: 6.9 to 8.7 deg, still over the 1 deg row.
+- **Buffer outputs stuck at ss_cold.** A half-width replica inverter sat 0.1 to 0.2 V off the real
+  inverter's trip point, and a transmission-gate bias path rectified the input. Fix: full-size
+  replica, linear 40 kOhm res_high_po bias path.
+- **Off plates pushed negative at wake.** In power-down the diode load pulls the tank to vdd; at
+  wake the common mode falls and the floating plates of the off units go to about -0.38 V and
+  recover only by leakage: bank_wake shows 4 to 6 deg of code-0 phase error after 40 ns, the
+  whole bench at tt 15.7 deg (1.25 GHz range) 45 ns after en. A res_high_po bleed per plate
+  fixed the drift but cost too much loss and off capacitance.
+
+## Integration
+- **Whole-circuit transient too slow.** 108 ns at a 2 ps step took about 20 minutes (about 20 ms
+  a step for the whole circuit). Fix: 5 ps step (0.08 deg from 2 ps at tt, code 0) and four
+  shorter transients side by side (wake record, and codes 0, 32 and 63 from the operating point).
+- **Wake measurement stopped on a silent output.** The first cycles after en rises have no
+  carrier at the output, and the phase tracker raised an error. Fix: such a cycle counts as not
+  settled.
+- **Tank centred at ctrim code 0 at tt.** The fixed capacitance overruns its budget: the load and
+  gm drains give about 123 fF differential against 20 fF, and the off bank 63 x 3.74 fF.
