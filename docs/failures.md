@@ -40,6 +40,12 @@ name the bench and corner that showed them; "schematic" throughout.
   2 to 3 fF budget. Open: bank_coff stands in signoff/pending.
 - **Buffer AM-to-PM of 58 deg.** Two CML stages of gain 1.8 left the CMOS inverter's input
   amplitude-dependent. Fix: six CML stages; buf_ampm: 6.9 to 8.7 deg, still over the 1 deg row.
+- **Buffer AM-to-PM, second attempt: corners.** Eight faster stages with a series RC between each
+  pair's sources (300 ohm res_high_po, 80 fF) reverse each stage's amplitude-dependent delay and
+  met 0.95 deg at tt, but gave -3.9 deg at ss_cold and +11.3 deg at ff_hot (buf_ampm, 1.25 GHz)
+  for 3.1 mW more: the resistor moves +-45 % with the resistor corner, and at ff_hot the low
+  load resistors cut the swing so the chain no longer limits at 25 mV. Set aside; the six-stage
+  buffer stays.
 - **Buffer outputs stuck at ss_cold.** A half-width replica inverter sat 0.1 to 0.2 V off the real
   inverter's trip point, and a transmission-gate bias path rectified the input. Fix: full-size
   replica, linear 40 kOhm res_high_po bias path.
