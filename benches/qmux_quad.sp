@@ -1,8 +1,11 @@
 qmux quadrant steps: ppf, ctl and qmux from the clock pins to mx, code stepped 0-1-2-3
 * The reference source drives the ppf; the real ctl (pins from kit inverters, q1 q0 stepped
 * 00, 01, 10, 11 every 4 ns from 4 ns) selects the quadrant; mx_p/mx_n drive the gm input model
-* (60 fF MIM a side). Each quadrant is measured over 4 whole cycles that start 0.8 ns after its
+* (the real gm, below). Each quadrant is measured over 4 whole cycles that start 0.8 ns after its
 * pins change (Hann-windowed DFT). delay_k = phase(ref) - phase(mx) of quadrant k, degrees.
+* Load: the real gm (bias block at rtrim code 14, diode load, bench coil, a fixed MIM of 20.7 um a
+* side across the tank in place of the bank and tankfix, near the carrier at tt); the qmux's
+* dummy outputs carry its replica of the gm input.
 * Figures (each quadrant must add 90 degrees of delay; the wrap 3 -> 0 is 360 - the other three):
 *   qstep01_deg, qstep12_deg, qstep23_deg, qstep30_deg   delay steps, degrees
 *   qstep_err_deg   the largest |step - 90| of the four
@@ -12,6 +15,7 @@ qmux quadrant steps: ppf, ctl and qmux from the clock pins to mx, code stepped 0
 .csparam fclk={fclk}
 .include benches/lib/refclk.spice
 .include benches/lib/pindrv.spice
+.include benches/lib/coil.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
 Vq0 lq0 0 pwl(0 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd})
@@ -25,8 +29,18 @@ Xdlo lo plo vdd 0 pindrv
 Xdhi vdd pen vdd 0 pindrv
 Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
-XCG1 mx_p 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-XCG2 mx_n 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+* the gm and its tank: rtrim code 14 (1110), range 0
+Vl vddl vdd 0
+Xd3 vdd rt3 vdd 0 pindrv
+Xd4 vdd rt2 vdd 0 pindrv
+Xd5 vdd rt1 vdd 0 pindrv
+Xd6 lo rt0 vdd 0 pindrv
+Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo nbg nbl nbb vcmi bias
+XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
+Xl vddl 0 tp tn nbl plo pen enb load
+Xc tp tn 0 coil fc={fclk}
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(ref_p) v(ref_n) v(mx_p) v(mx_n)
 .tran 1p {16.8n + 4/fclk + 20p}
 .control

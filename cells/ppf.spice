@@ -12,10 +12,10 @@
 * Budget (architecture section 5; R4, R5, R6): quadrature <= 0.3 deg with mismatch at every
 * corner, loss <= 10 dB from the pins, one-pole prefilter of the 50 ohm source with about
 * 2.5 pF per pin, outputs at the low CM held in power-down. Load: each output sees the quadrant
-* mux, which in every code connects it through one switch to one 60 fF (gm input or its
-* replica), so the four outputs are equally loaded whatever the code (needed: an unequal load
-* of 70 fF on the selected pair alone gives 3.1 to 3.3 deg of quadrature error, nodal calc;
-* a 7 fF difference between the gm input and its replica gives 0.28 deg).
+* mux, which in every code connects it through one switch to one gm input or its replica in
+* the mux (about 31 fF with 5.6 kohm at the carrier, the two within 1.7 fF: benches/qmux_gmin.sp),
+* so the four outputs are equally loaded whatever the code (an unequal load on the selected
+* pair alone gives degrees of quadrature error, nodal calc; about 0.04 deg per fF).
 *
 * Topology. Stage 1 is driven RC-CR: its in-phase inputs are the coupled clock (a_ip, a_in),
 * its quadrature inputs sit at AC ground (vcmp), so its outputs are in exact quadrature for

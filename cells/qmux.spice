@@ -14,11 +14,19 @@
 * kept at 1 um (TG form, little capacitance).
 * Load balance: the dummy mux dp/dn is the main mux rotated by one quadrant (dp takes what mx_p
 * takes in code k+1), so each ppf output drives exactly one on switch into one equal load
-* (gm input or XCD1/XCD2) whatever the code; without it the selected pair alone carries 60 fF
-* and the ppf quadrature moves 3.1 to 3.3 deg (nodal calc). XCD1/XCD2 replicate the gm input (60 fF
-* assumed) plus the 10 fF mx wire: resize them to the gm's stated input capacitance (each fF of
-* difference moves the quadrature about 0.04 deg).
-* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger).
+* (the gm input or its replica) whatever the code; without it the selected pair alone carries the
+* gm input and the ppf quadrature moves by degrees (nodal calc; about 0.04 deg per fF of unequal load).
+* Replica of the gm input on dp/dn (cells/gm.spice): the same coupling MIM (w 8.66) in series with
+* the same res_high_po (w 0.35 l 3.05) to an AC ground, and a kit nfet_01v8 for the gate. The gm
+* gate sits at vcmi with the pair in saturation and its source degenerated; no port brings vcmi
+* here and a biased replica would need a tail current, so the replica gate sits at 0 V (device
+* off) and its width is scaled so that its gate capacitance equals the pair's effective one.
+* Input of the real gm at mx (scratch .ac run: gm + bias + load + coil, tank phase -52 to +60 deg,
+* tt, ss_cold, ff_hot): 29.9 to 32.2 fF with 5.1 to 6.1 kohm, its own 5 fF wire included; this
+* replica with the same 5 fF: 29.9 to 31.6 fF with 5.4 to 5.7 kohm. benches/qmux_gmin.sp compares
+* the two through the mux itself.
+* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger); the nf=6 replica
+* device: ad = as = 0.29 W, pd = ps = 2 W + 0.58 nf (as in cells/gm.spice).
 * Sizes: sizing/size_qmux.py (ss_cold gm/ID table, nfet_01v8 L 0.15).
 .subckt qmux vdd vss i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n
 * NMOS halves: W 9.5 um, Ron <= 98 ohm at ss_cold (table), wRC ~ 0.09 into ~116 fF (estimate)
@@ -58,9 +66,21 @@ XN15 dn s2 q_p vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 nf=1 ad=2.755 as=2.755 p
 XP15 dn s2b q_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN16 dn s3 i_n vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 XP16 dn s3b i_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy loads: replica of the gm input (60 fF) + mx wire (10 fF) = 70 fF
-XCD1 dp vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-XCD2 dn vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+* dummy loads: replica of the gm input (cells/gm.spice XC1, XRB1, XM1)
+* coupling MIM as in the gm (150 fF, top plate on the gate side)
+XCD1 gdp dp sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCD2 gdn dn sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* gate bias resistor as in the gm (about 4 kohm); vss stands for vcmi, which is an AC ground
+* for the differential signal
+XRD1 gdp vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
+XRD2 gdn vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
+* gate capacitance: nfet_01v8 l 0.15 nf 6 like the pair, off at 0 V; w 28.5 = 1.107 x the pair's
+* 25.74 um gives the pair's effective gate capacitance (sizing/size_qmux.py)
+XMD1 vss gdp vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 nf=6 ad=8.265 as=8.265 pd=60.48 ps=60.48
+XMD2 vss gdn vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 nf=6 ad=8.265 as=8.265 pd=60.48 ps=60.48
+* estimated wire load, replica: the mx wire (10 fF, as CWmxp) and the gm's own input wire (5 fF)
+CWdp dp vss 15f
+CWdn dn vss 15f
 * estimated wire load: mx to the gm input 10 fF, selects from ctl 5 fF each
 CWmxp mx_p vss 10f
 CWmxn mx_n vss 10f

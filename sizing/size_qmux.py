@@ -16,8 +16,13 @@ W is the smallest 0.5 um step that gives w Ron Cload <= WRC_TARGET (0.09, 10 % m
 the table estimate of Ron is itself 7 % above the simulated one). A wider switch loads the ppf
 more (4 switches on each of its outputs) and raises its loss.
 The PMOS half is off at this common mode (VSG ~ 0); it is the minimum useful width.
-The dummy outputs dp/dn carry a replica of the gm input plus the mx wire, 70 fF (MIM), so that
-every ppf output sees one switch into one equal load whatever the code.
+The dummy outputs dp/dn carry a replica of the gm input, so that every ppf output sees one switch
+into one equal load whatever the code: the coupling MIM and the gate resistor are read from
+cells/gm.spice (XC1, XRB1) and copied; the gate is a nfet_01v8 of the pair's length and finger
+count, off at 0 V, whose width is the pair's times K_GATE = 1.107, the ratio of the pair's
+effective gate capacitance (saturated, source degenerated, Miller from the tank) to that of an off
+device, from the .ac runs of the gm input at tt, ss_cold and ff_hot (benches/qmux_gmin.sp then
+shows the two loads within 1.7 fF).
 Prints: INSTANCE key=value ... exactly as in the netlist.
 """
 import math
@@ -32,7 +37,8 @@ from gmid_lookup import Table  # noqa: E402
 F_CARRIER = 1.25e9
 VDD_MIN = 1.62
 V_SIG_MAX = 0.15          # CM 0 V plus the largest positive excursion
-C_GM = 60e-15             # gm input, assumed until the gm block states it
+C_GM = 60e-15             # gm input as first assumed; the simulated one is 29.9 to 32.2 fF
+                          # (benches/qmux_gmin.sp), so the switch keeps wRC margin
 C_WIRE = 10e-15
 C_TG_PER_UM = 1.2e-15     # per um of NMOS width, NMOS + PMOS junctions and overlaps (qmux_ron, ss_cold: 126 fF in all at W 10)
 N_TG = 4                  # transmission gates on each mx node
@@ -68,13 +74,27 @@ def fet(wu):
     return f"w={wu:g} l={L_SW:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}"
 
 
-c_dum = C_GM + C_WIRE
-s_d = round(math.sqrt(c_dum / CA_MIM) - DW_MIM, 2)
+# replica of the gm input: sizes read from cells/gm.spice
+K_GATE = 1.107
+GM_CELL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "gm.spice")
+gm_lines = {}
+with open(GM_CELL) as f:
+    for ln in f:
+        if ln.strip() and not ln.startswith("*"):
+            w_ = ln.split()
+            gm_lines[w_[0]] = dict(kv.split("=") for kv in w_[1:] if "=" in kv)
+cc, rb, mp = gm_lines["XC1"], gm_lines["XRB1"], gm_lines["XM1"]
+w_rep = round(float(mp["w"]) * K_GATE, 1)
+nf_rep = int(mp["nf"])
+a_rep = round(0.29 * w_rep, 3)
+p_rep = round(2 * w_rep + 0.58 * nf_rep, 2)
 print(f"# ss_cold: VT {vt:.3f} V, VGS {vgs:.2f} V, Ron*W {ron_w:.0f} ohm um; W {wn:g} um: "
       f"Ron {ron_w / wn:.0f} ohm, Cload {cload * 1e15:.0f} fF, wRC {wrc:.3f}")
 for i in range(1, 17):
     print(f"XN{i} {fet(wn)}")
 for i in range(1, 17):
     print(f"XP{i} {fet(W_P)}")
-print(f"XCD1 w={s_d} l={s_d}")
-print(f"XCD2 w={s_d} l={s_d}")
+for i in (1, 2):
+    print(f"XCD{i} w={cc['w']} l={cc['l']}")
+    print(f"XRD{i} w={rb['w']} l={rb['l']}")
+    print(f"XMD{i} w={w_rep:g} l={mp['l']} nf={nf_rep} ad={a_rep:g} as={a_rep:g} pd={p_rep:g} ps={p_rep:g}")
