@@ -17,6 +17,20 @@ name the bench and corner that showed them; "schematic" throughout.
 - **PMOS leakage over budget at ff_hot.** L = 0.15 um PMOS leak about 3.9 nA/um at 85 C. Fix:
   L = 0.18 um in ctl; ctl_edges ff_hot: 51 nA.
 
+- **Alternating 3rd-harmonic crossing error over budget (R5).** The RC-CR first stage leaves the
+  source's 3rd harmonic turning with the fundamental (ppf_harm tt: -17.4 dB against -28.6 dB
+  for the other rotation), so the limiter's crossing error alternates between I and Q
+  quadrants: rotation bench tt, xalt 0.65 to 1.2 deg against +-0.4 deg. Attempts, each on a
+  nodal model of the ppf with the mux and gm load over RC corners, both carriers and 50/30 ps
+  edges: (1) RC prefilter ladders: at most about 2 dB better; (2) a twin-T notch: loaded by the
+  50 ohm source and the ppf input, about 10 dB of fundamental lost; (3) a reversed polyphase
+  stage notching 3f: 1.2 to 1.5 dB of rejection a dB of lost amplitude (6 dB for -3.1 dB),
+  over the 10 dB loss budget and lowering the tank swing. Open: harmonic_crossing_c0/_c63 stand
+  in signoff/pending.
+- **Mux switches shrank with the load estimate.** Changing the gm load assumed by the qmux sizing
+  from 60 to 31 fF also cut the switch width from 9.5 to 5.5 um. Fix: the switch sizing keeps
+  the 60 fF assumption as margin on the Ron budget; the dummy load follows the real gm input.
+
 ## Core (gm, load, bias)
 - **Tail 0.63 mA instead of 0.9 mA.** Copies and load devices used other finger widths than the
   reference device and fell into other model bins (about 11 % error). Fix: every matched PMOS is
