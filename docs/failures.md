@@ -60,6 +60,15 @@ name the bench and corner that showed them; "schematic" throughout.
   for 3.1 mW more: the resistor moves +-45 % with the resistor corner, and at ff_hot the low
   load resistors cut the swing so the chain no longer limits at 25 mV. Set aside; the six-stage
   buffer stays.
+- **Buffer AM-to-PM, third attempt: tracking.** (1) A triode NMOS as the degeneration resistor
+  (gate on en) tracks the pair's source level, not its gm: about 1 kOhm instead of 300 ohm, and
+  the chain's gain fell to about 1. (2) A replica loop setting every tail so that I x R_load is a
+  fixed share of vdd never regulated: the 5-transistor amplifier's inputs sit 0.2 to 0.4 V
+  below vdd, where its devices fall into triode. Neither reached a corner run; the six-stage
+  buffer stays (buf_ampm: 7.9 deg tt, 8.1 deg ff_hot at 1.25 GHz). What it needs, from these
+  attempts: a swing set by a reference (level-shifted replica loop), degeneration that scales
+  with the load resistor, and full limiting two stages before the inverters. buf_ampm stands
+  in signoff/pending.
 - **Buffer outputs stuck at ss_cold.** A half-width replica inverter sat 0.1 to 0.2 V off the real
   inverter's trip point, and a transmission-gate bias path rectified the input. Fix: full-size
   replica, linear 40 kOhm res_high_po bias path.
