@@ -6,7 +6,7 @@ import sys
 
 from . import phase as ph
 from . import spice
-from .trim import find_centre, joint_search
+from .trim import BAND, TARGET, find_centre, joint_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
 RT_TYPICAL = 14  # rtrim code of the typical design point (architecture section 4)
@@ -76,9 +76,30 @@ class Bench:
             return cov[(ct, rt)]
 
         ct, rt, c, n = joint_search(cov_at, centre)
+        self.cov_ac = cov_at
         sys.stderr.write(f"trim: centre ctrim {centre}, chose ctrim {ct} rtrim {rt}, "
                          f".ac coverage {c:.2f} deg after {n} points in {self.runs} runs\n")
         return ct, rt, c, centre
+
+    def confirmed(self, ct, rt, make_decks, coverage):
+        """Run the transients of the chosen codes and confirm the coverage there (the .ac
+        search sees no large-signal effect). Where the transient's coverage lies outside the
+        band, rtrim moves once, to the code whose .ac coverage plus the measured offset is
+        nearest the target, and the transients run again. make_decks(rt) gives the decks,
+        coverage(waveforms) the transient's coverage. Returns (rt, waveforms, coverage,
+        passes); at most two passes."""
+        for attempt in (1, 2):
+            w = self.transients(make_decks(rt))
+            cov_t = coverage(w)
+            if BAND[0] <= cov_t <= BAND[1] or attempt == 2:
+                return rt, w, cov_t, attempt
+            off = cov_t - self.cov_ac(ct, rt)
+            new = min(range(16), key=lambda r: abs(self.cov_ac(ct, r) + off - TARGET))
+            sys.stderr.write(f"trim: transient coverage {cov_t:.2f} deg at rtrim {rt}; "
+                             f"moving to rtrim {new}\n")
+            if new == rt:
+                return rt, w, cov_t, attempt
+            rt = new
 
     # ---- transients ----
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):

@@ -27,17 +27,27 @@ BOUNDARIES = [(63, 64), (127, 128), (191, 192), (255, 0)]
 def main():
     b = Bench()
     ct, rt, cov_ac, _ = b.trim()
+    # one transient a quadrant, side by side, each code held HOLD from the operating point
+    ends = {}
+    for k in range(4):
+        for i, c in enumerate(CODES[3 * k: 3 * k + 3]):
+            ends[c] = (f"q{k}", (i + 1) * HOLD)
+
+    def decks(rt):
+        out = []
+        for k in range(4):
+            codes = CODES[3 * k: 3 * k + 3]
+            sched = [(i * HOLD, c) for i, c in enumerate(codes)]
+            out.append(b.tran_deck(f"q{k}", sched, len(codes) * HOLD, ct, rt))
+        return out
+
+    def coverage(ws):
+        return ph.step_deg(delay(ws["q0"], b.f, ends[0][1]), delay(ws["q0"], b.f, ends[63][1]))
+
+    rt, ws, _, passes = b.confirmed(ct, rt, decks, coverage)
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
-    # one transient a quadrant, side by side, each code held HOLD from the operating point
-    decks, ends = [], {}
-    for k in range(4):
-        codes = CODES[3 * k: 3 * k + 3]
-        sched = [(i * HOLD, c) for i, c in enumerate(codes)]
-        for i, c in enumerate(codes):
-            ends[c] = (f"q{k}", (i + 1) * HOLD)
-        decks.append(b.tran_deck(f"q{k}", sched, len(codes) * HOLD, ct, rt))
-    ws = b.transients(decks)
+    emit("trim_passes", passes)
     d = {}
     edges = {}
     for code in CODES:

@@ -4,7 +4,8 @@ Four transients run side by side (one ngspice thread each):
   wake:  disabled, en rises (code 0), then code 0 -> 63 (all six bits at once);
   c0, c32, c63: the code held from the operating point with en high, the fully recovered state.
 Prints, as 'name = number' for signoff: ctrim_code, rtrim_code, ctrim_centre, cov_ac_deg (the
-search's .ac coverage), ipd_ua, wake_ns (until the phase stays within 2 deg of the recovered
+search's .ac coverage at the codes chosen), trim_passes (1, or 2 where the transient's
+coverage moved rtrim once), ipd_ua, wake_ns (until the phase stays within 2 deg of the recovered
 code-0 phase), wake_drift_deg (code-0 phase at the end of the wake record minus the recovered
 one), cov_deg (recovered code 63 minus recovered code 0), cov_wake_deg (the same inside the wake
 record), settle_cycles, swing_pct (worst output of codes 0, 32, 63), p_mw (code 32),
@@ -36,15 +37,23 @@ def swing(w, vdd, t0, t1):
 def main():
     b = Bench()
     ct, rt, cov_ac, centre = b.trim()
+    f = b.f
+
+    def decks(rt):
+        out = [b.tran_deck("wake", [(0.0, 0), (T_63, 63)], T_WEND, ct, rt, en_rise=T_EN)]
+        for code in (0, 32, 63):
+            out.append(b.tran_deck(f"c{code}", [(0.0, code)], T_HOLD, ct, rt))
+        return out
+
+    def coverage(w):
+        return ph.step_deg(delay(w["c0"], f, T_HOLD), delay(w["c63"], f, T_HOLD))
+
+    rt, w, _, passes = b.confirmed(ct, rt, decks, coverage)
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("ctrim_centre", centre)
-    emit("cov_ac_deg", cov_ac)
-    f = b.f
-    decks = [b.tran_deck("wake", [(0.0, 0), (T_63, 63)], T_WEND, ct, rt, en_rise=T_EN)]
-    for code in (0, 32, 63):
-        decks.append(b.tran_deck(f"c{code}", [(0.0, code)], T_HOLD, ct, rt))
-    w = b.transients(decks)
+    emit("cov_ac_deg", b.cov_ac(ct, rt))
+    emit("trim_passes", passes)
     d, sw = {}, []
     for code in (0, 32, 63):
         wc = w[f"c{code}"]

@@ -112,4 +112,7 @@ code that centres the tank (equal phase ranges above and below code 32, from .ac
 transistors), then searches rtrim again for each ctrim code in order of its distance from the
 centre; the least off-centre pair whose coverage lies in 87.3 to 88.7 degrees wins, nearest
 88.0 degrees on a tie. Until the Verilog-A model exists the search runs on the transistors'
-small-signal tank phase, and the transient of the chosen codes gives the figures.
+small-signal tank phase. The transients of the chosen codes then confirm it: where their
+coverage lies outside the band, rtrim moves once by the measured difference between the
+transient and the .ac (a large-signal effect the .ac does not see), and the transients run
+again; the benches print trim_passes.
