@@ -18,13 +18,13 @@ VH h 0 {vdd}
 * one unit, off
 V2P a2p 0 dc {vcm} ac 0.5
 V2N a2n 0 dc {vcm} ac 0.5 180
-X2 a2p a2n 0 z bank_unit
+X2 a2p a2n 0 z z bank_unit
 * gate load of one unit, on and off (tank nodes at vcm, AC ground)
 V3 a3 0 {vcm}
 V3G g3 0 dc {vdd} ac 1
-X3 a3 a3 0 g3 bank_unit
+X3 a3 a3 0 g3 g3 bank_unit
 V4G g4 0 dc 0 ac 1
-X4 a3 a3 0 g4 bank_unit
+X4 a3 a3 0 g4 g4 bank_unit
 .control
 set num_threads=1
 ac lin 1 $&fc $&fc

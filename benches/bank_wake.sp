@@ -1,53 +1,79 @@
-bank: off plates after a tank common-mode fall at wake (transient), code 0
-* The bank at code 0 (every plate floating) in a bench tank: the coil model, a bench capacitor for
-* the rest of Cmin, the load's conductance as two resistors to a common-mode source, and a
-* differential sine current of 0.275 mA pk at fc (about 100 mV pk at the tank). The common mode
-* falls from 1.3 V to 0.8 V in 2 ns at t = 5 ns, as after a long power-down. Printed: a plate's
-* voltage before and 10, 20 and 40 ns after the fall, and the tank's phase against the drive at
-* those times minus its phase before the fall, plates at rest (drift_*_deg: the off
-* capacitance moved by the plates' excursion; it lasts as long as the plates take to recover).
+bank + tankfix: off plates across the wake, held by the control block (transient, code 0)
+* Copy A: the real ctl drives the real bank and tankfix (code 0, ctrim 0, range 0); en rises at
+* 2 ns, so ctl holds every unit on (plates at vss) and releases the units after its hold delay.
+* The tank common mode of copy A sits at vdd (power-down) and falls by 0.55 V from 5 to 8 ns, as
+* the load's does when the gm tail starts. Copy R: the same blocks with en high throughout and the
+* common mode at its running value from the start (plates at rest from the operating point).
+* Each tank: the coil model, a bench capacitor for the rest of Cmin, the load's conductance as two
+* resistors to its common-mode source, and a differential sine current of 0.275 mA pk at fc
+* (about 100 mV pk). Static pins from kit inverters (benches/lib/pindrv.spice).
+* Printed: hold_ns (en rising to g5 falling through vdd/2), plate_mv (a bank plate of copy A
+* 10 ns after the release), drift_5_deg, drift_10_deg, drift_15_deg: tank phase of copy A minus
+* copy R 5, 10 and 15 ns after the release (the wake's residual from the plates).
 .include benches/lib/coil.spice
+.include benches/lib/pindrv.spice
 .param fc=1.25e9
+.param vcmr={vdd-0.55}
 .csparam fc={fc}
-VZ z 0 0
-XB tp tn 0 z z z z z z bank
-XC tp tn 0 coil fc={fc}
-CREST tp tn 430f
-VCM cm 0 pwl(0 1.3 5n 1.3 7n 0.8)
-RLP tp cm 256
-RLN tn cm 256
-ID tn tp sin(0 0.275m {fc})
+.csparam vddc={vdd}
+Vdd vdd 0 {vdd}
+Vdp vddp 0 {vdd}
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+Ven len 0 pwl(0 0 2n 0 2.05n {vdd})
+Xdlo lo plo vddp 0 pindrv
+Xden len pen vddp 0 pindrv
+Xdhi hi phi vddp 0 pindrv
+* copy A
+XCA vdd 0 plo plo plo plo plo plo plo plo plo plo plo plo plo pen
++ as0 as1 as2 as3 as0b as1b as2b as3b ga5 ga4 ga3 ga2 ga1 ga0 gac3 gac2 gac1 gac0 gar aenb ctl
+XBA tpa tna 0 ga5 ga4 ga3 ga2 ga1 ga0 bank
+XFA tpa tna 0 gac3 gac2 gac1 gac0 gar tankfix
+XLA tpa tna 0 coil fc={fc}
+CRA tpa tna 200f
+VCA cma 0 pwl(0 {vdd} 5n {vdd} 8n {vcmr})
+RLPA tpa cma 256
+RLNA tna cma 256
+IDA tna tpa sin(0 0.275m {fc})
+* copy R
+XCR vdd 0 plo plo plo plo plo plo plo plo plo plo plo plo plo phi
++ rs0 rs1 rs2 rs3 rs0b rs1b rs2b rs3b gr5 gr4 gr3 gr2 gr1 gr0 grc3 grc2 grc1 grc0 grr renb ctl
+XBR tpr tnr 0 gr5 gr4 gr3 gr2 gr1 gr0 bank
+XFR tpr tnr 0 grc3 grc2 grc1 grc0 grr tankfix
+XLR tpr tnr 0 coil fc={fc}
+CRR tpr tnr 200f
+VCR cmr 0 {vcmr}
+RLPR tpr cmr 256
+RLNR tnr cmr 256
+IDR tnr tpr sin(0 0.275m {fc})
 .control
 set num_threads=1
-save tp tn xb.xu5_00.pa
-tran 2p 48n
+save tpa tna tpr tnr ga5 xba.xu5_00.pa
+tran 4p 48n
 let per = 1/fc
-let dv = v(tp)-v(tn)
-meas tran v10 find v(xb.xu5_00.pa) at=17n
-meas tran v20 find v(xb.xu5_00.pa) at=27n
-meas tran v40 find v(xb.xu5_00.pa) at=47n
-meas tran v0 find v(xb.xu5_00.pa) at=4n
-meas tran c10 when dv=0 rise=1 from=17n
-meas tran c20 when dv=0 rise=1 from=27n
-meas tran c40 when dv=0 rise=1 from=47n
-meas tran cpre when dv=0 rise=1 from=3n
-let p10 = (c10/per - floor(c10/per))*360
-let p20 = (c20/per - floor(c20/per))*360
-let p40 = (c40/per - floor(c40/per))*360
-let ppre = (cpre/per - floor(cpre/per))*360
-let drift_10_deg = p10 - ppre
-let drift_20_deg = p20 - ppre
-let drift_40_deg = p40 - ppre
-let plate_pre_mv = v0*1000
-let plate_10_mv = v10*1000
-let plate_20_mv = v20*1000
-let plate_40_mv = v40*1000
-echo "plate_pre_mv = $&plate_pre_mv"
-echo "plate_10_mv = $&plate_10_mv"
-echo "plate_20_mv = $&plate_20_mv"
-echo "plate_40_mv = $&plate_40_mv"
+let dva = v(tpa)-v(tna)
+let dvr = v(tpr)-v(tnr)
+let vh = vddc/2
+meas tran trel when v(ga5)=$&vh fall=1
+let hold_ns = (trel - 2.025e-9)*1e9
+let t5 = trel + 5n
+let t10 = trel + 10n
+let t15 = trel + 15n
+meas tran pl find v(xba.xu5_00.pa) at=$&t10
+meas tran ca5 when dva=0 rise=1 from=$&t5
+meas tran cr5 when dvr=0 rise=1 from=$&t5
+meas tran ca10 when dva=0 rise=1 from=$&t10
+meas tran cr10 when dvr=0 rise=1 from=$&t10
+meas tran ca15 when dva=0 rise=1 from=$&t15
+meas tran cr15 when dvr=0 rise=1 from=$&t15
+let drift_5_deg = (ca5-cr5)/per*360
+let drift_10_deg = (ca10-cr10)/per*360
+let drift_15_deg = (ca15-cr15)/per*360
+let plate_mv = pl*1000
+echo "hold_ns = $&hold_ns"
+echo "plate_mv = $&plate_mv"
+echo "drift_5_deg = $&drift_5_deg"
 echo "drift_10_deg = $&drift_10_deg"
-echo "drift_20_deg = $&drift_20_deg"
-echo "drift_40_deg = $&drift_40_deg"
+echo "drift_15_deg = $&drift_15_deg"
 .endc
 .end

@@ -1,32 +1,41 @@
 * bank: 6-bit binary switched-MIM bank across the tank (drawn core of novtank).
 * Ports (in order): tank_p tank_n vss g5 g4 g3 g2 g1 g0
-*   g5..g0 high = unit on = more differential capacitance = more delay.
+*   g5..g0 high = unit on = more differential capacitance = more delay. The control block also
+*   holds every gate high while en is low and for about 18 ns after en rises (all plates held at
+*   vss while the tank common mode falls to its running value at wake).
 * Budget (architecture sections 3 and 5, findings R1, R2): differential step per unit
 *   dC = Cu/2 - Coff ~ 10.7 fF (span 63 dC ~ 0.675 pF), switch Ron sized so that all 63 units
 *   on add <= 3 % of G = 2.75 mS at 1.25 GHz at ss_cold, off bank loss <= 1 % of G.
 * Unit (bank_unit): one MIM from each tank node (top plate at the tank node), bottom plates
-*   joined by one NMOS switch; two small NMOS pull the bottom plates to vss with the switch's
-*   gate, so they conduct only while the unit is on. Off, the plates float (R1).
+*   joined by one NMOS switch (gate g); two small NMOS pull the bottom plates to vss (gate gd),
+*   so they conduct only while the unit is on. Off, the plates float (R1).
 * Bit k is 2^k separate bank_unit instances (63 in all, each with its own mismatch draw).
+* Pull-down gates: gd of bit k is the bit's gate g through a res_high_po (XRGk, 50 kOhm) into
+*   the pull-downs' gates plus a MIM (XCGk, padding to about 20 fF): tau about 1 to 1.3 ns. The
+*   pull-downs turn off about 1 ns after the switch, so the switch's channel charge at turn-off
+*   (about 16 fC, -0.24 V on each plate if left there) drains to vss instead of staying on the
+*   floating plates; at turn-on they join about 1 ns late (harmless: the switch already ties
+*   the plates together).
+* Wake: with every unit held on through power-down and the common-mode fall, the plates sit at
+*   vss when released, which is their resting level (junction and pull-down leakage to vss).
+*   Without the hold (first cut), a 0.5 V fall of the tank common mode left the floating plates
+*   near -0.38 V for microseconds, the code-0 phase 15.7 deg (1.25 GHz) from its recovered value
+*   45 ns after en rose (whole bench, tt); a 500 kOhm bleed per plate cost 0.8 % of G and 2 fF of
+*   Coff and was not kept. benches/bank_wake.sp shows the hold with the real ctl.
 * Sizes come from sizing/size_bank.py. MOSFET junctions, one finger: ad = as = 0.29*W um^2,
 *   pd = ps = 2*(W + 0.29) um.
-* Off plates hold no DC path (R1). benches/bank_wake.sp: a 0.5 V fall of the tank common mode
-*   at wake leaves the off plates near -0.38 V for more than 40 ns (junction leakage only) and
-*   moves the code-0 phase by 4 to 6 deg. A 500 kOhm res_high_po bleed per plate recovers them
-*   (drift 1.2 / 0.2 deg at 10 / 40 ns, tt) but costs 0.8 % of G and raises Coff from 3.7 to
-*   5.8 fF (its own capacitance), so dC falls to 8.6 fF: it does not fit and is not kept.
 
-.subckt bank_unit tank_p tank_n vss g
+.subckt bank_unit tank_p tank_n vss g gd
 * unit MIMs, top plate at the tank node: Cu = 2 fF/um^2 x (w+0.15)^2 = 28.88 fF at tt, chosen so
 * that Cu/2 - Coff = 10.7 fF with the switch's own junction and overlap load on the plates
 XCP tank_p pa sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 XCN tank_n pb sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 * series switch between the bottom plates: width for Ron at ss_cold within the all-on loss budget
 XMS pa g pb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* plate pull-downs, gate shared with the switch (R1): minimum width, they only fix the plates' DC
-* while on (their 2 x Ron in parallel with the switch helps a little)
-XMPA pa g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB pb g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* plate pull-downs on the delayed gate gd (R1): minimum width, they fix the plates' DC while on
+* and drain the switch's channel charge at turn-off (1.8 kOhm x 34 fF = 60 ps at ss_cold)
+XMPA pa gd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB pb gd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated bottom-plate (met3) and local wire load of each plate
 CPA pa vss 0.5f
 CPB pb vss 0.5f
@@ -34,74 +43,94 @@ CPB pb vss 0.5f
 
 .subckt bank tank_p tank_n vss g5 g4 g3 g2 g1 g0
 * bit 5: 32 units
-XU5_00 tank_p tank_n vss g5 bank_unit
-XU5_01 tank_p tank_n vss g5 bank_unit
-XU5_02 tank_p tank_n vss g5 bank_unit
-XU5_03 tank_p tank_n vss g5 bank_unit
-XU5_04 tank_p tank_n vss g5 bank_unit
-XU5_05 tank_p tank_n vss g5 bank_unit
-XU5_06 tank_p tank_n vss g5 bank_unit
-XU5_07 tank_p tank_n vss g5 bank_unit
-XU5_08 tank_p tank_n vss g5 bank_unit
-XU5_09 tank_p tank_n vss g5 bank_unit
-XU5_10 tank_p tank_n vss g5 bank_unit
-XU5_11 tank_p tank_n vss g5 bank_unit
-XU5_12 tank_p tank_n vss g5 bank_unit
-XU5_13 tank_p tank_n vss g5 bank_unit
-XU5_14 tank_p tank_n vss g5 bank_unit
-XU5_15 tank_p tank_n vss g5 bank_unit
-XU5_16 tank_p tank_n vss g5 bank_unit
-XU5_17 tank_p tank_n vss g5 bank_unit
-XU5_18 tank_p tank_n vss g5 bank_unit
-XU5_19 tank_p tank_n vss g5 bank_unit
-XU5_20 tank_p tank_n vss g5 bank_unit
-XU5_21 tank_p tank_n vss g5 bank_unit
-XU5_22 tank_p tank_n vss g5 bank_unit
-XU5_23 tank_p tank_n vss g5 bank_unit
-XU5_24 tank_p tank_n vss g5 bank_unit
-XU5_25 tank_p tank_n vss g5 bank_unit
-XU5_26 tank_p tank_n vss g5 bank_unit
-XU5_27 tank_p tank_n vss g5 bank_unit
-XU5_28 tank_p tank_n vss g5 bank_unit
-XU5_29 tank_p tank_n vss g5 bank_unit
-XU5_30 tank_p tank_n vss g5 bank_unit
-XU5_31 tank_p tank_n vss g5 bank_unit
+XU5_00 tank_p tank_n vss g5 gd5 bank_unit
+XU5_01 tank_p tank_n vss g5 gd5 bank_unit
+XU5_02 tank_p tank_n vss g5 gd5 bank_unit
+XU5_03 tank_p tank_n vss g5 gd5 bank_unit
+XU5_04 tank_p tank_n vss g5 gd5 bank_unit
+XU5_05 tank_p tank_n vss g5 gd5 bank_unit
+XU5_06 tank_p tank_n vss g5 gd5 bank_unit
+XU5_07 tank_p tank_n vss g5 gd5 bank_unit
+XU5_08 tank_p tank_n vss g5 gd5 bank_unit
+XU5_09 tank_p tank_n vss g5 gd5 bank_unit
+XU5_10 tank_p tank_n vss g5 gd5 bank_unit
+XU5_11 tank_p tank_n vss g5 gd5 bank_unit
+XU5_12 tank_p tank_n vss g5 gd5 bank_unit
+XU5_13 tank_p tank_n vss g5 gd5 bank_unit
+XU5_14 tank_p tank_n vss g5 gd5 bank_unit
+XU5_15 tank_p tank_n vss g5 gd5 bank_unit
+XU5_16 tank_p tank_n vss g5 gd5 bank_unit
+XU5_17 tank_p tank_n vss g5 gd5 bank_unit
+XU5_18 tank_p tank_n vss g5 gd5 bank_unit
+XU5_19 tank_p tank_n vss g5 gd5 bank_unit
+XU5_20 tank_p tank_n vss g5 gd5 bank_unit
+XU5_21 tank_p tank_n vss g5 gd5 bank_unit
+XU5_22 tank_p tank_n vss g5 gd5 bank_unit
+XU5_23 tank_p tank_n vss g5 gd5 bank_unit
+XU5_24 tank_p tank_n vss g5 gd5 bank_unit
+XU5_25 tank_p tank_n vss g5 gd5 bank_unit
+XU5_26 tank_p tank_n vss g5 gd5 bank_unit
+XU5_27 tank_p tank_n vss g5 gd5 bank_unit
+XU5_28 tank_p tank_n vss g5 gd5 bank_unit
+XU5_29 tank_p tank_n vss g5 gd5 bank_unit
+XU5_30 tank_p tank_n vss g5 gd5 bank_unit
+XU5_31 tank_p tank_n vss g5 gd5 bank_unit
 * bit 4: 16 units
-XU4_00 tank_p tank_n vss g4 bank_unit
-XU4_01 tank_p tank_n vss g4 bank_unit
-XU4_02 tank_p tank_n vss g4 bank_unit
-XU4_03 tank_p tank_n vss g4 bank_unit
-XU4_04 tank_p tank_n vss g4 bank_unit
-XU4_05 tank_p tank_n vss g4 bank_unit
-XU4_06 tank_p tank_n vss g4 bank_unit
-XU4_07 tank_p tank_n vss g4 bank_unit
-XU4_08 tank_p tank_n vss g4 bank_unit
-XU4_09 tank_p tank_n vss g4 bank_unit
-XU4_10 tank_p tank_n vss g4 bank_unit
-XU4_11 tank_p tank_n vss g4 bank_unit
-XU4_12 tank_p tank_n vss g4 bank_unit
-XU4_13 tank_p tank_n vss g4 bank_unit
-XU4_14 tank_p tank_n vss g4 bank_unit
-XU4_15 tank_p tank_n vss g4 bank_unit
+XU4_00 tank_p tank_n vss g4 gd4 bank_unit
+XU4_01 tank_p tank_n vss g4 gd4 bank_unit
+XU4_02 tank_p tank_n vss g4 gd4 bank_unit
+XU4_03 tank_p tank_n vss g4 gd4 bank_unit
+XU4_04 tank_p tank_n vss g4 gd4 bank_unit
+XU4_05 tank_p tank_n vss g4 gd4 bank_unit
+XU4_06 tank_p tank_n vss g4 gd4 bank_unit
+XU4_07 tank_p tank_n vss g4 gd4 bank_unit
+XU4_08 tank_p tank_n vss g4 gd4 bank_unit
+XU4_09 tank_p tank_n vss g4 gd4 bank_unit
+XU4_10 tank_p tank_n vss g4 gd4 bank_unit
+XU4_11 tank_p tank_n vss g4 gd4 bank_unit
+XU4_12 tank_p tank_n vss g4 gd4 bank_unit
+XU4_13 tank_p tank_n vss g4 gd4 bank_unit
+XU4_14 tank_p tank_n vss g4 gd4 bank_unit
+XU4_15 tank_p tank_n vss g4 gd4 bank_unit
 * bit 3: 8 units
-XU3_00 tank_p tank_n vss g3 bank_unit
-XU3_01 tank_p tank_n vss g3 bank_unit
-XU3_02 tank_p tank_n vss g3 bank_unit
-XU3_03 tank_p tank_n vss g3 bank_unit
-XU3_04 tank_p tank_n vss g3 bank_unit
-XU3_05 tank_p tank_n vss g3 bank_unit
-XU3_06 tank_p tank_n vss g3 bank_unit
-XU3_07 tank_p tank_n vss g3 bank_unit
+XU3_00 tank_p tank_n vss g3 gd3 bank_unit
+XU3_01 tank_p tank_n vss g3 gd3 bank_unit
+XU3_02 tank_p tank_n vss g3 gd3 bank_unit
+XU3_03 tank_p tank_n vss g3 gd3 bank_unit
+XU3_04 tank_p tank_n vss g3 gd3 bank_unit
+XU3_05 tank_p tank_n vss g3 gd3 bank_unit
+XU3_06 tank_p tank_n vss g3 gd3 bank_unit
+XU3_07 tank_p tank_n vss g3 gd3 bank_unit
 * bit 2: 4 units
-XU2_00 tank_p tank_n vss g2 bank_unit
-XU2_01 tank_p tank_n vss g2 bank_unit
-XU2_02 tank_p tank_n vss g2 bank_unit
-XU2_03 tank_p tank_n vss g2 bank_unit
+XU2_00 tank_p tank_n vss g2 gd2 bank_unit
+XU2_01 tank_p tank_n vss g2 gd2 bank_unit
+XU2_02 tank_p tank_n vss g2 gd2 bank_unit
+XU2_03 tank_p tank_n vss g2 gd2 bank_unit
 * bit 1: 2 units
-XU1_00 tank_p tank_n vss g1 bank_unit
-XU1_01 tank_p tank_n vss g1 bank_unit
+XU1_00 tank_p tank_n vss g1 gd1 bank_unit
+XU1_01 tank_p tank_n vss g1 gd1 bank_unit
 * bit 0: 1 units
-XU0_00 tank_p tank_n vss g0 bank_unit
+XU0_00 tank_p tank_n vss g0 gd0 bank_unit
+* pull-down gate delay per bit: 50 kOhm res_high_po (body to vss) from the bit's gate into
+* its pull-downs' gates (2^(k+1) x 0.36 fF) and a MIM padding bits 0 to 4 to about 20 fF
+XRG5 g5 gd5 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XRG4 g4 gd4 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XRG3 g3 gd3 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XRG2 g2 gd2 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XRG1 g1 gd1 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XRG0 g0 gd0 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
+XCG4 gd4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCG3 gd3 vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
+XCG2 gd2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCG1 gd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73
+XCG0 gd0 vss sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+* estimated wire load: delayed pull-down gate lines (local to each bit's units)
+CWD5 gd5 vss 5f
+CWD4 gd4 vss 4f
+CWD3 gd3 vss 3f
+CWD2 gd2 vss 2f
+CWD1 gd1 vss 2f
+CWD0 gd0 vss 2f
 * estimated wire load: tank buses across the array (top metal), gate lines per bit
 CWP tank_p vss 20f
 CWN tank_n vss 20f

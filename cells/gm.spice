@@ -9,7 +9,9 @@
 * gate common mode settles to 1 % within 10 ns of en rising.
 * Polarity: XM1 (gate from mx_p) drains tank_n, so v(tank_p) - v(tank_n) follows
 * v(mx_p) - v(mx_n) at resonance. en and enb are not used: nb_gm = 0 turns the tail off.
-* Junction estimate for every MOSFET: ad = as = 0.29*W um^2, pd = ps = 2*W + 0.58*nf um.
+* Junction estimate: pair XM1/XM2 (drains on the tank) by strips, nf even: drain nf/2 strips,
+*   source nf/2 + 1, each 0.29*Wf um^2 and 2*(Wf + 0.29) um (Wf = W/nf); the other devices
+*   ad = as = 0.29*W um^2, pd = ps = 2*W + 0.58*nf um.
 .subckt gm vdd vss mx_p mx_n vcmi nb_gm en enb tank_p tank_n
 * coupling: 150 fF MIM (top plate on the gate side), about 8x the gate's own capacitance
 XC1 gp mx_p sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -18,8 +20,8 @@ XC2 gn mx_n sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XRB1 gp vcmi vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 XRB2 gn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 * pair: gm/ID 12 at 0.45 mA (gm 5.4 mS a side)
-XM1 tank_n gp sp vss sky130_fd_pr__nfet_01v8 w=25.74 l=0.15 nf=6 ad=7.465 as=7.465 pd=54.96 ps=54.96
-XM2 tank_p gn sn vss sky130_fd_pr__nfet_01v8 w=25.74 l=0.15 nf=6 ad=7.465 as=7.465 pd=54.96 ps=54.96
+XM1 tank_n gp sp vss sky130_fd_pr__nfet_01v8 w=25.74 l=0.15 nf=6 ad=3.7323 as=4.9764 pd=27.48 ps=36.64
+XM2 tank_p gn sn vss sky130_fd_pr__nfet_01v8 w=25.74 l=0.15 nf=6 ad=3.7323 as=4.9764 pd=27.48 ps=36.64
 * degeneration between the sources: 296 ohm, half-circuit Gm 3.0 mS (no DC drop across it)
 XRD sp sn vss sky130_fd_pr__res_high_po w=2 l=0.59
 * tail sinks: 9 x the nb_gm unit (nfet_01v8 w=4 l=0.5, 50 uA) each, 0.45 mA at tt, range 0

@@ -14,6 +14,11 @@ Off capacitance: each floating plate carries the switch's junction and gate over
 (C_JOV fF per um of width, same off-device ngspice run: 9.8 fF at W = 10 um, drain at 0 V, less
 the share the unit's own series MIM hides), a pull-down's and an estimated 0.5 fF of plate wiring;
 the differential off capacitance is Cu*Cx/(Cu + Cx)/2.
+Pull-down gate delay (wake and turn-off): the pull-downs' gates of bit k (gd_k) hang on the bit's
+gate line through R_GD (res_high_po, 50 kOhm) and see their own gate capacitance (cgg per um at
+VGS = vdd from the tt table) plus a wire estimate, padded by a MIM to C_GD_MIN: tau = R C is
+about 1 ns, so the pull-downs stay on for about 1 ns after the switch turns off and drain its
+channel charge (W L Cox (vdd - Vt), about 16 fC) before the plates float.
 Prints one line per sized device: INSTANCE key=value ...
 """
 import math
@@ -37,6 +42,37 @@ L_SW = 0.15
 # cap_mim_m3_1: C = CA * (w + DW) * (l + DW); tt and the cap-high corner (ss_cold)
 CA_TT, DW_TT = 2.0e-15, 0.15
 CA_SS, DW_SS = 2.23e-15, 0.245
+
+
+R_GD = 50e3           # pull-down gate series resistor
+C_GD_MIN = 20e-15     # pull-down gate node, at least
+R_SHEET, W_RES = 325.0, 0.35
+MIM_MIN_W = 2.0
+WIRE_GD = (2e-15, 2e-15, 2e-15, 3e-15, 4e-15, 5e-15)   # gd0..gd5 wire estimate
+
+
+def res_len(r):
+    """res_high_po length (um) at W_RES for r ohms."""
+    return round(r / R_SHEET * W_RES, 2)
+
+
+def pad_mim(c_have, c_min=C_GD_MIN):
+    """Side (um) of a square MIM that brings c_have to at least c_min, or None."""
+    need = c_min - c_have
+    if need <= 0.5e-15:
+        return None
+    side = math.sqrt(need / CA_TT) - DW_TT
+    return round(max(MIM_MIN_W, side), 2)
+
+
+def gd_rc(n_pd, w_pd, wire, c_min=C_GD_MIN):
+    """(R length, pad MIM side or None, tau) for n_pd pull-down gates of width w_pd."""
+    cgg = Table("nfet_01v8", L_SW, "tt").at_vgs(1.8)["cgg_per_um"]
+    c = n_pd * w_pd * cgg + wire
+    side = pad_mim(c, c_min)
+    if side is not None:
+        c += CA_TT * (side + DW_TT) ** 2
+    return res_len(R_GD), side, R_GD * c
 
 
 def main():
@@ -64,6 +100,12 @@ def main():
     print(f"XMS w={wsw:g} l={L_SW:g}")
     for name in ("XMPA", "XMPB"):
         print(f"{name} w={W_PD:g} l={L_SW:g}")
+    for k in range(6):
+        lr, side, tau = gd_rc(2 ** (k + 1), W_PD, WIRE_GD[k])
+        print(f"# gd{k}: tau {tau*1e9:.2f} ns")
+        print(f"XRG{k} w={W_RES:g} l={lr:g}")
+        if side is not None:
+            print(f"XCG{k} w={side:g} l={side:g}")
 
 
 if __name__ == "__main__":

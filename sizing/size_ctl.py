@@ -1,24 +1,32 @@
 #!/usr/bin/env python3
-"""Sizes of cells/ctl.spice: static CMOS decoder and gate drivers (no static current).
+"""Sizes of cells/ctl.spice: static CMOS decoder, gate drivers and wake hold (no static current).
 
-Each driver is two inverters (the pin sees a small one, the second drives the load), so its
-output has the pin's polarity; enb has three. The final stage is sized from the ss_cold gm/ID
-tables (the slowest corner, vdd 1.62 V) for a 20-80 % edge of EDGE_TARGET into its load:
+Gate drivers (g5..g0, gc3..gc0, gr): pin inverter A (bK -> not bK), NAND2 N with the hold's
+complement holdb (out = bK or hold), inverter B, final inverter C; so the output is bK, forced high
+while hold is high. The final stage is sized from the ss_cold gm/ID tables (the slowest corner,
+vdd 1.62 V) for a 20-80 % edge of EDGE_TARGET into its load:
   t_20-80 = ln(4) * R_eff * (C_load + C_self),  R_eff = K_EFF * vdd / I_dsat(W)
 with I_dsat per um at VGS = vdd from the table (VDS 0.9 V), K_EFF = 0.6 (calibrated on the
 ctl_edges bench at ss_cold with the pins driven by kit inverters: the g5 driver, Wn 9.95 /
 Wp 50.1 um into 175 fF, gave 81 ps rise and 67 ps fall, K = 0.59 and 0.50), EDGE_TARGET =
 80 ps (margin to the 100 ps budget), C_self = 0.7 fF per um of drain width (junction + overlap,
-estimate). The NMOS is sized for the same fall time as the PMOS rise time. The first stage is
-the final one divided by FANOUT (4), at least the kit's minimum width.
+estimate). The NMOS is sized for the same fall time as the PMOS rise time. Stage B is C / FANOUT
+(4), the NAND is B / FANOUT with its series NMOS at twice the width, at least the kit's minimum.
 All PMOS use L = 0.18 um: at ff_hot their off current is 70x lower than at L = 0.15
 (5.4e-11 against 3.9e-9 A/um from the ff_hot table) for 19 % less drive, which keeps the
 block's leakage inside its 1 uA share of the power-down budget.
 
-Loads (architecture section 3, 5): bank bit k drives 2^k unit switches of about 6 fF of gate
-(so g5 about 200 fF) + 20 fF of bus; ctrim bit k drives 2^k units of about 18 fF (a ctrim step
-is about three bank steps) + 15 fF; gr the range switch, 100 fF; enb 100 fF (gm, load, buf
-power-down switches, assumed); s0..s3 four NMOS switch gates of 10 um (~60 fF) + 10 fF.
+Loads, measured by benches/bank_c.sp at tt (one bank unit's gate, on: 15.4 fF for a 10 um switch,
+1.54 fF per um of switch width) and the blocks' wire estimates: bank bit k 2^k x 15.4 fF + 10 fF
+bank bus + 20 fF here (g5 about 0.52 pF); ctrim bit k 2^k units of a 15 um switch (23 fF) +
+5 + 15 fF; gr the range switch, 80 um (123 fF) + 5 + 15 fF; enb 100 fF; s0..s3 four NMOS switch
+gates of 10 um (~60 fF) + 10 fF.
+
+Wake hold: hold = not(en and en_d), en_d = en delayed by an RC (res_high_po R_HOLD into a MIM
+C_HOLD, then an inverter: delay K_HOLD x ln 2 x R C, K_HOLD from the bank_wake bench). While hold is high (en low, and
+about T_HOLD after en rises) every bank, ctrim and range unit is on, so the floating plates sit
+at vss while the tank common mode falls from near vdd to its running value (about 0.5 V at tt,
+whole bench: settled within 20 mV 13 ns after en at tt); then the off units are released at rest.
 Prints: INSTANCE key=value ... exactly as in the netlist.
 """
 import math
@@ -36,6 +44,12 @@ C_D = 0.7e-15
 FANOUT = 4.0
 LN, LP = 0.15, 0.18
 WMIN = 0.42
+C_GATE_PER_UM = 1.54e-15     # switch gate, on (bank_c: 15.4 fF at W = 10 um)
+T_HOLD = 18e-9               # hold after en rises, tt
+K_HOLD = 1.37                # measured / ln2 RC: bank_wake at tt gave 21.9 ns for 16 ns designed
+R_SHEET = 325.0              # res_high_po ohm/sq
+W_R = 0.35
+C_HOLD_W = 15.66             # MIM side, 2 fF/um^2 x (w + 0.15)^2 = 500 fF
 
 tn = Table("nfet_01v8", LN, "ss_cold").at_vgs(VDD)["id_per_um"]
 tp = Table("pfet_01v8", LP, "ss_cold").at_vgs(VDD)["id_per_um"]
@@ -67,13 +81,14 @@ def fet(w, l):
 
 loads = {}
 for k in range(6):
-    loads[f"g{k}"] = 6e-15 * 2 ** k + 20e-15
+    loads[f"g{k}"] = 2 ** k * 10 * C_GATE_PER_UM + 10e-15 + 20e-15
 for k in range(4):
-    loads[f"gc{k}"] = 18e-15 * 2 ** k + 15e-15
-loads["gr"] = 100e-15
+    loads[f"gc{k}"] = 2 ** k * 15 * C_GATE_PER_UM + 20e-15
+loads["gr"] = 80 * C_GATE_PER_UM + 20e-15
 loads["enb"] = 100e-15
 
 out = []
+nand_in = 0.0
 for name, c in loads.items():
     wn, wp = final_stage(c)
     tag = name.upper()
@@ -82,11 +97,38 @@ for name, c in loads.items():
         wnb, wpb = up(wn / FANOUT), up(wp / FANOUT)
         wna, wpa = up(wnb / FANOUT), up(wpb / FANOUT)
         stages = [("A", wna, wpa), ("B", wnb, wpb), ("C", wn, wp)]
-    else:
-        stages = [("A", up(wn / FANOUT), up(wp / FANOUT)), ("B", wn, wp)]
-    for st, a, b in stages:
-        out.append((f"XN{tag}{st}", fet(a, LN)))
-        out.append((f"XP{tag}{st}", fet(b, LP)))
+        for st, a, b in stages:
+            out.append((f"XN{tag}{st}", fet(a, LN)))
+            out.append((f"XP{tag}{st}", fet(b, LP)))
+        continue
+    wnb, wpb = up(wn / FANOUT), up(wp / FANOUT)
+    wnn, wpn = up(2 * wnb / FANOUT), up(wpb / FANOUT)
+    nand_in += wnn + wpn
+    # pin inverter: a quarter of the NAND, at least the minimum (Wp/Wn 2.5, as the pins' own)
+    out.append((f"XN{tag}A", fet(up(wnn / 2 / FANOUT), LN)))
+    out.append((f"XP{tag}A", fet(up(2.5 * wnn / 2 / FANOUT), LP)))
+    for st in ("NA", "NB"):
+        out.append((f"XN{tag}{st}", fet(wnn, LN)))
+        out.append((f"XP{tag}{st}", fet(wpn, LP)))
+    out.append((f"XN{tag}B", fet(wnb, LN)))
+    out.append((f"XP{tag}B", fet(wpb, LP)))
+    out.append((f"XN{tag}C", fet(wn, LN)))
+    out.append((f"XP{tag}C", fet(wp, LP)))
+
+# hold: RC, delayed-en inverter D, NAND H, holdb inverter I (drives the eleven NAND inputs)
+r_hold = T_HOLD / K_HOLD / math.log(2) / (2e-15 * (C_HOLD_W + 0.15) ** 2)
+l_r = round(r_hold / R_SHEET * W_R, 2)
+out.append(("XRH", f"w={W_R:g} l={l_r:g}"))
+out.append(("XCH", f"w={C_HOLD_W:g} l={C_HOLD_W:g}"))
+out.append(("XNHD", fet(WMIN, LN)))          # delayed-en inverter on the RC node: minimum
+out.append(("XPHD", fet(1.0, LP)))
+for st in ("A", "B"):                       # hold NAND: drives the holdb inverter (~13 fF)
+    out.append((f"XNH{st}", fet(1.0, LN)))
+    out.append((f"XPH{st}", fet(2.5, LP)))
+c_nand = nand_in * 1.0e-15 + 30e-15          # about 1 fF per um of gate + 30 fF of wire
+wni, wpi = final_stage(c_nand, 150e-12)
+out.append(("XNHI", fet(wni, LN)))
+out.append(("XPHI", fet(wpi, LP)))
 
 # quadrant decoder: pin inverters, true-polarity inverters, NAND2s (sNb), output inverters (sN)
 c_s = 4 * 10 * 1.5e-15 + 10e-15        # four 10 um NMOS gates in triode + wire
@@ -108,6 +150,7 @@ for k in range(4):
     out.append((f"XPS{k}", fet(wp_s, LP)))
 
 print(f"# ss_cold: I_dsat {tn * 1e6:.0f} uA/um (nfet L {LN}), {tp * 1e6:.0f} uA/um (pfet L {LP}); "
-      f"edge target {EDGE_TARGET * 1e12:.0f} ps 20-80 %")
+      f"edge target {EDGE_TARGET * 1e12:.0f} ps 20-80 %; g5 load {loads['g5'] * 1e15:.0f} fF; "
+      f"hold R {r_hold / 1e3:.1f} kOhm, NAND inputs {nand_in:.1f} um")
 for inst, tok in out:
     print(f"{inst} {tok}")

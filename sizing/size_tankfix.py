@@ -12,7 +12,8 @@ tank node, bottom plates joined by an NMOS switch, two minimum pull-downs on the
   orientation so both plates see the same junctions; C_JOV_MF is the per-um plate load of that
   form (0.45 fF/um gate overlap + 0.62 x the one-finger junction, ngspice .ac of off devices).
 - estimated plate wiring: 1 fF (ctrim) and 5 fF (range) a plate, as drawn areas scale.
-- centring MIM: 130 fF differential, a cross-connected pair across the tank (first estimate).
+- centring MIM: none; the whole bench's trim search centres at ctrim 4..7 at tt without it (the
+  parasitics of the load diodes, about 100 fF differential, overrun their 20 fF budget).
 Prints one line per sized device: INSTANCE key=value ...
 """
 import math
@@ -22,7 +23,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gmid_lookup import Table  # noqa: E402
 from size_bank import (CA_SS, CA_TT, C_JOV, C_PLATE, DW_SS, DW_TT, K_TRIODE, L_SW,  # noqa: E402
-                       VDD_SS, W_PD)
+                       VDD_SS, W_PD, W_RES, gd_rc)
+
+W_PD_RANGE = 2.0      # range pull-downs: drain the 80 um switch's channel charge (~130 fC) from
+                      # 0.85 pF plates in 0.34 ns at ss_cold
+WIRE_GD = (2e-15, 2e-15, 2e-15, 3e-15)
 
 C_JOV_MF = 0.74e-15
 G_HI, F_HI = 2.75e-3, 1.25e9
@@ -51,7 +56,6 @@ def main():
     wc_t, wsw_t, coff_t, r_t = size_unit(30e-15, 0.029, G_HI, F_HI, 15, C_JOV, 0.5, 6.0, 25.0, 1e-15)
     # range: loss chosen so that its off capacitance is about 30 fF
     wc_r, wsw_r, coff_r, r_r = size_unit(390e-15, 0.04, G_LO, F_LO, 1, C_JOV_MF, 8.0, 20.0, 80.0, 5e-15)
-    wc_c = round(math.sqrt(65e-15 / CA_TT) - DW_TT, 2)   # 65 fF each, two across the tank
     print(f"# ctrim unit: Coff {coff_t*1e15:.2f} fF, switch {r_t:.1f} ohm at ss_cold")
     print(f"# range unit: Coff {coff_r*1e15:.2f} fF, switch {r_r:.2f} ohm at ss_cold")
     for name in ("XCP", "XCN"):
@@ -61,10 +65,21 @@ def main():
         print(f"{name} w={wc_r:g} l={wc_r:g}")
     for name in ("XRS1", "XRS2"):
         print(f"{name} w={wsw_r/2:g} l={L_SW:g} nf=4")
-    for name in ("XMPA", "XMPB", "XRPA", "XRPB"):
+    for name in ("XMPA", "XMPB"):
         print(f"{name} w={W_PD:g} l={L_SW:g}")
-    for name in ("XCC1", "XCC2"):
-        print(f"{name} w={wc_c:g} l={wc_c:g}")
+    for name in ("XRPA", "XRPB"):
+        print(f"{name} w={W_PD_RANGE:g} l={L_SW:g}")
+    # pull-down gate delays (sizing/size_bank.py): ctrim about 1 ns, range about 3 ns
+    for k in range(4):
+        lr, side, tau = gd_rc(2 ** (k + 1), W_PD, WIRE_GD[k])
+        print(f"# gd{k}: tau {tau*1e9:.2f} ns")
+        print(f"XRG{k} w={W_RES:g} l={lr:g}")
+        if side is not None:
+            print(f"XCG{k} w={side:g} l={side:g}")
+    lr, side, tau = gd_rc(2, W_PD_RANGE, 3e-15, c_min=60e-15)
+    print(f"# gdr: tau {tau*1e9:.2f} ns")
+    print(f"XRGR w={W_RES:g} l={lr:g}")
+    print(f"XCGR w={side:g} l={side:g}")
 
 
 if __name__ == "__main__":
