@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid size test pytest signoff rotate clean
+.PHONY: all gmid size test pytest signoff rotate results clean
 
 all: gmid size
 
@@ -38,3 +38,7 @@ rotate:
 
 clean:
 	rm -rf build
+
+# the README's results table (docs/results.md) from the last whole sign-off run
+results:
+	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv docs/results.md "$(RUN)"
