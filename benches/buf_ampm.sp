@@ -2,17 +2,22 @@ buf: AM-to-PM from 25 to 150 mV pk, output swing, edge asymmetry with a 5 mV sta
 * Five buffers, each driven differentially by a sine of fc around the tank common mode vcm
 * through 50 ohm a side, each loaded with the sampler: amplitudes 25, 50, 100, 150 mV pk
 * differential (copies 1-4), and 25 mV pk with a 5 mV offset on stage 1's input pair (copy 5,
-* delvto on one input device). nb_buf from a bench stand-in: 50 uA into a diode-connected
-* nfet_01v8 w=2 l=1. Output phase is taken at the differential output's crossings against the
+* delvto on one input device). nb_buf from the bias block (cells/bias.spice, code 14). Output phase is taken at the differential output's crossings against the
 * source's own zero crossings (t = k/fc), averaged over 4 cycles after the coupling networks
 * have settled; ampm_deg = max - min over copies 1-4. p_mw: one buffer's supply power with its
 * sampler load (the five copies' mean).
 .include benches/lib/sampler.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc} vsup={vdd}
-* bias stand-in (outside the IP) and enables
-IB vdd nbb 50u
-XMB nbb nbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enables
+* nb_buf from the bias block itself (rtrim code 14, range_lo = 0), on its own supply
+VDDR vddr 0 {vdd}
+VR3 rt3 0 {vdd}
+VR2 rt2 0 {vdd}
+VR1 rt1 0 {vdd}
+VR0 rt0 0 0
+VRL rl 0 0
+XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi bias
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0

@@ -1,13 +1,19 @@
 buf: input loading of the tank at the carrier (.ac): conductance and capacitance
-* The buffer on, nb_buf from the bench stand-in (50 uA into a diode-connected nfet_01v8 w=2 l=1),
+* The buffer on, nb_buf from the bias block (cells/bias.spice, code 14),
 * its inputs driven differentially by an AC probe at the tank common mode vcm, outputs on the
 * sampler. Y = (i_p - i_n)/2 per volt differential: g_in_pct is Re(Y) against G = 2.75 mS.
 .include benches/lib/sampler.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc}
 VDD vdd 0 {vdd}
-IB vdd nbb 50u
-XMB nbb nbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nb_buf from the bias block itself (rtrim code 14, range_lo = 0), on its own supply
+VDDR vddr 0 {vdd}
+VR3 rt3 0 {vdd}
+VR2 rt2 0 {vdd}
+VR1 rt1 0 {vdd}
+VR0 rt0 0 0
+VRL rl 0 0
+XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi bias
 VEN en 0 {vdd}
 VENB enb 0 0
 VP tp 0 dc {vcm} ac 0.5

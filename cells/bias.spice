@@ -7,7 +7,8 @@
 *   nb_gm   gate of an NMOS mirror whose unit is nfet_01v8 w=4 l=0.5 carrying 5 I_ref = 50 uA
 *           at tt, code 14, range_lo = 0; range_lo = 1 scales the unit current by 32/45
 *           (the gm tail, 9 units a side = 0.45 mA, carried by the load diodes).
-*   nb_buf  gate of the contract mirror nfet_01v8 w=2 l=1 at 50 uA (tt, code 14).
+*   nb_buf  gate of the contract mirror nfet_01v8 w=2 l=1 at 50 uA at tt; its current is
+*           (vdd - Vgs)/R in res_high_po (every rtrim code), not the constant-gm copy.
 *   vcmi    gm-pair gate bias: Vgs of the pair + about 0.3 V of tail headroom.
 *   nb_load held at vss: the load diodes carry the gm tail and need no bias of their own.
 * The defining device M1 (pfet_01v8_lvt l=0.35) runs at the load diode's current density, diode
@@ -105,10 +106,12 @@ XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * range_lo = 1: a w=1.62 diode joins (4 -> 5.62), the tail falls to 32/45 like the load's fingers
 XNGX nb_gm nb_gm ngx vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.5 ad=0.47 as=0.47 pd=3.82 ps=3.82
 XNGS ngx range_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- nb_buf: cascoded copy of 5 I_ref, 50 uA at tt into the contract's reference device
-XMPB xb pg hb vdd sky130_fd_pr__pfet_01v8_lvt w=13.75 l=0.35 nf=5 ad=3.987 as=3.987 pd=30.4 ps=30.4
+* --- nb_buf: (vdd - Vgs)/R into the contract's reference device, R in res_high_po like the
+* buffer's CML loads, so the CML swing I x R_load follows vdd - Vgs (the CML headroom) and is
+* independent of the rtrim code and of the constant-gm current; 50 uA at tt. The w=2 l=1
+* diode runs at 25 uA/um, near its zero-temperature-coefficient Vgs (about 1.05 V at all corners)
 XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMCB nb_buf pcas xb vdd sky130_fd_pr__pfet_01v8_lvt w=13.75 l=0.35 nf=5 ad=3.987 as=3.987 pd=30.4 ps=30.4
+XRNB hb nb_buf vss sky130_fd_pr__res_high_po w=1 l=44.23
 XNB nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- vcmi: plain copy, 80 uA into a short diode at Vgs(pair) + 0.3 V; the current sets the
 * source impedance (about 4 kohm) that recharges the gm gates after en rises

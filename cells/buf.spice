@@ -1,15 +1,17 @@
 * buf: limiting output buffer of novtank: tank voltage in, rail-to-rail differential clock out.
 * Ports (in order): vdd vss tank_p tank_n nb_buf en enb out_p out_n
-*   nb_buf: gate of the bias's NMOS mirror (reference nfet_01v8 w=2 l=1 at 50 uA); 0 V when
-*   en = 0. en = 0: tails off, CMOS inputs and vm at vss, replica open, out_p/out_n low,
-*   no current. out_p follows tank_p (an even number of inversions).
+*   nb_buf: gate of the bias's NMOS mirror (reference nfet_01v8 w=2 l=1, 50 uA at tt); its
+*   current is (vdd - Vgs)/R in res_high_po (cells/bias.spice), so every tail's I x R_load swing
+*   follows vdd - Vgs and not the sheet resistance, the temperature or the rtrim code; 0 V when
+*   en = 0. en = 0: tails off, CMOS inputs parked at vss, first inverters' headers open and
+*   outputs pulled low, out_p/out_n low, no current. out_p follows tank_p.
 * Chain: input AC coupling (200 fF MIM, 27 kOhm res_high_po to vcmb; the tank CM runs 0.5 to
-*   1.2 V over corners) -> stage 1, linear resistively loaded NMOS pair (gain about 3, 400 uA)
-*   -> second AC coupling (100 fF, 20 kOhm to vcmb: removes stage 1's offset) -> six CML
-*   limiting stages (150 uA each) -> AC coupling (100 fF) into a CMOS inverter per side, biased
-*   at a replica inverter's switching point through 40 kOhm (parked low by enb) -> inverter
-*   taper, fan-out 3, into the sampler load. vcmb is stage 1's own output common mode,
-*   averaged by two 20 kOhm resistors.
+*   1.8 V over corners and wake) -> stage 1, linear resistively loaded NMOS pair (gain about 3,
+*   400 uA) -> second AC coupling (100 fF, 20 kOhm to vcmb: removes stage 1's offset) -> six
+*   CML limiting stages (150 uA each) -> AC coupling (100 fF) into a CMOS inverter per side,
+*   self-biased at its own switching point by 20 kOhm from its output (bias loop time constant
+*   Rf*C/(1 + A), no replica) -> inverter taper, fan-out 3, into the sampler load. vcmb is
+*   stage 1's own output common mode, averaged by two 20 kOhm resistors.
 * Budget (architecture sections 5 and 6): AM-to-PM <= 1 deg from 25 to 150 mV pk differential
 *   at 1.25 and 1.0625 GHz; input coupling loss <= 1 % of G = 2.75 mS; CML about 2.7 mW, CMOS
 *   drivers and sampler about 2.0 mW at tt; power-down current in the budget's 2 uA.
@@ -69,38 +71,38 @@ XM7N d7p d6n s7 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.24
 XT7 s7 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRL7P vdd d7p vss sky130_fd_pr__res_high_po w=1 l=8.05
 XRL7N vdd d7n vss sky130_fd_pr__res_high_po w=1 l=8.05
-* coupling into the CMOS inverters, 100 fF
-XC3P d7p i1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XC3N d7n i1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* replica inverter (input = output), a copy of the first inverters: vm is their switching point,
-* the bias of their AC-coupled inputs; header XRPS (gate enb) opens in power-down, vm falls to vss
-XRPN vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRPP vm vm vrh vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRPS vrh enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* side p: first inverter, input biased at vm through 40 kOhm, parked at vss when en = 0
-XI1NP o1p i1p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI1PP o1p i1p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRFP vm i1p vss sky130_fd_pr__res_high_po w=0.35 l=41.97
+* coupling into the self-biased CMOS inverters, 100 fF (about 8 x the first inverter's gate); side p takes d7n (three inversions follow)
+XC3P d7n i1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC3N d7p i1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* side p: first inverter self-biased at its own switching point by 20 kOhm from its output (no
+* replica, no slow bias line: the bias loop settles in RC/(1 + A)). Low-Vt devices: at ss_cold
+* Vtn + |Vtp| of the regular devices (0.71 + 0.93 V) exceeds vdd = 1.62 V, so a regular inverter
+* at its switching point is subthreshold and has no gain at the carrier (lvt: 0.64 + 0.59 V).
+* pfet_01v8_lvt needs L >= 0.35: w 3 for about the NMOS's current. PMOS header XH1P (gate enb)
+* and output pull-down XQP open the loop in power-down, XZP parks the input at vss: no current
+XI1NP o1p i1p vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1PP o1p i1p h1p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XH1P h1p enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRFP o1p i1p vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XZP i1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* side p: taper, fan-out 3, into the sampler
-XI2NP o2p o1p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI2PP o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XI3NP o3p o2p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XI3PP o3p o2p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XI4NP out_p o3p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XI4PP out_p o3p vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* side n: first inverter, input biased at vm through 40 kOhm, parked at vss when en = 0
-XI1NN o1n i1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI1PN o1n i1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRFN vm i1n vss sky130_fd_pr__res_high_po w=0.35 l=41.97
+XQP o1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* side p: taper, fan-out 3, into the sampler; the second inverter in low-Vt devices as well, as
+* its input (the first inverter's output) is not rail to rail at ss_cold
+XI2NP o2p o1p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI2PP o2p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI3NP out_p o2p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI3PP out_p o2p vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* side n: the same
+XI1NN o1n i1n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1PN o1n i1n h1n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XH1N h1n enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRFN o1n i1n vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XZN i1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* side n: taper, fan-out 3, into the sampler
-XI2NN o2n o1n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI2PN o2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XI3NN o3n o2n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XI3PN o3n o2n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XI4NN out_n o3n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XI4PN out_n o3n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XQN o1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2NN o2n o1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI2PN o2n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI3NN out_n o2n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XI3PN out_n o2n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * estimated wire load: tank taps, bias and enable lines, outputs to the sampler
 CWTP tank_p vss 10f
 CWTN tank_n vss 10f

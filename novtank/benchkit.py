@@ -77,29 +77,33 @@ class Bench:
 
         ct, rt, c, n = joint_search(cov_at, centre)
         self.cov_ac = cov_at
+        self.centre = centre
         sys.stderr.write(f"trim: centre ctrim {centre}, chose ctrim {ct} rtrim {rt}, "
                          f".ac coverage {c:.2f} deg after {n} points in {self.runs} runs\n")
         return ct, rt, c, centre
 
     def confirmed(self, ct, rt, make_decks, coverage):
         """Run the transients of the chosen codes and confirm the coverage there (the .ac
-        search sees no large-signal effect). Where the transient's coverage lies outside the
-        band, rtrim moves once, to the code whose .ac coverage plus the measured offset is
-        nearest the target, and the transients run again. make_decks(rt) gives the decks,
-        coverage(waveforms) the transient's coverage. Returns (rt, waveforms, coverage,
-        passes); at most two passes."""
+        search sees no large-signal effect, such as the buffer's AM-to-PM at a small tank
+        amplitude). Where the transient's coverage lies outside the band, the joint search runs
+        again on the .ac surface with the target and band moved by the measured offset
+        (transient minus .ac), and the transients run again. make_decks(ct, rt) gives the
+        decks, coverage(waveforms) the transient's coverage. Returns (ct, rt, waveforms,
+        coverage, passes); at most two passes."""
         for attempt in (1, 2):
-            w = self.transients(make_decks(rt))
+            w = self.transients(make_decks(ct, rt))
             cov_t = coverage(w)
             if BAND[0] <= cov_t <= BAND[1] or attempt == 2:
-                return rt, w, cov_t, attempt
+                return ct, rt, w, cov_t, attempt
             off = cov_t - self.cov_ac(ct, rt)
-            new = min(range(16), key=lambda r: abs(self.cov_ac(ct, r) + off - TARGET))
-            sys.stderr.write(f"trim: transient coverage {cov_t:.2f} deg at rtrim {rt}; "
-                             f"moving to rtrim {new}\n")
-            if new == rt:
-                return rt, w, cov_t, attempt
-            rt = new
+            nct, nrt, _, _ = joint_search(self.cov_ac, self.centre, target=TARGET - off,
+                                          band=(BAND[0] - off, BAND[1] - off))
+            sys.stderr.write(f"trim: transient coverage {cov_t:.2f} deg at ctrim {ct} rtrim "
+                             f"{rt}, {off:+.2f} deg from the .ac; moving to ctrim {nct} "
+                             f"rtrim {nrt}\n")
+            if (nct, nrt) == (ct, rt):
+                return ct, rt, w, cov_t, attempt
+            ct, rt = nct, nrt
 
     # ---- transients ----
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):

@@ -33,7 +33,7 @@ def main():
         for i, c in enumerate(CODES[3 * k: 3 * k + 3]):
             ends[c] = (f"q{k}", (i + 1) * HOLD)
 
-    def decks(rt):
+    def decks(ct, rt):
         out = []
         for k in range(4):
             codes = CODES[3 * k: 3 * k + 3]
@@ -44,7 +44,7 @@ def main():
     def coverage(ws):
         return ph.step_deg(delay(ws["q0"], b.f, ends[0][1]), delay(ws["q0"], b.f, ends[63][1]))
 
-    rt, ws, _, passes = b.confirmed(ct, rt, decks, coverage)
+    ct, rt, ws, _, passes = b.confirmed(ct, rt, decks, coverage)
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("trim_passes", passes)

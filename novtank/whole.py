@@ -5,7 +5,7 @@ Four transients run side by side (one ngspice thread each):
   c0, c32, c63: the code held from the operating point with en high, the fully recovered state.
 Prints, as 'name = number' for signoff: ctrim_code, rtrim_code, ctrim_centre, cov_ac_deg (the
 search's .ac coverage at the codes chosen), trim_passes (1, or 2 where the transient's
-coverage moved rtrim once), ipd_ua, wake_ns (until the phase stays within 2 deg of the recovered
+coverage moved the trim codes once), ipd_ua, wake_ns (until the phase stays within 2 deg of the recovered
 code-0 phase), wake_drift_deg (code-0 phase at the end of the wake record minus the recovered
 one), cov_deg (recovered code 63 minus recovered code 0), cov_wake_deg (the same inside the wake
 record), settle_cycles, swing_pct (worst output of codes 0, 32, 63), p_mw (code 32),
@@ -39,7 +39,7 @@ def main():
     ct, rt, cov_ac, centre = b.trim()
     f = b.f
 
-    def decks(rt):
+    def decks(ct, rt):
         out = [b.tran_deck("wake", [(0.0, 0), (T_63, 63)], T_WEND, ct, rt, en_rise=T_EN)]
         for code in (0, 32, 63):
             out.append(b.tran_deck(f"c{code}", [(0.0, code)], T_HOLD, ct, rt))
@@ -48,7 +48,7 @@ def main():
     def coverage(w):
         return ph.step_deg(delay(w["c0"], f, T_HOLD), delay(w["c63"], f, T_HOLD))
 
-    rt, w, _, passes = b.confirmed(ct, rt, decks, coverage)
+    ct, rt, w, _, passes = b.confirmed(ct, rt, decks, coverage)
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("ctrim_centre", centre)

@@ -13,8 +13,9 @@ Derivation (architecture sections 3 to 5, gm/ID tables from sizing/gmid.py, typi
   switches (one per level, equal size, so it is the same at every code).
 - Output copies (pfet_01v8_lvt L 0.35, fingers of W_ref; nb_gm and nb_buf cascoded at the
   density of MK) carry nb_gm 5 I_ref (50 uA into nfet_01v8 w=4 l=0.5; the gm tail is 9 units a
-  side = 45 I_ref, the load's 45 fingers), nb_buf 5 I_ref (50 uA into the contract's nfet_01v8
-  w=2 l=1), vcmi about 8 I_ref (into an nfet_01v8 L 0.15 diode at Vgs_pair + 0.30 V).
+  side = 45 I_ref, the load's 45 fingers), vcmi about 8 I_ref (into an nfet_01v8 L 0.15 diode at Vgs_pair + 0.30 V).
+- nb_buf is not a copy of I_ref: a res_high_po from the header to the contract diode (nfet_01v8
+  w=2 l=1) sets (vdd - Vgs)/R, 50 uA at tt, so the buffer's CML swing is constant in R and code.
 - range_lo adds a w=1.62 diode beside the w=4 nb_gm diode: tail x32/45, as the load's fingers.
 """
 import math
@@ -27,6 +28,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gmid_lookup import Table, width_for  # noqa: E402
 
 I_REF = 10e-6
+I_BUF = 50e-6                         # nb_buf unit current at tt (contract device w=2 l=1)
+VDD_TT, V_HDR = 1.8, 0.015            # supply at tt; drop of the w=10 header at 50 uA
 # load diode: 3.9 mS at 0.45 mA is gm/ID 8.67, but the diode's conductance is gm + gds and the
 # tt run of benches/bias_trim.sp read 2.21 mS (code 14) at 0.88 mA with gm/ID 8.7: the design
 # gm/ID is 8.67 * (1.95/0.9) / (2.21/0.88) = 7.5, so the conductance lands on 1.95 mS at 0.9 mA
@@ -88,10 +91,15 @@ def main():
     # core NMOS mirror: contract device form, 10 uA in w=2 l=1 (gm/ID about 10)
     print("XM3 w=2 l=1")
     print("XM4 w=2 l=1")
-    # nb_gm and nb_buf copies: 5 fingers each (50 uA), cascoded so Vsd = Vsg1 as in M1
-    for name in ("G", "B"):
-        print(f"XMP{name} w={fmt(5 * w_ref)} l=0.35 nf=5")
-        print(f"XMC{name} w={fmt(5 * w_k)} l=0.35 nf=5")
+    # nb_gm copy: 5 fingers (50 uA), cascoded so Vsd = Vsg1 as in M1
+    print(f"XMPG w={fmt(5 * w_ref)} l=0.35 nf=5")
+    print(f"XMCG w={fmt(5 * w_k)} l=0.35 nf=5")
+    # nb_buf: (vdd - V_header - Vgs)/R into the contract diode nfet_01v8 w=2 l=1 at 50 uA (tt);
+    # res_high_po w=1 as the buffer's CML loads, so I x R_load does not depend on the sheet
+    # resistance, its temperature coefficient or the rtrim code
+    vgs_nb = vgs_at_density(n1, I_BUF / 2.0)
+    r_nb = (VDD_TT - V_HDR - vgs_nb) / I_BUF
+    print(f"XRNB w=1 l={fmt(res_len(r_nb, 1.0))}")
     # vcmi copy: plain, 7 fingers; Vsd exceeds Vsg1 by about 0.6 V at tt, so about 80 uA
     print(f"XMPV w={fmt(7 * w_ref)} l=0.35 nf=7")
     # nb_gm diode: unit device of the tail mirror

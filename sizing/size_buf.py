@@ -3,10 +3,10 @@
 
 Budgets (architecture sections 5 and 6, R3, R7): input AC-coupled (about 200 fF MIM, >= 20 kOhm
 res_high_po to vcmb), input coupling loss <= 1 % of G = 2.75 mS; a linear first stage, a second
-AC coupling that removes its offset, two CML limiting stages, an AC-coupled self-biased CMOS
-inverter and an inverter taper driving benches/lib/sampler.spice (about 50 fF a side + wire).
+AC coupling that removes its offset, six CML limiting stages, an AC-coupled CMOS inverter
+self-biased by a feedback resistor, and an inverter taper driving benches/lib/sampler.spice (about 50 fF a side + wire).
 CML about 2.7 mW at tt (here 1.3 mA = 2.3 mW), CMOS about 2.0 mW. Tails from nb_buf: N copies
-of 50 uA as one nfet_01v8 of w = 2N um, l = 1 um (the mirror contract).
+of the unit ((vdd - Vgs)/R in res_high_po from cells/bias.spice, 50 uA at tt) as one nfet_01v8 of w = 2N um, l = 1 um (the mirror contract).
 Resistors: res_high_po R = 345.83/(w + 0.155) + 325*(l + 0.247)/w ohm (kit model at tt, w in um).
 Prints one line per sized device: INSTANCE key=value ...
 """
@@ -75,10 +75,12 @@ def main():
     for st in ("2", "3", "4", "5", "6", "7"):
         out += [f"XM{st}P w={w2:g} l=0.15", f"XM{st}N w={w2:g} l=0.15", f"XT{st} w=6 l=1",
                 f"XRL{st}P w=1 l={l2:g}", f"XRL{st}N w=1 l={l2:g}"]
-    # third coupling to the self-biased inverters: 100 fF
-    out += [f"XC3P w={s2:g} l={s2:g}", f"XC3N w={s2:g} l={s2:g}"]
+    # coupling to the self-biased inverters: 100 fF, about 8 times the first inverter's input
+    # capacitance (coupling ratio about 0.88)
+    s3 = mim_side(100e-15)
+    out += [f"XC3P w={s3:g} l={s3:g}", f"XC3N w={s3:g} l={s3:g}"]
     # inverter taper: load 50 fF sampler + 10 fF wire, fan-out 3, PMOS twice the NMOS width;
-    # input capacitance per um from the tables at VGS = 0.9 V
+    # input capacitance per um from the tables at VGS = 0.9 V; three inverters a side
     cg = n15.at_vgs(0.9)["cgg_per_um"] + 2 * p15.at_vgs(0.9)["cgg_per_um"]
     cload = 60e-15
     wn = []
@@ -86,23 +88,35 @@ def main():
     for _ in range(3):
         c = c / 3
         wn.append(max(0.42, round(c / cg * 2) / 2 if c / cg > 1 else round(c / cg, 2)))
-    wn4, wn3, wn2 = wn
-    wn1 = wn2
-    for nm, w in (("4", wn4), ("3", wn3), ("2", wn2), ("1", wn1)):
-        for side in ("P", "N"):
-            out += [f"XI{nm}N{side} w={w:g} l=0.15", f"XI{nm}P{side} w={2*w:g} l=0.15"]
-    # replica inverter (input tied to output), a copy of the first inverters with a wide PMOS
-    # header (gate enb: in power-down it opens and the replica's NMOS pulls vm to vss): its
-    # switching point vm biases the AC-coupled inputs at the first inverters' own trip point
-    # whatever the amplitude. A half-width replica sat 0.1 to 0.2 V off at ss_cold (narrow-width
-    # threshold shift), hence a full copy.
-    out += [f"XRPN w={wn1:g} l=0.15", f"XRPP w={2*wn1:g} l=0.15", "XRPS w=4 l=0.15"]
-    # linear bias resistors vm -> inputs (a transmission gate rectified the 0.5 V pp swing and
-    # moved the input's mean 0.1 V off vm at ss_cold): 40 kOhm, corner 40 MHz with 100 fF;
-    # park switch pulls each input to vss in power-down (vm is at vss then: no current)
-    lf = res_l(40000, 0.35)
+    wn3, wn2, _ = wn
     for side in ("P", "N"):
-        out += [f"XRF{side} w=0.35 l={lf:g}", f"XZ{side} w=0.42 l=0.15"]
+        out += [f"XI3N{side} w={wn3:g} l=0.15", f"XI3P{side} w={2*wn3:g} l=0.15"]
+    # second inverter in low-Vt devices: its input (the first inverter's output) is not rail to
+    # rail at ss_cold (regular devices there: output low stuck at 0.22 V, swing 89 %);
+    # pfet_01v8_lvt at L 0.35 three times the NMOS width, as in the first inverter
+    for side in ("P", "N"):
+        out += [f"XI2N{side} w={wn2:g} l=0.15", f"XI2P{side} w={3*wn2:g} l=0.35"]
+    # first inverter self-biased by a feedback resistor from its output: the input sits at the
+    # inverter's own switching point, and the bias loop's time constant is Rf*C/(1 + A) (about
+    # 0.2 ns) instead of an AC coupling's R*C; 20 kOhm keeps the fed-back square wave (0.9 V
+    # through 20 kOhm into about 115 fF over half a period: +-0.08 V) well below the CML swing.
+    # From power-down (input parked at vss) the output at vdd charges the input to the
+    # switching point in about 0.6*Rf*C = 1.4 ns. Header XH1 (w 8) and pull-down XQ (gate enb)
+    # open the loop in power-down.
+    # First inverter in low-Vt devices: at ss_cold the regular devices' Vtn + |Vtp| (0.71 + 0.93
+    # V at 1 uA/um, tables) exceeds vdd = 1.62 V, so a regular inverter held at its switching
+    # point is subthreshold and has no gain at the carrier; nfet_01v8_lvt + pfet_01v8_lvt sum to
+    # 1.23 V. PMOS (L 0.35) about 3 x the NMOS width for equal current at 0.8 V (ss_cold table:
+    # 24.4 against 8.3 uA/um). Header w 8 (twice the PMOS's drive).
+    nl = Table("nfet_01v8_lvt", 0.15, "ss_cold").at_vgs(0.8)["id_per_um"]
+    pl = Table("pfet_01v8_lvt", 0.35, "ss_cold").at_vgs(0.8)["id_per_um"]
+    wn1 = 1.0
+    wp1 = round(wn1 * nl / pl)
+    lf = res_l(20000, 0.35)
+    for side in ("P", "N"):
+        out += [f"XI1N{side} w={wn1:g} l=0.15", f"XI1P{side} w={wp1:g} l=0.35",
+                f"XRF{side} w=0.35 l={lf:g}", f"XZ{side} w=0.42 l=0.15",
+                f"XQ{side} w=0.42 l=0.15", f"XH1{side} w=8 l=0.15"]
     for line in out:
         print(line)
 

@@ -1,42 +1,52 @@
-"""The transient confirmation of the trim choice moves rtrim once, by the measured offset."""
+"""The transient confirmation of the trim choice searches again once, with the target moved by
+the measured offset between the transient and the .ac."""
 from novtank.benchkit import Bench
 
 
 def fake_bench(cov_ac, cov_tran):
     b = Bench.__new__(Bench)
     b.cov_ac = cov_ac
+    b.centre = 3
     b.calls = []
 
     def transients(decks):
         b.calls.append(decks)
-        return {"rt": decks}
+        return {"codes": decks}
     b.transients = transients
-    return b, (lambda rt: rt), (lambda w: cov_tran(w["rt"]))
+    return b, (lambda ct, rt: (ct, rt)), (lambda w: cov_tran(*w["codes"]))
 
 
-def row(rt):
-    return 100.0 - 2.0 * rt  # .ac coverage falls 2 deg a code
+def row(ct, rt):
+    # .ac coverage: falls 1 deg an rtrim code, and 3 deg a ctrim code off the centre (3)
+    return 100.0 - 1.0 * rt - 3.0 * abs(ct - 3)
 
 
 def test_in_band_at_first_pass():
-    b, decks, cov = fake_bench(lambda ct, rt: row(rt), lambda rt: row(rt) + 0.2)
-    rt, w, c, passes = b.confirmed(3, 6, decks, cov)
-    assert (rt, passes) == (6, 1) and len(b.calls) == 1
+    b, decks, cov = fake_bench(row, lambda ct, rt: row(ct, rt) + 0.2)
+    ct, rt, w, c, passes = b.confirmed(3, 12, decks, cov)
+    assert (ct, rt, passes) == (3, 12, 1) and len(b.calls) == 1
 
 
 def test_moves_by_the_offset_in_either_direction():
-    # the transient reads 3 deg above the .ac: from rtrim 6 (.ac 88) to 8 (.ac 84 + 3 = 87)
-    # or 7 (.ac 86 + 3 = 89): 7.5 is the exact point, the nearer to 88 wins
-    b, decks, cov = fake_bench(lambda ct, rt: row(rt), lambda rt: row(rt) + 3.0)
-    rt, w, c, passes = b.confirmed(3, 6, decks, cov)
-    assert passes == 2 and rt in (7, 8) and abs(c - 88.0) <= 1.0
-    # 3 deg below
-    b, decks, cov = fake_bench(lambda ct, rt: row(rt), lambda rt: row(rt) - 3.0)
-    rt, w, c, passes = b.confirmed(3, 6, decks, cov)
-    assert passes == 2 and rt in (4, 5) and abs(c - 88.0) <= 1.0
+    # the transient reads 3 deg above the .ac: .ac 85 is needed, rtrim 15 at the centre
+    b, decks, cov = fake_bench(row, lambda ct, rt: row(ct, rt) + 3.0)
+    ct, rt, w, c, passes = b.confirmed(3, 12, decks, cov)
+    assert (ct, rt, passes, c) == (3, 15, 2, 88.0)
+    # 3 deg below: .ac 91, rtrim 9
+    b, decks, cov = fake_bench(row, lambda ct, rt: row(ct, rt) - 3.0)
+    ct, rt, w, c, passes = b.confirmed(3, 12, decks, cov)
+    assert (ct, rt, passes, c) == (3, 9, 2, 88.0)
+
+
+def test_moves_ctrim_off_centre_when_rtrim_runs_out():
+    # 10 deg above: .ac 78 is needed, out of reach at the centre (85 at rtrim 15) and one or
+    # two codes off it (82, 79 at rtrim 15); three codes off, rtrim 13 gives 78
+    b, decks, cov = fake_bench(row, lambda ct, rt: row(ct, rt) + 10.0)
+    ct, rt, w, c, passes = b.confirmed(3, 12, decks, cov)
+    assert passes == 2 and abs(ct - 3) == 3 and rt == 13 and c == 88.0
 
 
 def test_at_most_two_passes():
-    b, decks, cov = fake_bench(lambda ct, rt: row(rt), lambda rt: 50.0)
-    rt, w, c, passes = b.confirmed(3, 6, decks, cov)
+    b, decks, cov = fake_bench(row, lambda ct, rt: 50.0)
+    ct, rt, w, c, passes = b.confirmed(3, 12, decks, cov)
     assert passes == 2 and len(b.calls) == 2 and c == 50.0
