@@ -72,11 +72,32 @@ name the bench and corner that showed them; "schematic" throughout.
 - **Buffer outputs stuck at ss_cold.** A half-width replica inverter sat 0.1 to 0.2 V off the real
   inverter's trip point, and a transmission-gate bias path rectified the input. Fix: full-size
   replica, linear 40 kOhm res_high_po bias path.
-- **Off plates pushed negative at wake.** In power-down the diode load pulls the tank to vdd; at
-  wake the common mode falls and the floating plates of the off units go to about -0.38 V and
-  recover only by leakage: bank_wake shows 4 to 6 deg of code-0 phase error after 40 ns, the
-  whole bench at tt 15.7 deg (1.25 GHz range) 45 ns after en. A res_high_po bleed per plate
-  fixed the drift but cost too much loss and off capacitance.
+- **Off plates pushed negative at wake (second review, case 1).** In power-down the diode load
+  pulls the tank to vdd; at wake the common mode falls and the floating plates of the off units
+  go to about -0.38 V and recover only by leakage: bank_wake showed 4 to 6 deg of code-0 phase
+  error after 40 ns, the whole bench at tt 15.7 deg (1.25 GHz range) 45 ns after en. A
+  res_high_po bleed per plate fixed the drift but cost too much loss and off capacitance; an
+  always-on long NMOS would add about 40 uS a plate of channel capacitance loss (calc). Fix:
+  ctl holds every bank, ctrim and range unit on (plates at vss) through power-down and about
+  18 ns after en rises (14 ns ff_hot, 27 ns ss_cold), so the plates sit at rest while the
+  common mode falls; whole tt: wake 24 ns, 0.13 deg from the recovered phase.
+- **Channel charge left on the plates at unit turn-off.** The pull-downs shared the switch's
+  gate, so the switch's channel charge (about 16 fC) stayed on the plates. Fix: the pull-downs'
+  gate follows the switch's through 50 kOhm, so they turn off after it.
+- **Hold delay longer than designed** (21.9 ns against 16 ns at tt): the RC estimate left out the
+  inverter's switching point. Fix: a calibration factor in size_ctl.py and a shorter resistor.
+- **Load and gm junctions overcounted.** Multi-finger drains were estimated as 0.29 W; now
+  counted per diffusion strip.
+- **No buffer output at ss_cold in the whole circuit.** Vtn + |Vtp| of the regular devices
+  (0.71 + 0.93 V) exceeds vdd = 1.62 V at ss_cold, so an inverter held at its switching point
+  is subthreshold and has no gain at 1.25 GHz. Fix: the first two inverters in low-Vt devices;
+  whole ss_cold: swing 106.7 %.
+- **Buffer bias settling after wake.** The CMOS inverters' AC-coupled replica bias (40 kOhm,
+  100 fF) took many ns to settle with the signal present: a code held 12 ns from the operating
+  point read up to 22 deg off at the output while the tank was within 2.8 deg (tt, 1.0625 GHz).
+  Fix: inverters self-biased by 20 kOhm feedback; buf_wake tt: 8 ns.
+- **Buffer tail current followed the rtrim code.** nb_buf was a copy of the constant-gm current
+  (x0.49 at rtrim 0). Fix: (vdd - Vgs)/R in res_high_po, the same at every rtrim code.
 
 ## Integration
 - **Whole-circuit transient too slow.** 108 ns at a 2 ps step took about 20 minutes (about 20 ms
@@ -86,4 +107,12 @@ name the bench and corner that showed them; "schematic" throughout.
   carrier at the output, and the phase tracker raised an error. Fix: such a cycle counts as not
   settled.
 - **Tank centred at ctrim code 0 at tt.** The fixed capacitance overruns its budget: the load and
-  gm drains give about 123 fF differential against 20 fF, and the off bank 63 x 3.74 fF.
+  gm drains give about 123 fF differential against 20 fF, and the off bank 63 x 3.74 fF. Partly
+  fixed: the 130 fF centring MIM removed and the drain junctions counted per strip; the centre is
+  at ctrim 5 at tt (design point 7). The load diodes (pfet_01v8_lvt, L 0.35, gm/ID 8.7) still
+  carry about 87 fF; regular PMOS at L 0.15 would save about 70 fF but puts the tank common mode
+  near 0.5 V at ss_cold, under its 0.7 V floor.
+- **Trim codes from the .ac missed on the transient.** At ss_cold the transient's coverage was
+  about 5 deg wider than the .ac's (code 63's tank amplitude is small there, and the buffer's
+  AM-to-PM adds delay). Fix: the transients confirm the choice, and where they miss the band the
+  joint search runs again with the target moved by the measured offset.
