@@ -20,7 +20,7 @@ Vdd vdd 0 {vdd}
 Vlo lo 0 0
 Vq0 lq0 0 pwl(0 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n {vdd})
 Vq1 lq1 0 pwl(0 0 12n 0 12.05n {vdd})
-Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9 - range_lo*0.1875e9} tr2080=50p t0=0
+Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080=50p t0=0
 Xppf clk_p clk_n 0 i_p q_p i_n q_n 0 ppf
 Xmux vdd 0 i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
 Xdq1 lq1 pq1 vdd 0 pindrv

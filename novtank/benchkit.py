@@ -82,17 +82,21 @@ class Bench:
                          f".ac coverage {c:.2f} deg after {n} points in {self.runs} runs\n")
         return ct, rt, c, centre
 
-    def confirmed(self, ct, rt, make_decks, coverage):
-        """Run the transients of the chosen codes and confirm the coverage there (the .ac
-        search sees no large-signal effect, such as the buffer's AM-to-PM at a small tank
-        amplitude). Where the transient's coverage lies outside the band, the joint search runs
-        again on the .ac surface with the target and band moved by the measured offset
-        (transient minus .ac), and the transients run again. make_decks(ct, rt) gives the
-        decks, coverage(waveforms) the transient's coverage. Returns (ct, rt, waveforms,
-        coverage, passes); at most two passes."""
+    def coverage(self, w, hold):
+        """Transient coverage: code 63's delay minus code 0's, each over its last cycles."""
+        return ph.step_deg(delay(w["c0"], self.f, hold), delay(w["c63"], self.f, hold))
+
+    def confirmed(self, ct, rt, hold):
+        """Confirm the .ac choice on transients: codes 0 and 63 each held for hold from the
+        operating point (the .ac search sees no large-signal effect, such as the buffer's
+        AM-to-PM at a small tank amplitude). Where the transient's coverage lies outside the
+        band, the joint search runs again on the .ac surface with the target and band moved by
+        the measured offset (transient minus .ac), and the transients run again. Returns (ct,
+        rt, waveforms of c0 and c63, coverage, passes); at most two passes."""
         for attempt in (1, 2):
-            w = self.transients(make_decks(ct, rt))
-            cov_t = coverage(w)
+            w = self.transients([self.tran_deck(f"c{code}", [(0.0, code)], hold, ct, rt)
+                                 for code in (0, 63)])
+            cov_t = self.coverage(w, hold)
             if BAND[0] <= cov_t <= BAND[1] or attempt == 2:
                 return ct, rt, w, cov_t, attempt
             off = cov_t - self.cov_ac(ct, rt)

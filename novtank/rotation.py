@@ -33,18 +33,13 @@ def main():
         for i, c in enumerate(CODES[3 * k: 3 * k + 3]):
             ends[c] = (f"q{k}", (i + 1) * HOLD)
 
-    def decks(ct, rt):
-        out = []
-        for k in range(4):
-            codes = CODES[3 * k: 3 * k + 3]
-            sched = [(i * HOLD, c) for i, c in enumerate(codes)]
-            out.append(b.tran_deck(f"q{k}", sched, len(codes) * HOLD, ct, rt))
-        return out
-
-    def coverage(ws):
-        return ph.step_deg(delay(ws["q0"], b.f, ends[0][1]), delay(ws["q0"], b.f, ends[63][1]))
-
-    ct, rt, ws, _, passes = b.confirmed(ct, rt, decks, coverage)
+    ct, rt, _, _, passes = b.confirmed(ct, rt, HOLD)
+    decks = []
+    for k in range(4):
+        codes = CODES[3 * k: 3 * k + 3]
+        sched = [(i * HOLD, c) for i, c in enumerate(codes)]
+        decks.append(b.tran_deck(f"q{k}", sched, len(codes) * HOLD, ct, rt))
+    ws = b.transients(decks)
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("trim_passes", passes)

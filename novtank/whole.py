@@ -1,8 +1,10 @@
 """Command bench `whole`: the trim search, then transients of the trimmed circuit.
 
-Four transients run side by side (one ngspice thread each):
-  wake:  disabled, en rises (code 0), then code 0 -> 63 (all six bits at once);
-  c0, c32, c63: the code held from the operating point with en high, the fully recovered state.
+Transients, side by side where they can be (one ngspice thread each):
+  c0, c63: the code held from the operating point with en high, the fully recovered state;
+         they confirm the trim choice (coverage in the band) or move it once;
+  then wake: disabled, en rises (code 0), then code 0 -> 63 (all six bits at once);
+  and c32: code 32 held from the operating point.
 Prints, as 'name = number' for signoff: ctrim_code, rtrim_code, ctrim_centre, cov_ac_deg (the
 search's .ac coverage at the codes chosen), trim_passes (1, or 2 where the transient's
 coverage moved the trim codes once), ipd_ua, wake_ns (until the phase stays within 2 deg of the recovered
@@ -23,8 +25,8 @@ from .spice import SimError
 
 NS = 1e-9
 T_EN = 3 * NS       # en rises
-T_63 = 48 * NS      # code 0 -> 63
-T_WEND = 60 * NS
+T_63 = 45 * NS      # code 0 -> 63
+T_WEND = 56 * NS
 T_HOLD = 12 * NS    # the held codes
 TOL_DEG = 2.0
 
@@ -39,16 +41,10 @@ def main():
     ct, rt, cov_ac, centre = b.trim()
     f = b.f
 
-    def decks(ct, rt):
-        out = [b.tran_deck("wake", [(0.0, 0), (T_63, 63)], T_WEND, ct, rt, en_rise=T_EN)]
-        for code in (0, 32, 63):
-            out.append(b.tran_deck(f"c{code}", [(0.0, code)], T_HOLD, ct, rt))
-        return out
-
-    def coverage(w):
-        return ph.step_deg(delay(w["c0"], f, T_HOLD), delay(w["c63"], f, T_HOLD))
-
-    ct, rt, w, _, passes = b.confirmed(ct, rt, decks, coverage)
+    ct, rt, w, _, passes = b.confirmed(ct, rt, T_HOLD)
+    w.update(b.transients([
+        b.tran_deck("wake", [(0.0, 0), (T_63, 63)], T_WEND, ct, rt, en_rise=T_EN),
+        b.tran_deck("c32", [(0.0, 32)], T_HOLD, ct, rt)]))
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("ctrim_centre", centre)
