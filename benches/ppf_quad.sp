@@ -1,7 +1,7 @@
 ppf quadrature, amplitude balance and loss at the carrier (reference source, qmux load)
 * The reference source (50 ohm a side, 0.8 V pp differential, 50 ps edges) drives the ppf;
 * the ppf drives the real quadrant mux (code 0 from the real ctl, pins from kit inverters) and,
-* through it, a model of the gm input (60 fF MIM per side). vcmp is tied to vss as at the top.
+* through it, the real gm input (gm, bias, load, coil). vcmp is tied to vss as at the top.
 * Figures, on the fundamentals at fclk (Hann-windowed DFT over 8 whole cycles after 4 ns, which
 * rejects the slow settling of the coupling capacitors):
 *   quad_err_deg  (phase(i) - phase(q)) - 90, signed, i = i_p - i_n, q = q_p - q_n
@@ -16,6 +16,7 @@ ppf quadrature, amplitude balance and loss at the carrier (reference source, qmu
 .csparam fclk={fclk}
 .include benches/lib/refclk.spice
 .include benches/lib/pindrv.spice
+.include benches/lib/coil.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
 Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080=50p t0=0
@@ -28,9 +29,19 @@ Xdlo lo plo vdd 0 pindrv
 Xdhi vdd pen vdd 0 pindrv
 Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
-* gm input model: 60 fF MIM per side
-XCG1 mx_p 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-XCG2 mx_n 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+* the mux's real load: the gm cell with its bias at rtrim 14, the load and the coil, the tank
+* tuned near the carrier by a fixed MIM (the dummy mux inside qmux carries a replica of it)
+Vl vddl vdd 0
+Xd3 vdd rt3 vdd 0 pindrv
+Xd4 vdd rt2 vdd 0 pindrv
+Xd5 vdd rt1 vdd 0 pindrv
+Xd6 lo rt0 vdd 0 pindrv
+Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo nbg nbl nbb vcmi bias
+XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
+Xl vddl 0 tp tn nbl plo pen enb load
+Xc tp tn 0 coil fc={fclk}
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
 .tran 1p {4n + 8/fclk + 20p}
 .control
