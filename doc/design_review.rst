@@ -20,9 +20,15 @@ drifts. Turning units off also leaves the switch's channel charge on the plates.
 It held: benches/bank_wake.sp (bank alone, code 0, tank common mode falling 1.3 to 0.8 V) shows
 the plates at about -0.38 V and 4 to 6 deg of code-0 phase error 40 ns later at every corner;
 the whole-circuit bench at tt shows 15.7 deg (1.25 GHz range) and 7.8 deg (1.0625 GHz range)
-between the code-0 phase 45 ns after en rises and the fully recovered phase. The whole bench now
-measures wake against the fully recovered state (the code held from the operating point), and
-prints the difference as wake_drift_deg.
+between the code-0 phase 45 ns after en rises and the fully recovered phase.
+
+Fixed: ctl now holds every bank, ctrim and range unit on (plates pulled to vss) through
+power-down and for about 18 ns after en rises (14 ns at ff_hot, 27 ns at ss_cold), so the plates
+stay at rest while the common mode falls, and releases them after; the plates' pull-downs turn
+off after the switch, so the switch's channel charge drains to vss. The whole bench measures wake
+against the fully recovered state (the code held from the operating point) and prints the
+difference as wake_drift_deg: 0.11 to 0.34 deg at every corner and range, wake 19 to 34 ns.
+bank_wake: 0.07 to 0.10 deg after the release, plates within 19 mV of rest.
 
 Case 2: buffer offset moves rising and falling edges apart at a quadrant boundary
 ---------------------------------------------------------------------------------
@@ -37,7 +43,9 @@ demodulation over whole cycles averages the two edges and reports the intended s
 had no offset budget.
 
 It held for the plan. The buffer now has a linear first stage followed by a second AC coupling,
-which removes the first stage's offset (benches/buf_ampm.sp: with 5 mV at stage 1 and 25 mV pk
-in, the edge asymmetry is the same as with no offset, within 0.02 deg, at tt, ss_cold and
-ff_hot). The rotation bench measures rising and falling edges apart at the four boundaries
-(edge_step_min_deg, edge_step_max_deg).
+which removes the first stage's offset (benches/buf_ampm.sp, nominal: with 5 mV at stage 1 and
+25 mV pk in, the edges stay within 0.12 deg of each other at tt, ss_cold and ff_hot). With
+mismatch at ss_cold (4 samples), the limiting stages after the coupling still move the edges
+apart by up to 2.0 deg: that part is open and stands in the pending list (buf_edge_offset).
+The rotation bench measures rising and falling edges apart at the four boundaries at tt
+(edge_boundary_min, edge_boundary_max: 0.44 to 2.76 deg, within 0.01 to 3.5).

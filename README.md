@@ -63,7 +63,20 @@ Static pins are CMOS levels.
 
 ## Results
 
-RESULTS_TABLE
+Locked rows of the specification, worst figure over the corners and ranges that each row
+names, all on the schematic (no layout yet). Run: `make test` (CI, `signoff run
+signoff/novtank.toml` whole) on commit RUNCOMMIT, 2026-12-21; every figure of that run, with its
+corner and range, is in [docs/results.md](docs/results.md), generated from it by
+`python3 -m novtank.results`.
+
+| row | limit | figure (worst) | where | netlist | met |
+|---|---|---|---|---|---|
+RESULTROWS
+
+Reading the table: coverage misses only at ff_hot, where the trim runs out (signoff/pending);
+steps and model agreement wait for the Verilog-A model. The jitter row is a stretch row and an
+estimate from .noise (ngspice has no periodic noise analysis), printed and gating nothing. The
+design review's findings and their benches are in [docs/review.md](docs/review.md).
 
 ## Tools it needs
 
