@@ -1,6 +1,6 @@
 """Plot of the rotation bench's delays against code (the datasheet's rotation figure).
 
-Usage: python3 -m novtank.plot_rotation RUN_FOLDER OUT.png
+Usage: python3 -m novtank.plot_rotation RUN_FOLDER OUT.png [RUN LABEL]
 RUN_FOLDER is the rotation bench's spec folder from `signoff sim` (it holds one rotation.csv a
 corner and range); the PNG names the run folder it was drawn from."""
 import glob
@@ -9,7 +9,7 @@ import sys
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         sys.stderr.write(__doc__)
         return 2
     import matplotlib
@@ -34,14 +34,15 @@ def main(argv):
         # unwrap against the first code
         base = delays[0]
         un = [((x - base) % 360.0) for x in delays]
-        label = os.path.relpath(os.path.dirname(path), argv[1])
+        label = os.path.basename(os.path.dirname(path))
         ax.plot(codes, un, "o-", ms=3, label=label)
         for c, u in zip(codes, un):
             print(f"{label} code {c:3d}: {u:7.2f} deg after code 0")
     ax.plot([0, 255], [0, 255 * 360 / 256], "k:", lw=0.8, label="ideal 1.406 deg/code")
     ax.set_xlabel("code")
     ax.set_ylabel("delay after code 0 (deg)")
-    ax.set_title("novtank rotation, transistors, tt", fontsize=9)
+    run = argv[3] if len(argv) == 4 else argv[1]
+    ax.set_title(f"novtank rotation, schematic, tt\n{run}", fontsize=8)
     ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     fig.tight_layout()
