@@ -18,7 +18,10 @@ drawn capacitor bank and the pre-distortion table are not built yet (see Status)
 ## Status
 
 **First-cut transistors, schematic only; not signed off.** The whole circuit rotates through
-all four quadrants at the typical corner in both ranges. What is not met yet, and every part of
+all four quadrants at the typical corner in both ranges, and meets the locked rows for settling,
+wake, power, power-down, swing, start-up and the quadrant boundaries at every corner where they
+apply; coverage misses at ff_hot. The Verilog-A model, the drawn bank, the pre-distortion table
+and the datasheet are not built yet. What is not met yet, and every part of
 the specification not built yet, stands in [signoff/pending](signoff/pending), which CI prints.
 The sign-off command's verdict today is SIGNOFF OPEN; only SIGNOFF PASS is signed off.
 
@@ -28,7 +31,7 @@ The sign-off command's verdict today is SIGNOFF OPEN; only SIGNOFF PASS is signe
                        prefilter,    TG 4:1 x2     degenerated  ||  ||       AC-coupled,   sampler
                        AC coupling,  + swap,       NMOS pair,   ||  ||       linear stage,  load
                        2-stage RC-CR dummy mux     AC-coupled   ||  ++-[bank]    6-bit switched MIM
-                       polyphase                   gates        ||  ++-[tankfix] ctrim, range cap, centring MIM
+                       polyphase                   gates        ||  ++-[tankfix] ctrim, range capacitor
         q1 q0 b5..b0 ct3..ct0 range_lo en -> [ctl] (selects, drivers)  ++-[load] diode PMOS pair
         rt3..rt0 range_lo en -> [bias] constant-gm reference + start-up -> gm, load, buf
                                                                off-core coil 16 nH, Q 10
@@ -65,18 +68,38 @@ Static pins are CMOS levels.
 
 Locked rows of the specification, worst figure over the corners and ranges that each row
 names, all on the schematic (no layout yet). Run: `make test` (CI, `signoff run
-signoff/novtank.toml` whole) on commit RUNCOMMIT, 2026-12-21; every figure of that run, with its
+signoff/novtank.toml` whole) on commit 65ed3d1, 2026-12-21; every figure of that run, with its
 corner and range, is in [docs/results.md](docs/results.md), generated from it by
 `python3 -m novtank.results`.
 
 | row | limit | figure (worst) | where | netlist | met |
 |---|---|---|---|---|---|
-RESULTROWS
+| coverage | >= 87 and <= 89 deg | 80.98 | ff_hot range_lo=1 | schematic | no (pending) |
+| step_min | >= 0.01 deg | not built: needs the Verilog-A model | | model | no (pending) |
+| step_max | <= 3.5 deg | not built: needs the Verilog-A model | | model | no (pending) |
+| settle | <= 10 carrier cycles | 9 | ss_cold range_lo=0 | schematic | yes |
+| wake | <= 40 ns | 33.88 | ss_cold range_lo=1 | schematic | yes |
+| power | <= 14 mW | 5.382 | tt range_lo=0 | schematic | yes |
+| powerdown | <= 10 uA | 2.186 | ff_hot range_lo=0 | schematic | yes |
+| swing | >= 90 % of vdd | 101.9 | ff_hot range_lo=0 | schematic | yes |
+| rotation_min | >= 0.01 deg | 0.4503 | tt range_lo=1 | schematic | yes |
+| rotation_max | <= 3.5 deg | 2.769 | tt range_lo=0 | schematic | yes |
+| startup | <= 40 ns | 28.61 | ss_cold range_lo=1 | schematic | yes |
+| model_agreement | <= 2 deg | not built: needs the Verilog-A model | | model and schematic | no (pending) |
+| jitter | <= 300 fs | 368.1 | ss_cold range_lo=1 | schematic | no (stretch) |
 
-Reading the table: coverage misses only at ff_hot, where the trim runs out (signoff/pending);
+Reading the table: coverage is 88.0 to 88.6 deg at tt and ss_cold and misses only at ff_hot
+(86.05 deg at 1.25 GHz, 80.98 deg at 1.0625 GHz), where rtrim runs out at code 0
+(signoff/pending);
 steps and model agreement wait for the Verilog-A model. The jitter row is a stretch row and an
 estimate from .noise (ngspice has no periodic noise analysis), printed and gating nothing. The
-design review's findings and their benches are in [docs/review.md](docs/review.md).
+design review's findings and their benches are in [docs/review.md](docs/review.md). That CI
+run took 37 minutes on 8 cores, over its 30-minute aim.
+
+![rotation at tt](docs/rotation.png)
+
+The rotation bench of the same run: delay after code 0 at the quadrant ends and mid codes, both
+ranges, against the ideal 1.406 deg a code.
 
 ## Tools it needs
 
@@ -94,7 +117,8 @@ design review's findings and their benches are in [docs/review.md](docs/review.m
     make test       # the tests: pytest, then `signoff run` on each configuration in signoff/
 
 `make gmid` writes the gm/ID tables (build/gmid/), `make size` prints every block's sizes as its
-sizing script derives them. `signoff sim signoff/novtank.toml BENCH --corner tt` runs one bench
+sizing script derives them, `make results RUN="..."` writes docs/results.md from the last
+`signoff run`. `signoff sim signoff/novtank.toml BENCH --corner tt` runs one bench
 at one corner while designing.
 
 ## Layout of the repository
@@ -107,7 +131,8 @@ at one corner while designing.
 | novtank/ | Python: phase (demodulation over whole carrier cycles), trim (joint trim search), spice (running ngspice), whole and rotation (the whole-circuit command benches) |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/ | pytest; cases/ holds the inputs the tests use (tabulated coverage surfaces and their generator, data files) |
-| docs/ | failures.md (design failures: what, cause, fix), review.md (the design review's findings and the benches that show them) |
+| docs/ | failures.md (design failures: what, cause, fix), review.md (the design review's findings and the benches that show them), results.md (every figure of the last CI run, generated), rotation.png |
+| doc/ | design_review.rst: the cases of the second review of the plan, as checked here |
 
 ## How the phase is measured
 
@@ -125,7 +150,8 @@ code that centres the tank (equal phase ranges above and below code 32, from .ac
 transistors), then searches rtrim again for each ctrim code in order of its distance from the
 centre; the least off-centre pair whose coverage lies in 87.3 to 88.7 degrees wins, nearest
 88.0 degrees on a tie. Until the Verilog-A model exists the search runs on the transistors'
-small-signal tank phase. The transients of the chosen codes then confirm it: where their
-coverage lies outside the band, rtrim moves once by the measured difference between the
-transient and the .ac (a large-signal effect the .ac does not see), and the transients run
-again; the benches print trim_passes.
+small-signal tank phase. Transients of codes 0 and 63 then confirm the choice: where their
+coverage lies outside the band, the joint search runs once more with the target moved by the
+measured difference between the transient and the .ac (a large-signal effect the .ac does not
+see, chiefly the buffer's AM-to-PM at a small tank amplitude), and the transients run again;
+the benches print trim_passes.
