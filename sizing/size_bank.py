@@ -75,6 +75,17 @@ def gd_rc(n_pd, w_pd, wire, c_min=C_GD_MIN):
     return res_len(R_GD), side, R_GD * c
 
 
+def print_gate_delays(wires, w_pd=W_PD):
+    """Print the pull-down gate RC of bits 0.. (bit k drives 2^k units, two pull-downs each):
+    its resistor XRGk and, where the gate's own capacitance is short, a padding MIM XCGk."""
+    for k, wire in enumerate(wires):
+        lr, side, tau = gd_rc(2 ** (k + 1), w_pd, wire)
+        print(f"# gd{k}: tau {tau*1e9:.2f} ns")
+        print(f"XRG{k} w={W_RES:g} l={lr:g}")
+        if side is not None:
+            print(f"XCG{k} w={side:g} l={side:g}")
+
+
 def main():
     t_ss = Table("nfet_01v8", L_SW, "ss_cold")
     op = t_ss.at_vgs(VDD_SS)
@@ -100,12 +111,7 @@ def main():
     print(f"XMS w={wsw:g} l={L_SW:g}")
     for name in ("XMPA", "XMPB"):
         print(f"{name} w={W_PD:g} l={L_SW:g}")
-    for k in range(6):
-        lr, side, tau = gd_rc(2 ** (k + 1), W_PD, WIRE_GD[k])
-        print(f"# gd{k}: tau {tau*1e9:.2f} ns")
-        print(f"XRG{k} w={W_RES:g} l={lr:g}")
-        if side is not None:
-            print(f"XCG{k} w={side:g} l={side:g}")
+    print_gate_delays(WIRE_GD)
 
 
 if __name__ == "__main__":

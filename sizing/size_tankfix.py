@@ -23,7 +23,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gmid_lookup import Table  # noqa: E402
 from size_bank import (CA_SS, CA_TT, C_JOV, C_PLATE, DW_SS, DW_TT, K_TRIODE, L_SW,  # noqa: E402
-                       VDD_SS, W_PD, W_RES, gd_rc)
+                       VDD_SS, W_PD, W_RES, gd_rc, print_gate_delays)
 
 W_PD_RANGE = 2.0      # range pull-downs: drain the 80 um switch's channel charge (~130 fC) from
                       # 0.85 pF plates in 0.34 ns at ss_cold
@@ -70,12 +70,7 @@ def main():
     for name in ("XRPA", "XRPB"):
         print(f"{name} w={W_PD_RANGE:g} l={L_SW:g}")
     # pull-down gate delays (sizing/size_bank.py): ctrim about 1 ns, range about 3 ns
-    for k in range(4):
-        lr, side, tau = gd_rc(2 ** (k + 1), W_PD, WIRE_GD[k])
-        print(f"# gd{k}: tau {tau*1e9:.2f} ns")
-        print(f"XRG{k} w={W_RES:g} l={lr:g}")
-        if side is not None:
-            print(f"XCG{k} w={side:g} l={side:g}")
+    print_gate_delays(WIRE_GD)
     lr, side, tau = gd_rc(2, W_PD_RANGE, 3e-15, c_min=60e-15)
     print(f"# gdr: tau {tau*1e9:.2f} ns")
     print(f"XRGR w={W_RES:g} l={lr:g}")
