@@ -76,11 +76,25 @@ def dut_lines(fclk, tr2080="50p", pin_src=None):
     return "\n".join(out)
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit (one thread, the kit's HSPICE compatibility), written once and
+    by an atomic rename: an ngspice already starting in the folder reads it while another run
+    is started, and a file truncated under it would give that run the wrong settings."""
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as f:
+            if f.read() == SPICEINIT:
+                return
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "w") as f:
+        f.write(SPICEINIT)
+    os.replace(tmp, path)
+
+
 def start(deck_text, folder, name):
     """Write deck NAME.sp in folder and start ngspice on it in batch mode; returns the job."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
+    write_spiceinit(folder)
     sp = os.path.join(folder, name + ".sp")
     with open(sp, "w") as f:
         f.write(deck_text)

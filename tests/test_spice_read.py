@@ -51,3 +51,13 @@ def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimError, match="SIGNOFF_HEADER"):
         spice.env_paths()
+
+
+def test_spiceinit_written_once(tmp_path):
+    spice.write_spiceinit(str(tmp_path))
+    p = tmp_path / ".spiceinit"
+    assert p.read_text() == spice.SPICEINIT
+    before = p.stat().st_mtime_ns
+    spice.write_spiceinit(str(tmp_path))
+    assert p.stat().st_mtime_ns == before  # not rewritten under a running ngspice
+    assert not list(tmp_path.glob("*.tmp"))

@@ -116,3 +116,11 @@ name the bench and corner that showed them; "schematic" throughout.
   about 5 deg wider than the .ac's (code 63's tank amplitude is small there, and the buffer's
   AM-to-PM adds delay). Fix: the transients confirm the choice, and where they miss the band the
   joint search runs again with the target moved by the measured offset.
+- **Two CI runs of the same circuit gave different trim choices.** The rotation bench at tt,
+  1.0625 GHz, read a transient coverage of 87.28 deg at ctrim 5 rtrim 10 in one run and 88.95
+  deg in the next (commits 65ed3d1 and 687f2cb, no circuit changed), chose rtrim 9 and 11, and
+  the second run missed rotation_max (4.52 deg). Rerun alone, the deck gives 87.28 deg again.
+  Cause: each ngspice start rewrote the run folder's .spiceinit (truncating it) while the run
+  started just before could still be reading it, so that run could start without one thread and
+  the kit's HSPICE compatibility setting. Fix: the .spiceinit is written once, by an atomic
+  rename (novtank.spice.write_spiceinit).
