@@ -31,14 +31,14 @@ signoff:
 	@cat signoff/pending
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
-# the main job: the trimmed circuit at tt through the quadrants, phases printed, a PNG written
+# the main job: the trimmed circuit at tt through the quadrants, phases printed,
+# build/rotation.png drawn, the run time printed
 rotate:
-	signoff sim signoff/novtank.toml rotation --corner tt
-	$(PYTHON) -m novtank.plot_rotation build/signoff/novtank.sim.rotation/spec docs/rotation.png
+	$(PYTHON) -m novtank.rotate
 
 clean:
 	rm -rf build
 
-# the README's results table (docs/results.md) from the last whole sign-off run
+# the README's results table (doc/results.md) from the last whole sign-off run
 results:
-	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv docs/results.md "$(RUN)"
+	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv doc/results.md "$(RUN)"

@@ -1,15 +1,5 @@
 bank + tankfix: off plates across the wake, held by the control block (transient, code 0)
-* Copy A: the real ctl drives the real bank and tankfix (code 0, ctrim 0, range 0); en rises at
-* 2 ns, so ctl holds every unit on (plates at vss) and releases the units after its hold delay.
-* The tank common mode of copy A sits at vdd (power-down) and falls by 0.55 V from 5 to 8 ns, as
-* the load's does when the gm tail starts. Copy R: the same blocks with en high throughout and the
-* common mode at its running value from the start (plates at rest from the operating point).
-* Each tank: the coil model, a bench capacitor for the rest of Cmin, the load's conductance as two
-* resistors to its common-mode source, and a differential sine current of 0.275 mA pk at fc
-* (about 100 mV pk). Static pins from kit inverters (benches/lib/pindrv.spice).
-* Printed: hold_ns (en rising to g5 falling through vdd/2), plate_mv (a bank plate of copy A
-* 10 ns after the release), drift_5_deg, drift_10_deg, drift_15_deg: tank phase of copy A minus
-* copy R 5, 10 and 15 ns after the release (the wake's residual from the plates).
+* figures and set-up: doc/benches.md
 .include benches/lib/coil.spice
 .include benches/lib/pindrv.spice
 .param fc=1.25e9

@@ -1,11 +1,5 @@
-buf: AM-to-PM from 25 to 150 mV pk, output swing, edge asymmetry with a 5 mV stage-1 offset
-* Five buffers, each driven differentially by a sine of fc around the tank common mode vcm
-* through 50 ohm a side, each loaded with the sampler: amplitudes 25, 50, 100, 150 mV pk
-* differential (copies 1-4), and 25 mV pk with a 5 mV offset on stage 1's input pair (copy 5,
-* delvto on one input device). nb_buf from the bias block (cells/bias.spice, code 14). Output phase is taken at the differential output's crossings against the
-* source's own zero crossings (t = k/fc), averaged over 4 cycles after the coupling networks
-* have settled; ampm_deg = max - min over copies 1-4. p_mw: one buffer's supply power with its
-* sampler load (the five copies' mean).
+buf: AM-to-PM from 35 to 150 mV pk, output swing, edge asymmetry with a 5 mV stage-1 offset
+* figures and set-up: doc/benches.md
 .include benches/lib/sampler.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc} vsup={vdd}
@@ -22,16 +16,16 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 * sources: open-circuit amplitude a/2 pk a side
-V1P s1p 0 sin({vcm} 12.5m {fc})
-V1N s1n 0 sin({vcm} -12.5m {fc})
+V1P s1p 0 sin({vcm} 17.5m {fc})
+V1N s1n 0 sin({vcm} -17.5m {fc})
 V2P s2p 0 sin({vcm} 25m {fc})
 V2N s2n 0 sin({vcm} -25m {fc})
 V3P s3p 0 sin({vcm} 50m {fc})
 V3N s3n 0 sin({vcm} -50m {fc})
 V4P s4p 0 sin({vcm} 75m {fc})
 V4N s4n 0 sin({vcm} -75m {fc})
-V5P s5p 0 sin({vcm} 12.5m {fc})
-V5N s5n 0 sin({vcm} -12.5m {fc})
+V5P s5p 0 sin({vcm} 17.5m {fc})
+V5N s5n 0 sin({vcm} -17.5m {fc})
 R1P s1p t1p 50
 R1N s1n t1n 50
 R2P s2p t2p 50

@@ -1,8 +1,5 @@
 buf: supply current and output levels with en = 0 (transient)
-* en and enb from the static-pin driver (kit inverters on their own supply); the bias stand-in is
-* off as the bias block is in power-down (nb_buf pulled to vss by the diode device alone: its
-* 50 uA source is off); the tank nodes sit at vcm through 50 ohm. The buffer's own supply VDD
-* feeds only the buffer; its mean current over the last 5 ns of 20 ns is ipd_ua.
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/sampler.spice
 .param vcm=1.2

@@ -1,11 +1,5 @@
 buf: wake of the buffer with the real bias: output phase against its recovered value after en
-* The bias block (rtrim code 14) and the buffer wake together: en and enb from the static-pin
-* driver rise/fall at 3 ns. The tank is a 1.25 GHz sine of amp pk differential through 50 ohm a
-* side, present from 6 ns (about when the tank signal appears in the whole circuit); its common
-* mode steps from vdd (power-down) down to vcm between 6 and 15 ns, as the tank's does. Sampler
-* load. The phase of the output's rising differential crossings is compared with the crossing
-* at the end (38 to 40 ns); err_K_deg is that error at K ns, wake_ns the time after en from
-* which every later cycle is within 1 deg; dly_deg the recovered delay behind the source.
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/sampler.spice
 .param fc=1.25e9 amp=0.035 cmd=0.55 vcm={vdd-cmd}
@@ -43,16 +37,27 @@ meas tran tr when v(rp)=0 rise=1 from=38n
 let dly_deg = ((tf-tr)/per - floor((tf-tr)/per))*360
 echo "dly_deg = $&dly_deg"
 * every rising crossing from 7 ns: error against the final one, in deg
+* a gap of more than 1.5 periods is a cycle with no crossing: it counts as a bad cycle
 let tx = 7n
 let last_bad = 3n
-let nb = 0
+let tprev = 0
 while tx < 37.5n
   meas tran tk when d=0 rise=1 from=$&tx
+  if tk < tx
+    let last_bad = 40n
+    break
+  end
   let x = (tk - tf)/per
   let e = abs(x - floor(x + 0.5))*360
   if e > 1
     let last_bad = tk
   end
+  if tprev > 0
+    if tk - tprev > 1.5*per
+      let last_bad = tk
+    end
+  end
+  let tprev = tk
   let tx = tk + 0.1n
 end
 let wake_ns = (last_bad - 3n)*1e9

@@ -1,7 +1,5 @@
 buf: input loading of the tank at the carrier (.ac): conductance and capacitance
-* The buffer on, nb_buf from the bias block (cells/bias.spice, code 14),
-* its inputs driven differentially by an AC probe at the tank common mode vcm, outputs on the
-* sampler. Y = (i_p - i_n)/2 per volt differential: g_in_pct is Re(Y) against G = 2.75 mS.
+* figures and set-up: doc/benches.md
 .include benches/lib/sampler.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc}

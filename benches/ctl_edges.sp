@@ -1,17 +1,5 @@
 ctl: worst bank gate edge (g5) into its load, and static supply current
-* All 15 static pins of the real ctl come from kit inverters (benches/lib/pindrv.spice) on a
-* supply of their own, so Vdd carries the ctl alone. en = 1 from the operating point (the hold
-* is released; with en = 0 every gate output is held high); quadrant 0; b5 rises at 0.5 ns and
-* falls at 25 ns. The pull-down gate RC of bank bit 5 charges with tau about 2.5 ns (seen: 7, 2.2
-* and 0.67 uA at 4.5, 7.5 and 10.5 ns, tt), so the quiet windows are 23-24 ns and 44-45 ns.
-* Loads: the real bank and tankfix (their tank nodes at 1.27 V, the running common mode at tt),
-* so g5 sees 32 unit switches, on and off (printed as c_g5_ff); enb nfet W 70 um; selects: four
-* 9.5 um NMOS gates (sK) and four 1 um PMOS gates (sKb) of the quadrant mux.
-* Figures:
-*   g5_rise_ps, g5_fall_ps  20-80 % edges of g5;  g5_edge_ps the worse of the two
-*   c_g5_ff                 charge into the g5 load over the rising edge / vdd (load check)
-*   idd_hi_na, idd_lo_na    mean Vdd current over 1 ns quiet windows with b5 high / low (en = 1)
-*   idd_static_na           the larger of the two
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 Vdd vdd 0 {vdd}
 Vdp vddp 0 {vdd}

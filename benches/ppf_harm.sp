@@ -1,19 +1,5 @@
 ppf harmonics: 3rd harmonic against the fundamental at i_p and q_p, real-edge source
-* The reference source (50 ohm a side, edges of .param tedge, 50 ps default; run also 30 ps)
-* drives the ppf, loaded by the real quadrant mux (code 0) and the gm input model (60 fF a side).
-* Hann-windowed DFT over 8 whole cycles after 4 ns, at f and 3 f. Figures:
-*   h3_src_db            |H3/H1| of the open-circuit source (ref_p), the starting point
-*   h3_ip_db, h3_qp_db   |H3/H1| at i_p and at q_p (single-ended), dB
-*   xdly_i_deg, xdly_q_deg  zero-crossing delay that the 3rd harmonic of i = i_p - i_n and
-*                        q = q_p - q_n would give after an ideal limiter placed right here:
-*                        (A3/A1) sin(phi3 - 3 phi1), degrees of the carrier (a first look: the
-*                        gm, the tank and the buffer that follow filter it further)
-*   xalt_deg             (xdly_q - xdly_i) / 2, the part that alternates between quadrants
-*   h3_pos_db, h3_neg_db 3rd harmonic of the four outputs split into the sequence that rotates
-*                        like the fundamental (i3 + j q3; this part alternates between I and Q
-*                        quadrants) and the opposite one (i3 - j q3; this part is what a quarter-
-*                        period delay of one waveform holds, and moves every quadrant alike),
-*                        each against the fundamental (i1 + j q1), dB
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .param tedge=50p

@@ -1,16 +1,5 @@
 ppf quadrature, amplitude balance and loss at the carrier (reference source, qmux load)
-* The reference source (50 ohm a side, 0.8 V pp differential, 50 ps edges) drives the ppf;
-* the ppf drives the real quadrant mux (code 0 from the real ctl, pins from kit inverters) and,
-* through it, the real gm input (gm, bias, load, coil). vcmp is tied to vss as at the top.
-* Figures, on the fundamentals at fclk (Hann-windowed DFT over 8 whole cycles after 4 ns, which
-* rejects the slow settling of the coupling capacitors):
-*   quad_err_deg  (phase(i) - phase(q)) - 90, signed, i = i_p - i_n, q = q_p - q_n
-*                 (q lags i by 90 deg when right; a reversed rotation shows -180)
-*   imb_db        20 log10 |q| / |i|
-*   loss_db       20 log10 |clk_p - clk_n| / |i|  (from the pins)
-*   amp_i_mv      differential fundamental amplitude of i (peak, mV)
-*   vcm_mv        mean of i_p over the window (the low common mode)
-* Carrier: .param fclk (1.25e9 default); range_lo = 1 selects 1.0625e9.
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .csparam fclk={fclk}

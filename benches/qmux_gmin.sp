@@ -1,14 +1,5 @@
 qmux load match: the real gm input on mx against the replica on the dummy output, seen from the ppf
-* The quadrant mux (code 0 from the real ctl, pins from kit inverters) with the real gm on mx_p/mx_n
-* (bias block at rtrim code 14, diode load, bench coil, a fixed MIM of cfix um a side across the
-* tank: cfix 15.5, 20.7, 24.9 put the tank at about +58, +11, -38 deg at tt). In code 0, i_p
-* reaches the gm through one on switch and q_p reaches the replica through one on switch; every
-* other switch on either node is off, so the two admittances differ only by their loads.
-* .ac at fclk, the four inputs driven as a balanced four-phase set (impedance measurement, so plain
-* sources). Figures, for each tank setting k = 0, 1, 2:
-*   c_main_k_ff, c_dum_k_ff   Im(Y)/w seen from i_p and from q_p, fF
-*   dc_k_ff                   c_main - c_dum (each fF moves the ppf quadrature about 0.04 deg)
-*   dg_k_us                   Re(Y) difference, uS
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .param cfix=20.7

@@ -1,15 +1,5 @@
 qmux quadrant steps: ppf, ctl and qmux from the clock pins to mx, code stepped 0-1-2-3
-* The reference source drives the ppf; the real ctl (pins from kit inverters, q1 q0 stepped
-* 00, 01, 10, 11 every 4 ns from 4 ns) selects the quadrant; mx_p/mx_n drive the gm input model
-* (the real gm, below). Each quadrant is measured over 4 whole cycles that start 0.8 ns after its
-* pins change (Hann-windowed DFT). delay_k = phase(ref) - phase(mx) of quadrant k, degrees.
-* Load: the real gm (bias block at rtrim code 14, diode load, bench coil, a fixed MIM of 20.7 um a
-* side across the tank in place of the bank and tankfix, near the carrier at tt); the qmux's
-* dummy outputs carry its replica of the gm input.
-* Figures (each quadrant must add 90 degrees of delay; the wrap 3 -> 0 is 360 - the other three):
-*   qstep01_deg, qstep12_deg, qstep23_deg, qstep30_deg   delay steps, degrees
-*   qstep_err_deg   the largest |step - 90| of the four
-*   mx_amp_mv       differential amplitude at mx in quadrant 0 (peak, mV)
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .csparam fclk={fclk}

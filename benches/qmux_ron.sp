@@ -1,13 +1,5 @@
 qmux on resistance times load at the carrier, at the low common mode (R6)
-* The selected path of the real quadrant mux (code 0 from the real ctl, pins from kit
-* inverters) between a forced i_p and mx_p loaded by the gm input model (60 fF MIM a side);
-* the other ppf outputs sit at vcmp = 0 V. Two measurements of the switch itself, so i_p is
-* forced by a plain source (a source impedance would add to the figure):
-*   .dc: 100 uA drawn from mx_p, i_p swept over the swing -0.15..+0.15 V around vcmp = 0:
-*        ron_ohm at 0 V, ron_max_ohm the largest over the swing
-*   .ac: H = v(mx_p)/v(i_p) at fclk; wrc = -Im(H)/Re(H), the tangent of the lag, which is
-*        w Ron Cload for the one-pole path; cload_ff = wrc / (w ron_ohm) is the load it implies
-*   wrc_max = wrc * ron_max_ohm / ron_ohm: the worst point of the swing
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .csparam fclk={fclk}

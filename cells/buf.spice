@@ -1,22 +1,4 @@
-* buf: limiting output buffer of novtank: tank voltage in, rail-to-rail differential clock out.
-* Ports (in order): vdd vss tank_p tank_n nb_buf en enb out_p out_n
-*   nb_buf: gate of the bias's NMOS mirror (reference nfet_01v8 w=2 l=1, 50 uA at tt); its
-*   current is (vdd - Vgs)/R in res_high_po (cells/bias.spice), so every tail's I x R_load swing
-*   follows vdd - Vgs and not the sheet resistance, the temperature or the rtrim code; 0 V when
-*   en = 0. en = 0: tails off, CMOS inputs parked at vss, first inverters' headers open and
-*   outputs pulled low, out_p/out_n low, no current. out_p follows tank_p.
-* Chain: input AC coupling (200 fF MIM, 27 kOhm res_high_po to vcmb; the tank CM runs 0.5 to
-*   1.8 V over corners and wake) -> stage 1, linear resistively loaded NMOS pair (gain about 3,
-*   400 uA) -> second AC coupling (100 fF, 20 kOhm to vcmb: removes stage 1's offset) -> six
-*   CML limiting stages (150 uA each) -> AC coupling (100 fF) into a CMOS inverter per side,
-*   self-biased at its own switching point by 20 kOhm from its output (bias loop time constant
-*   Rf*C/(1 + A), no replica) -> inverter taper, fan-out 3, into the sampler load. vcmb is
-*   stage 1's own output common mode, averaged by two 20 kOhm resistors.
-* Budget (architecture sections 5 and 6): AM-to-PM <= 1 deg from 25 to 150 mV pk differential
-*   at 1.25 and 1.0625 GHz; input coupling loss <= 1 % of G = 2.75 mS; CML about 2.7 mW, CMOS
-*   drivers and sampler about 2.0 mW at tt; power-down current in the budget's 2 uA.
-* Sizes come from sizing/size_buf.py. MOSFET junctions, one finger: ad = as = 0.29*W um^2,
-*   pd = ps = 2*(W + 0.29) um. res_high_po bodies on vss.
+* buf: limiting output buffer (cells/buf.md)
 
 .subckt buf vdd vss tank_p tank_n nb_buf en enb out_p out_n
 * input coupling, 200 fF, top plate at the tank; 27 kOhm to vcmb keeps the reflected loss

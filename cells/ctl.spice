@@ -1,26 +1,4 @@
-* ctl: static control logic of the novtank phase rotator (SKY130, sky130A).
-* Quadrant decoder (one-hot selects and complements), gate drivers for the tank bank, the ctrim
-* units and the range switch with the wake hold, and the power-down complement. Static CMOS and
-* one RC (resistor into a MIM) only: no static current.
-*
-* Ports (in order): vdd vss q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0 en
-*                   s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb
-*   sK = 1 for quadrant K = 2 q1 + q0 (one-hot), sKb = not sK, enb = not en
-*   gK = bK or hold, gcK = ctK or hold, gr = range_lo or hold (buffered, same polarity);
-*   hold = 1 while en = 0 and for about 18 ns (tt) after en rises: every unit of the bank and
-*   of tankfix is then on, its plates at vss, while the tank common mode falls from near vdd to
-*   its running value; then the off units are released at rest (no drift of their plates).
-*
-* Budget (architecture section 5): bank gate edge <= 100 ps (20-80 %) into its load at every
-* corner, no static current (leakage within 1 uA at ff_hot). Loads (bank_c at tt: a unit's
-* switch gate, on, 15.4 fF for 10 um): gK 2^K x 15.4 fF + 30 fF of bus (g5 about 0.52 pF);
-* gcK 2^K x 23 fF + 20 fF; gr 143 fF; enb 100 fF; sK four 9.5 um NMOS switch gates (~60 fF);
-* sKb four 1 um PMOS gates.
-* Drivers: pin inverter, NAND2 with holdb, two inverters (fanout 4 from the final), enb three
-* inverters; final stages sized at ss_cold for 80 ps. All PMOS L = 0.18 um (70x less off current
-* at ff_hot than L = 0.15), Wp/Wn = 5 for equal rise and fall at ss_cold.
-* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger).
-* Sizes: sizing/size_ctl.py (ss_cold gm/ID tables).
+* ctl: quadrant decoder, gate drivers and wake hold (cells/ctl.md)
 .subckt ctl vdd vss q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0 en
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb
 * quadrant decoder: pin inverters (q -> qb) and true-polarity inverters (qb -> q), 1/2.5 um

@@ -1,37 +1,4 @@
-* ppf: clock input front end of the novtank phase rotator (SKY130, sky130A).
-* Pin prefilter, AC coupling to a low common mode, and a two-stage passive RC polyphase filter
-* that turns the differential reference clock into four phases at 0/90/180/270 degrees.
-*
-* Ports (in order): clk_p clk_n vcmp i_p q_p i_n q_n vss
-*   clk_p, clk_n  reference clock pins (source: 50 ohm per side, CM 0.9 V)
-*   vcmp          low common mode of the filter and the quadrant mux (0 to 0.3 V); tie to vss
-*                 at the top (a rail holds in power-down with no static current)
-*   i_p, i_n      in-phase outputs; q_p, q_n quadrature outputs, q_p LAGS i_p by 90 degrees
-*   vss           ground (MIM prefilter bottom plates, resistor bodies)
-*
-* Budget (architecture section 5; R4, R5, R6): quadrature <= 0.3 deg with mismatch at every
-* corner, loss <= 10 dB from the pins, one-pole prefilter of the 50 ohm source with about
-* 2.5 pF per pin, outputs at the low CM held in power-down. Load: each output sees the quadrant
-* mux, which in every code connects it through one switch to one gm input or its replica in
-* the mux (about 31 fF with 5.6 kohm at the carrier, the two within 1.7 fF: benches/qmux_gmin.sp),
-* so the four outputs are equally loaded whatever the code (an unequal load on the selected
-* pair alone gives degrees of quadrature error, nodal calc; about 0.04 deg per fF).
-*
-* Topology. Stage 1 is driven RC-CR: its in-phase inputs are the coupled clock (a_ip, a_in),
-* its quadrature inputs sit at AC ground (vcmp), so its outputs are in exact quadrature for
-* any R and C (R4). Stage 2 evens the amplitudes. In both stages output k takes R from input k
-* and C from the input that lags it by 90 degrees (order I+, Q+, I-, Q-), which passes the
-* sequence in which Q lags I. Poles 1.0 and 1.33 GHz cover 1.0625 and 1.25 GHz.
-* The coupled nodes a_ip/a_in get their DC level from vcmp through XRB1/XRB2 (tau 9 ns).
-* MIM top plate (first terminal) on the higher-impedance node, bottom plate on the driven one.
-* Each polyphase resistor is three parallel res_high_po segments, w 5.73 um, so that each
-* copy draws its own mismatch and the average reaches about 0.18 % (quadrature sigma near
-* 0.06 deg, nodal calculation). No MOSFET in this cell.
-* Sizes: sizing/size_ppf.py (kit formulas for res_high_po and cap_mim_m3_1, typical).
-* Harmonics (R5): the 3rd harmonic of the clock leaves this filter mostly in the fundamental's
-* own rotation (benches/ppf_harm.sp: -17 dB against the fundamental at tt, ss_cold, ff_hot,
-* 50 ps edges), so it alternates between I and Q quadrants; the tank that follows has to take
-* it down further. The prefilter value is a first setting, to be tuned on the whole chain.
+* ppf: prefilter, low common-mode coupling and two-stage RC polyphase filter (cells/ppf.md)
 .subckt ppf clk_p clk_n vcmp i_p q_p i_n q_n vss
 * pin prefilter: 2 x 1.25 pF per pin, one pole with the 50 ohm source near 1.27 GHz (R5)
 XCP1 clk_p vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85

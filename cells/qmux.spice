@@ -1,33 +1,4 @@
-* qmux: quadrant mux of the novtank phase rotator (SKY130, sky130A).
-* Two one-hot 4:1 transmission-gate muxes with the differential swap, at the low common mode
-* of the ppf (vcmp = 0 V), plus a replica mux into dummy loads that keeps every ppf output
-* equally loaded in every code.
-*
-* Ports (in order): vdd vss i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n
-*   i_p q_p i_n q_n  ppf outputs (q_p lags i_p by 90 deg), DC at vcmp = 0 V
-*   s0..s3           one-hot quadrant selects (high = selected), s0b..s3b their complements
-*   mx_p, mx_n       to the gm input: k=0 (i_p, i_n), k=1 (q_p, q_n), k=2 (i_n, i_p), k=3 (q_n, q_p)
-*
-* Budget (architecture section 5, R6): w Ron Cload <= 0.1 at ss_cold, 1.25 GHz, so a 5 % Ron
-* mismatch moves a quadrant <= 0.3 deg. At 0 V CM the NMOS half has VGS = vdd - 0.15 V at the
-* top of the swing (>= 0.45 V overdrive at ss_cold); the PMOS half is off there (VSG ~ 0) and is
-* kept at 1 um (TG form, little capacitance).
-* Load balance: the dummy mux dp/dn is the main mux rotated by one quadrant (dp takes what mx_p
-* takes in code k+1), so each ppf output drives exactly one on switch into one equal load
-* (the gm input or its replica) whatever the code; without it the selected pair alone carries the
-* gm input and the ppf quadrature moves by degrees (nodal calc; about 0.04 deg per fF of unequal load).
-* Replica of the gm input on dp/dn (cells/gm.spice): the same coupling MIM (w 8.66) in series with
-* the same res_high_po (w 0.35 l 3.05) to an AC ground, and a kit nfet_01v8 for the gate. The gm
-* gate sits at vcmi with the pair in saturation and its source degenerated; no port brings vcmi
-* here and a biased replica would need a tail current, so the replica gate sits at 0 V (device
-* off) and its width is scaled so that its gate capacitance equals the pair's effective one.
-* Input of the real gm at mx (scratch .ac run: gm + bias + load + coil, tank phase -52 to +60 deg,
-* tt, ss_cold, ff_hot): 29.9 to 32.2 fF with 5.1 to 6.1 kohm, its own 5 fF wire included; this
-* replica with the same 5 fF: 29.9 to 31.6 fF with 5.4 to 5.7 kohm. benches/qmux_gmin.sp compares
-* the two through the mux itself.
-* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger); the nf=6 replica
-* device: ad = as = 0.29 W, pd = ps = 2 W + 0.58 nf (as in cells/gm.spice).
-* Sizes: sizing/size_qmux.py (ss_cold gm/ID table, nfet_01v8 L 0.15).
+* qmux: quadrant mux with swap and a replica load (cells/qmux.md)
 .subckt qmux vdd vss i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n
 * NMOS halves: W 9.5 um, Ron <= 98 ohm at ss_cold (table), wRC ~ 0.09 into ~116 fF (estimate)
 * main mux, mx_p

@@ -1,21 +1,26 @@
-"""Shared parts of the whole-circuit command benches: the trim search on transistors (.ac of
-the trimmed tank, architecture section 4) and the transient with its measurements."""
-import math
+"""Shared parts of the whole-circuit command benches: the trim search and the records."""
 import os
 import sys
 
 from . import phase as ph
 from . import spice
-from .trim import BAND, TARGET, find_centre, joint_search
+from .trim import transient_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
-RT_TYPICAL = 14  # rtrim code of the typical design point (architecture section 4)
+CT_START, RT_START = 7, 8   # the trim's design centre, where the search starts
+NS = 1e-9
+T_EN = 2 * NS               # en rises; power-down before it
+T_WAKE = 45 * NS            # first code held this long after en before its own cycles count
+# the main record: code 0 through the wake and 32 cycles of ripple, the step 0 -> 63 with
+# 26 cycles after it (settle needs 25), then code 32 for 16 cycles
+SCHEDULE = [(0, 32), (63, 26), (32, 16)]
 
 
 class Bench:
     """One run of a command bench: corner, range and folder from signoff's environment."""
 
     def __init__(self):
+        self.main = {}
         self.paths = spice.env_paths()
         self.folder = self.paths["SIGNOFF_DIR"]
         self.vdd = spice.env_float("SIGNOFF_VDD")
@@ -26,88 +31,36 @@ class Bench:
         self.f = CARRIER[self.range_lo]
         self.runs = 0
 
-    def level(self, b):
-        return f"{self.vdd if b else 0}"
+    # ---- trim search on transients ----
+    def record(self, name, schedule, ct, rt):
+        """Deck of a record: power-down until T_EN, en rises, then each (code, cycles) of the
+        schedule in turn, the first held through the wake too. Returns (deck, segments)."""
+        seg = segments(schedule, self.f)
+        times = [(0.0 if k == 0 else seg[code][0], code) for k, (code, _) in enumerate(schedule)]
+        t_stop = seg[schedule[-1][0]][1]
+        return self.tran_deck(name, times, t_stop, ct, rt, en_rise=T_EN), seg
 
-    # ---- trim search on the transistors' small-signal tank phase ----
-    def ac_points(self, points, name):
-        """Tank phase (deg of delay against the reference) at each (ct, rt, code) point, by
-        .ac at the carrier around each point's operating point; one ngspice run."""
-        src = {p: "dc 0" for p in spice.STATIC_PINS}
-        lines = [f"novtank trim search, {len(points)} .ac points", spice.includes(self.paths),
-                 spice.dut_lines(self.f, pin_src=src), ".control"]
-        for i, (ct, rt, code) in enumerate(points):
-            lv = spice.code_pins(code, ct, rt, self.range_lo, en=1)
-            for p in spice.STATIC_PINS:
-                lines.append(f"alter vl_{p} = {self.level(lv[p])}")
-            lines.append(f"ac lin 1 {self.f} {self.f}")
-            lines.append(f"let r{i} = ph((v(tank_p)-v(tank_n))/(v(ref_p)-v(ref_n)))")
-            lines.append(f'echo "pt{i} = $&r{i}"')
-        lines += [".endc", ".end", ""]
-        self.runs += 1
-        log = spice.run("\n".join(lines), self.folder, f"{name}")
-        vals = spice.read_echo(log, [f"pt{i}" for i in range(len(points))])
-        # delay grows as the phase of v(tank)/v(ref) falls
-        return [-math.degrees(vals[f"pt{i}"]) for i in range(len(points))]
+    def evaluate(self, ct, rt):
+        """The main record at (ct, rt): codes 0, 63 and 32 (see SCHEDULE); returns the
+        coverage and the asymmetry (upper half-range minus lower), and keeps the waveform."""
+        deck, seg = self.record(f"a_ct{ct}_rt{rt}", SCHEDULE, ct, rt)
+        w = self.transients([deck])[deck[0]]
+        d = {code: delay(w, self.f, seg[code][1]) for code in (0, 32, 63)}
+        self.main[(ct, rt)] = w
+        upper, lower = ph.step_deg(d[32], d[63]), ph.step_deg(d[0], d[32])
+        sys.stderr.write(f"trim: ctrim {ct} rtrim {rt}: coverage {upper + lower:.2f} deg, "
+                         f"asymmetry {upper - lower:+.2f} deg\n")
+        return upper + lower, upper - lower
 
     def trim(self):
-        """Centre by ctrim at the typical rtrim, then the joint search (R9)."""
-        pts = [(ct, RT_TYPICAL, code) for ct in range(16) for code in (0, 32, 63)]
-        d = self.ac_points(pts, "trim_centre")
-        asym = {}
-        cov = {}
-        for ct in range(16):
-            p0, p32, p63 = d[3 * ct: 3 * ct + 3]
-            upper = ph.wrap180(p63 - p32)
-            lower = ph.wrap180(p32 - p0)
-            asym[ct] = upper - lower
-            cov[(ct, RT_TYPICAL)] = ph.wrap180(p63 - p0)
-        centre = find_centre(lambda c: asym[c])
-        rows = {}
-
-        def cov_at(ct, rt):
-            if (ct, rt) not in cov:
-                if ct not in rows:
-                    pts = [(ct, r, code) for r in range(16) for code in (0, 63)]
-                    v = self.ac_points(pts, f"trim_ct{ct}")
-                    for r in range(16):
-                        cov[(ct, r)] = ph.wrap180(v[2 * r + 1] - v[2 * r])
-                    rows[ct] = True
-            return cov[(ct, rt)]
-
-        ct, rt, c, n = joint_search(cov_at, centre)
-        self.cov_ac = cov_at
-        self.centre = centre
-        sys.stderr.write(f"trim: centre ctrim {centre}, chose ctrim {ct} rtrim {rt}, "
-                         f".ac coverage {c:.2f} deg after {n} points in {self.runs} runs\n")
-        return ct, rt, c, centre
-
-    def coverage(self, w, hold):
-        """Transient coverage: code 63's delay minus code 0's, each over its last cycles."""
-        return ph.step_deg(delay(w["c0"], self.f, hold), delay(w["c63"], self.f, hold))
-
-    def confirmed(self, ct, rt, hold):
-        """Confirm the .ac choice on transients: codes 0 and 63 each held for hold from the
-        operating point (the .ac search sees no large-signal effect, such as the buffer's
-        AM-to-PM at a small tank amplitude). Where the transient's coverage lies outside the
-        band, the joint search runs again on the .ac surface with the target and band moved by
-        the measured offset (transient minus .ac), and the transients run again. Returns (ct,
-        rt, waveforms of c0 and c63, coverage, passes); at most two passes."""
-        for attempt in (1, 2):
-            w = self.transients([self.tran_deck(f"c{code}", [(0.0, code)], hold, ct, rt)
-                                 for code in (0, 63)])
-            cov_t = self.coverage(w, hold)
-            if BAND[0] <= cov_t <= BAND[1] or attempt == 2:
-                return ct, rt, w, cov_t, attempt
-            off = cov_t - self.cov_ac(ct, rt)
-            nct, nrt, _, _ = joint_search(self.cov_ac, self.centre, target=TARGET - off,
-                                          band=(BAND[0] - off, BAND[1] - off))
-            sys.stderr.write(f"trim: transient coverage {cov_t:.2f} deg at ctrim {ct} rtrim "
-                             f"{rt}, {off:+.2f} deg from the .ac; moving to ctrim {nct} "
-                             f"rtrim {nrt}\n")
-            if (nct, nrt) == (ct, rt):
-                return ct, rt, w, cov_t, attempt
-            ct, rt = nct, nrt
+        """Joint search (design review findings R9, R22) on transients of the whole circuit:
+        the switched-capacitor reference has no .ac bias point. Returns (ct, rt, coverage,
+        centre); the main record of the chosen pair stays in self.main."""
+        self.main = {}
+        ct, rt, cov, centre, seen = transient_search(self.evaluate, CT_START, RT_START)
+        sys.stderr.write(f"trim: chose ctrim {ct} rtrim {rt} ({cov:.2f} deg, centre "
+                         f"{centre:.2f}) after {len(seen)} records\n")
+        return ct, rt, cov, centre
 
     # ---- transients ----
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):
@@ -166,8 +119,16 @@ def track(w, f, t_from, t_to):
     return ph.track(w["t"], w["ref_p"] - w["ref_n"], w["out_p"] - w["out_n"], f, t_from, t_to)
 
 
+def segments(schedule, f):
+    """{code: (start, end)} of each held code of a record; the first starts after the wake."""
+    out, t = {}, T_EN + T_WAKE
+    for k, (code, cycles) in enumerate(schedule):
+        out[code] = (t, t + cycles / f)
+        t += cycles / f
+    return out
+
+
 def window(w, t0, t1):
-    import numpy as np
     m = (w["t"] >= t0) & (w["t"] <= t1)
     if m.sum() < 10:
         raise ph.PhaseError(f"fewer than 10 samples between {t0} and {t1}")

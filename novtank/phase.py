@@ -196,3 +196,47 @@ def edge_delays_deg(t, ref, out, f, t_start, n_cycles):
         mean = math.atan2(np.mean(np.sin(ang)), np.mean(np.cos(ang)))
         res.append(math.degrees(mean) % 360.0)
     return tuple(res)
+
+
+def settle_cycles(points, final, tol, t_step, f, min_after=25):
+    """Carrier cycles from t_step until the per-cycle delay stays within tol of final.
+
+    final must come from a separate hold of the settled code, never from the cycles judged
+    here: taking it from the record's own tail lets a slow tail pass. The record after the
+    step must hold at least min_after whole cycles, or the result is refused."""
+    after = [p for p in points if p[0] > t_step + 0.5 / f]
+    if len(after) < min_after:
+        raise PhaseError(f"{len(after)} cycles recorded after the step, need {min_after}")
+    return (settle_time(after, final, tol) - t_step) * f
+
+
+def ripple_pk_pk(points):
+    """Peak-to-peak of the per-cycle delay (degrees); a cycle with no carrier fails."""
+    if len(points) < 2:
+        raise PhaseError("need at least two cycles for a ripple")
+    vals = [d for _, d in points]
+    if any(d is None for d in vals):
+        raise PhaseError("a cycle in the ripple window has no carrier")
+    return max(vals) - min(vals)
+
+
+def swing_pct(t, out_p, out_n, vdd, f, t_start, n_cycles):
+    """Swing of the worse output as a share of vdd: per output, the lowest high level minus
+    the highest low level over whole cycles, each clipped at the rails (overshoot beyond a
+    rail adds nothing). A cycle with no high or no low level (a stuck output) gives its own
+    extreme, so a stopped output reads small."""
+    if vdd <= 0:
+        raise PhaseError(f"vdd {vdd} is not positive")
+    t, (out_p, out_n) = _check(t, out_p, out_n)
+    _window(t, f, t_start, n_cycles)
+    res = []
+    for y in (out_p, out_n):
+        highs, lows = [], []
+        for k in range(int(n_cycles)):
+            m = (t >= t_start + k / f) & (t <= t_start + (k + 1) / f)
+            if m.sum() < 4:
+                raise PhaseError(f"cycle {k} of the swing window has {m.sum()} samples")
+            highs.append(min(y[m].max(), vdd))
+            lows.append(max(y[m].min(), 0.0))
+        res.append(100.0 * (min(highs) - max(lows)) / vdd)
+    return min(res)

@@ -11,6 +11,8 @@ search is a bisection.
 cov(ct, rt) is any callable (transistor .ac runs, the model, or a table in a test); it is called
 at most max_evals times (a count, not a time), and each point once.
 """
+import numpy as np
+
 TARGET = 88.0
 BAND = (87.3, 88.7)  # coverage after trim, architecture section 6 (quadrant boundary budget)
 
@@ -108,3 +110,83 @@ def exhaustive(table, centre, target=TARGET, band=BAND):
         ct, rt = min(((ct, rt) for ct, row in enumerate(table) for rt in range(len(row))),
                      key=lambda k: (abs(table[k[0]][k[1]] - target), abs(k[0] - centre)))
     return ct, rt, table[ct][rt]
+
+
+# ---- search on transients ----
+# With a switched-capacitor reference the .ac sees only the bleed's bias point, so the search
+# measures transients: each evaluation gives the coverage and the asymmetry of one (ct, rt).
+FINE = (87.5, 88.5)          # coverage window the search aims at (design review finding R22)
+ASYM_PER_CT = -4.5           # deg of asymmetry a ctrim code, until two points measure it
+COV_PER_RT = -2.0            # deg of coverage an rtrim code (3.5 % of G, 57 deg per unit ln G)
+COV_PER_CT2 = 0.3            # deg of coverage lost off centre, per code squared
+PRIOR_WEIGHT = 0.5           # weight of the default slopes against one measured point
+
+
+def _choose(points, centre, target=TARGET):
+    """The selection rule of the joint search over measured points {(ct, rt): coverage}:
+    in FINE, else in BAND, the least off-centre, then nearest the target; else the nearest."""
+    def off(ct):
+        return int(abs(ct - centre) + 0.5)
+    for lo, hi in (FINE, BAND):
+        inside = [(off(k[0]), abs(v - target), k) for k, v in points.items() if lo <= v <= hi]
+        if inside:
+            return min(inside)[2]
+    return min(points, key=lambda k: (abs(points[k] - target), off(k[0])))
+
+
+class Surface:
+    """Local model of coverage and asymmetry, fitted on the measured points: the asymmetry is
+    linear in ctrim, the coverage linear in rtrim and quadratic off centre."""
+
+    def __init__(self, seen):
+        cts = np.array([k[0] for k in seen], float)
+        rts = np.array([k[1] for k in seen], float)
+        cov = np.array([v[0] for v in seen.values()])
+        asym = np.array([v[1] for v in seen.values()])
+        self.a = ASYM_PER_CT
+        if np.ptp(cts) > 0:
+            a = np.polyfit(cts, asym, 1)[0]
+            if a < 0:
+                self.a = a
+        # the arctangent bends the asymmetry far off centre: take the least asymmetric point
+        k = int(np.argmin(np.abs(asym)))
+        self.centre = float(cts[k] - asym[k] / self.a)
+        # coverage = b + c rt - k (ct - centre)^2 by least squares, held near the default
+        # slopes (one pseudo-point each) where the points do not fix them
+        x = np.column_stack([np.ones_like(rts), rts, -(cts - self.centre) ** 2])
+        prior = np.array([[0.0, 1.0, 0.0], [0.0, 0.0, 1.0]]) * PRIOR_WEIGHT
+        y = np.concatenate([cov, np.array([COV_PER_RT, COV_PER_CT2]) * PRIOR_WEIGHT])
+        self.b, self.c, self.k = np.linalg.lstsq(np.vstack([x, prior]), y, rcond=None)[0]
+        if not self.c < 0:
+            self.c = COV_PER_RT
+        self.k = max(self.k, 0.0)
+        # anchored on the last point, the nearest to the answer
+        self.ct, self.rt, self.cov = cts[-1], rts[-1], cov[-1]
+
+    def coverage(self, ct, rt):
+        return (self.cov + self.c * (rt - self.rt)
+                - self.k * ((ct - self.centre) ** 2 - (self.ct - self.centre) ** 2))
+
+
+def transient_search(measure, ct0, rt0, n_ct=16, n_rt=16, target=TARGET, max_evals=6):
+    """Joint trim search on measured points. measure(ct, rt) -> (coverage, asymmetry), the
+    asymmetry being the upper half-range minus the lower one (it falls as ctrim adds
+    capacitance). Each step fits a local surface on what was measured and measures the pair
+    that the selection rule prefers on it; the search stops when that pair was measured
+    already, or after max_evals measurements (a count). Returns (ct, rt, coverage, centre,
+    measured points)."""
+    seen = {}
+    ct, rt = ct0, rt0
+    for _ in range(max_evals):
+        seen[(ct, rt)] = tuple(float(x) for x in measure(ct, rt))
+        s = Surface(seen)
+        pred = {(c, r): s.coverage(c, r) for c in range(n_ct) for r in range(n_rt)}
+        pred.update({k: v[0] for k, v in seen.items()})
+        nxt = _choose(pred, s.centre, target)
+        if nxt in seen:
+            break
+        ct, rt = nxt
+    s = Surface(seen)
+    cov = {k: v[0] for k, v in seen.items()}
+    ct, rt = _choose(cov, s.centre, target)
+    return ct, rt, cov[(ct, rt)], s.centre, seen

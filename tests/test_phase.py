@@ -176,3 +176,83 @@ def test_track_cycles_without_clock_are_not_settled():
     assert pts[0][1] is None
     ts = ph.settle_time(pts, 20.0, 2.0)
     assert 3e-9 <= ts <= 3e-9 + 2 / F
+
+
+def first_order_record(tau_cycles, step_deg=88.0, n_after=40, f=F):
+    t = np.linspace(0, (10 + n_after) / f, (10 + n_after) * 400 + 1)
+    t_step = 10 / f
+    phi = np.where(t < t_step, 0.0,
+                   step_deg * (1 - np.exp(-(t - t_step) * f / tau_cycles)))
+    ref = np.sin(2 * math.pi * f * t)
+    out = np.sin(2 * math.pi * f * t - np.radians(phi))
+    return t, ref, out, t_step
+
+
+def test_settle_of_a_first_order_step_against_a_separate_hold():
+    # tau = 4 cycles: 88 exp(-n/4) = 2 at n = 4 ln 44 = 15.1 cycles; the first review's
+    # definition (final from the record's own last cycles, 11 ns after the step) read 10
+    t, ref, out, t_step = first_order_record(4.0)
+    pts = ph.track(t, ref, out, F, t_step, t[-1])
+    n = ph.settle_cycles(pts, 88.0, 2.0, t_step, F)
+    assert 15.0 <= n <= 17.0
+    # a faster step reads fewer cycles, not the same
+    t, ref, out, t_step = first_order_record(2.0)
+    pts = ph.track(t, ref, out, F, t_step, t[-1])
+    assert 7.5 <= ph.settle_cycles(pts, 88.0, 2.0, t_step, F) <= 9.0
+
+
+def test_settle_refuses_a_short_record():
+    t, ref, out, t_step = first_order_record(4.0, n_after=20)
+    pts = ph.track(t, ref, out, F, t_step, t[-1])
+    with pytest.raises(ph.PhaseError, match="cycles recorded after the step"):
+        ph.settle_cycles(pts, 88.0, 2.0, t_step, F)
+
+
+def test_ripple_pk_pk():
+    t = grid(40, 400)
+    wobble = 0.3 * np.sin(2 * math.pi * (F / 8) * t)  # +-0.3 deg, period 8 cycles
+    ref = np.sin(2 * math.pi * F * t)
+    out = np.sin(2 * math.pi * F * t - np.radians(30 + wobble))
+    pts = ph.track(t, ref, out, F, 4 / F, 36 / F)
+    r = ph.ripple_pk_pk(pts)
+    assert 0.4 < r < 0.61
+    with pytest.raises(ph.PhaseError):
+        ph.ripple_pk_pk(pts[:1])
+    with pytest.raises(ph.PhaseError, match="no carrier"):
+        ph.ripple_pk_pk(pts[:3] + [(0.0, None)])
+
+
+def rail_clock(t, vdd, high, low, delay_deg=0.0):
+    s = np.sin(2 * math.pi * F * t - math.radians(delay_deg))
+    return np.where(s >= 0, high, low) + 0.0 * s
+
+
+@pytest.mark.parametrize("order", ["p_short", "n_short"])
+def test_swing_takes_the_worse_output_and_clips(order):
+    vdd = 1.8
+    t = grid(12, 400)
+    full = rail_clock(t, vdd, vdd + 0.15, -0.1)       # overshoots both rails
+    short = rail_clock(t, vdd, 0.86 * vdd, 0.0, 180)  # stops 14 % below vdd
+    p, n = (short, full) if order == "p_short" else (full, short)
+    s = ph.swing_pct(t, p, n, vdd, F, 2 / F, 8)
+    assert s == pytest.approx(86.0, abs=0.01)
+    assert s < 90.0  # the row's limit must catch it
+    # overshoot adds nothing: the clipped full swing is exactly 100 %
+    assert ph.swing_pct(t, full, full, vdd, F, 2 / F, 8) == pytest.approx(100.0)
+
+
+def test_swing_lowest_high_of_any_cycle():
+    # one cycle of eight reaches only 70 % of vdd: the swing is set by that cycle
+    vdd = 1.8
+    t = grid(12, 400)
+    y = rail_clock(t, vdd, vdd, 0.0)
+    m = (t > 5 / F) & (t < 6 / F)
+    y = np.where(m & (y > 0.5 * vdd), 0.7 * vdd, y)
+    assert ph.swing_pct(t, y, y, vdd, F, 2 / F, 8) == pytest.approx(70.0, abs=0.01)
+
+
+def test_swing_truncated_fails():
+    t = grid(6, 400)
+    y = rail_clock(t, 1.8, 1.8, 0.0)
+    with pytest.raises(ph.PhaseError, match="not inside"):
+        ph.swing_pct(t, y, y, 1.8, F, 2 / F, 8)

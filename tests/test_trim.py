@@ -84,3 +84,55 @@ def test_find_centre(vals):
 def test_surface_file_garbled_fails():
     with pytest.raises(ValueError):
         np.loadtxt(os.path.join(CASES, "garbled.dat"), delimiter=",", comments="#")
+
+
+# ---- the search on transients, on the tank's own equation ----
+def tank(dc_scale=1.0, g_scale=1.0, cfix_shift=0.0, f=1.25e9):
+    """measure(ct, rt) of a parallel tank (architecture section 3): 16 nH, a 10.7 fF step,
+    30 fF ctrim steps, G x1.035 an rtrim code; returns (coverage, asymmetry) and counts."""
+    w = 2 * np.pi * f
+    calls = []
+
+    def phase(ct, rt, code):
+        c = 0.52e-12 + cfix_shift + ct * 30e-15 + code * 10.7e-15 * dc_scale
+        g = 2.55e-3 * g_scale * 1.035 ** (rt - 8)
+        return np.degrees(np.arctan((w * c - 1 / (w * 16e-9)) / g))
+
+    def measure(ct, rt):
+        calls.append((ct, rt))
+        p0, p32, p63 = (phase(ct, rt, k) for k in (0, 32, 63))
+        return p63 - p0, (p63 - p32) - (p32 - p0)
+    return measure, calls, phase
+
+
+def true_best(phase):
+    """The selection rule over the whole 16 x 16 surface."""
+    cov = {(c, r): phase(c, r, 63) - phase(c, r, 0) for c in range(16) for r in range(16)}
+    asym = [abs((phase(c, 8, 63) - phase(c, 8, 32)) - (phase(c, 8, 32) - phase(c, 8, 0)))
+            for c in range(16)]
+    centre = int(np.argmin(asym))
+    return trim._choose(cov, centre), cov, centre
+
+
+@pytest.mark.parametrize("case", [
+    dict(), dict(dc_scale=1.2, g_scale=1.1), dict(dc_scale=0.83, g_scale=0.85),
+    dict(cfix_shift=60e-15), dict(cfix_shift=-75e-15, g_scale=1.12),
+    dict(f=1.0625e9, cfix_shift=0.39e-12, g_scale=0.78)])
+@pytest.mark.parametrize("start", [(7, 8), (4, 12)])
+def test_transient_search_lands_in_the_fine_window(case, start):
+    measure, calls, phase = tank(**case)
+    ct, rt, c, centre, seen = trim.transient_search(measure, *start)
+    (bct, brt), cov, tcentre = true_best(phase)
+    assert len(calls) <= 6 and len(set(calls)) == len(calls)
+    assert trim.FINE[0] <= c <= trim.FINE[1]
+    assert c == pytest.approx(cov[(ct, rt)])
+    assert abs(ct - tcentre) <= abs(bct - tcentre) + 1
+    assert abs(centre - tcentre) <= 1
+
+
+def test_transient_search_out_of_range_picks_nearest():
+    # a load far too large for the trim: the search ends at the lowest G it measured
+    measure, calls, _ = tank(g_scale=2.5)
+    ct, rt, c, _, seen = trim.transient_search(measure, 7, 8)
+    assert c < trim.FINE[0] and rt == 0
+    assert c == max(v[0] for v in seen.values())

@@ -1,0 +1,115 @@
+# Benches
+
+Every bench is a plain ngspice deck under benches/ or a Python command bench in novtank/, run by
+`signoff` at the corners of the locked limits. Clocks come from the bench reference source
+(benches/lib/refclk.spice: 50 ohm a side, 0.8 V pp differential, 50 ps edges), static pins from
+two kit inverters (benches/lib/pindrv.spice), the tank pins see the coil model
+(benches/lib/coil.spice) and the outputs the sampler (benches/lib/sampler.spice). Each deck
+prints its figures as `name = number`. This page gives what each bench asks and how its
+figures are defined.
+
+## Whole circuit
+
+**whole** (novtank/whole.py) runs the trim search and then judges the trimmed circuit. Every
+record starts in power-down, and en rises at 2 ns with the code already set. The main record
+holds code 0 for 45 ns and 32 more cycles, steps all six bits to code 63 and holds it for 26
+cycles, and ends on code 32 for 16 cycles. A separate record holds code 63 from en for 45 ns
+and 32 cycles. The search keeps the main record of every pair it measures, so the chosen
+pair's record is used again here.
+
+| figure | definition |
+|---|---|
+| ctrim_code, rtrim_code | the pair that the search chose |
+| ctrim_centre | the ctrim code (fractional) where the quadrant is centred, from the asymmetry |
+| trim_records | main records that the search ran |
+| d0_deg, d32_deg, d63_deg | output delay behind the reference, last 3 cycles of each held code |
+| cov_deg | code 63 of the separate hold minus code 0 of the main record |
+| cov_step_deg | the same inside the main record (code 63 after the step) |
+| amp0_mv, amp32_mv, amp63_mv, tank_amp_min_mv | differential tank amplitude, peak, last 3 cycles |
+| swing_pct | worst output of codes 0, 32 and 63: lowest high level minus highest low level over 3 cycles, each clipped at the rails, over vdd |
+| ripple0_deg, ripple63_deg, phase_ripple_deg | peak-to-peak of the per-cycle delay over 32 cycles at codes 0 and 63 |
+| p_mw | mean supply power over the last 5 ns of code 32 |
+| ipd_ua | mean supply current in power-down, 0.5 to 1.9 ns |
+| wake_ns | from en rising until every later cycle is within 2 degrees of code 0's settled delay |
+| settle_cycles | cycles from the 0 to 63 step until every later cycle is within 2 degrees of the separate hold's code-63 delay; at least 25 cycles must follow the step |
+
+The search (novtank/trim.py, transient_search) cannot use the .ac: the reference's resistor is
+switched by the reference clock, so a DC operating point holds only its bleed. It measures the
+main record at one pair, fits a local surface (asymmetry linear in ctrim, coverage linear in
+rtrim and quadratic off centre) and measures next the pair that the selection rule prefers on
+that surface. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
+degrees (else 87.3 to 88.7), the least off-centre and then the nearest to 88.0. The search
+stops when its choice was measured already, or after six records.
+
+**rotation** (novtank/rotation.py) runs the same search, takes quadrant 0 from the chosen main
+record and runs one record for each other quadrant (codes 64k for 45 ns and 8 cycles, 64k + 32
+for 14 cycles, 64k + 63 for 14 cycles). It prints the four boundary steps (63 to 64, 127 to
+128, 191 to 192, 255 to 0), the crossing error of each quadrant against quadrant 0 at codes 0
+and 63 with its alternating part, (x0 - x1 + x2 - x3)/4 (finding R5), and the boundary steps of
+the rising and the falling output edges taken apart.
+
+## Front end
+
+**ppf_quad** drives the ppf from the reference source, loaded by the real mux (code 0 from the
+real ctl) and through it the real gm input. On the fundamentals (Hann-windowed DFT over 8 whole
+cycles after 4 ns) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reversed
+rotation reads -180), imb_db = 20 log10 |q|/|i|, loss_db from the pins to i, amp_i_mv and
+vcm_mv.
+
+**ppf_harm** prints the 3rd harmonic against the fundamental at i_p and q_p (h3_ip_db,
+h3_qp_db), the crossing delay that it would give after an ideal limiter placed there
+(xdly_i_deg, xdly_q_deg, from (A3/A1) sin(phi3 - 3 phi1)) and its alternating part xalt_deg, and
+the harmonic split into the sequence that rotates like the fundamental and the opposite one
+(h3_pos_db, h3_neg_db). It is informative and gates nothing.
+
+**qmux_ron** forces i_p with a plain source (a source impedance would add to the figure) and
+loads mx_p with a 60 fF model of the gm input. A .dc with 100 uA drawn from mx_p gives ron_ohm
+at 0 V and ron_max_ohm over +-0.15 V; a .ac gives wrc = -Im(H)/Re(H) of H = v(mx_p)/v(i_p) at the
+carrier, and wrc_max scales it by ron_max_ohm/ron_ohm.
+
+**qmux_quad** steps q1 q0 through 00, 01, 10, 11 every 4 ns from the clock pins through ppf,
+ctl and qmux into the real gm, and prints the four delay steps at mx and qstep_err_deg, the
+largest |step - 90|.
+
+**qmux_gmin** compares, by .ac through the mux in code 0, the admittance that i_p sees (the real
+gm input) with the one that q_p sees (the replica), with the tank at about +58, +11 and -38
+degrees: dc_k_ff is the capacitance difference and dg_k_us the conductance difference.
+
+## Buffer
+
+**buf_ampm** drives five buffers through 50 ohm a side, each with its sampler: 35, 50, 100 and
+150 mV pk differential (35 mV is the floor that the tank_amp_min row holds), and 35 mV pk with a
+5 mV offset added to one stage-1 input device. ampm_deg is the spread of the output crossing
+phase of the first four against the source's own zero crossings, over 4 cycles after the
+couplings settle; offs_deg is the rising against the falling edge shift of the fifth; swing_pct
+and p_mw are the output swing and one buffer's power.
+
+**buf_wake** steps en at 3 ns. The tank is a 1.25 GHz sine present from 6 ns whose common mode
+falls from vdd to its running value between 6 and 15 ns, as in the whole circuit. wake_ns is the
+time from en after which every rising output crossing is within 1 degree of the last one (38 to
+40 ns); a gap of more than 1.5 periods between crossings counts as a bad cycle.
+
+**buf_pd** holds en low and prints the buffer's own supply current (ipd_ua, last 5 ns of 20).
+**buf_zin** drives the inputs with an AC probe at the tank common mode and prints the input
+conductance against G = 2.75 mS (g_in_pct).
+
+## Control and bank
+
+**ctl_edges** drives the real ctl into the real bank and tankfix and the mux select loads. It
+prints the 20 to 80 % edges of g5 (g5_edge_ps, the worse), the charge into g5 over vdd
+(c_g5_ff) and the mean supply current in 1 ns quiet windows with b5 high and low
+(idd_static_na, the larger).
+
+**bank_wake** compares a bank and tankfix that wake (copy A: the ctl holds every unit on while
+the tank common mode falls by 0.55 V, then releases them) with an identical pair that never
+slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (a plate of copy A 10 ns
+after the release) and the tank phase of A minus R 5, 10 and 15 ns after the release
+(drift_5_deg, drift_10_deg, drift_15_deg).
+
+## Not covered by these runs
+
+- The crossings of the corners (slow and cold at high supply, fast and hot at low supply, the
+  passives against the transistors) are run by `make crossings` outside CI (doc/crossings.md).
+- Phase noise is not simulated: ngspice has no periodic noise analysis, and the jitter row is an
+  estimate from .noise.
+- The 10 us supply ramp with the clock running throughout is a make target (startup-slow).
