@@ -171,21 +171,38 @@ class Surface:
 def transient_search(measure, ct0, rt0, n_ct=16, n_rt=16, target=TARGET, max_evals=6):
     """Joint trim search on measured points. measure(ct, rt) -> (coverage, asymmetry), the
     asymmetry being the upper half-range minus the lower one (it falls as ctrim adds
-    capacitance). Each step fits a local surface on what was measured and measures the pair
-    that the selection rule prefers on it; the search stops when that pair was measured
-    already, or after max_evals measurements (a count). Returns (ct, rt, coverage, centre,
-    measured points)."""
+    capacitance). It centres ctrim at the starting rtrim, then moves rtrim alone at that ctrim,
+    so that both slopes are measured apart; after that each step fits the local surface on all
+    that was measured and measures the pair that the selection rule prefers on it. It stops
+    when that pair was measured already, or after max_evals measurements (a count). Returns
+    (ct, rt, coverage, centre, measured points)."""
     seen = {}
-    ct, rt = ct0, rt0
-    for _ in range(max_evals):
+
+    def take(ct, rt):
+        if (ct, rt) in seen or len(seen) >= max_evals:
+            return False
         seen[(ct, rt)] = tuple(float(x) for x in measure(ct, rt))
+        return True
+
+    def clip(x, n):
+        return int(min(max(round(x), 0), n - 1))
+
+    # centre, then rtrim alone
+    take(ct0, rt0)
+    ct1 = clip(Surface(seen).centre, n_ct)
+    take(ct1, rt0)
+    s = Surface(seen)
+    here = s.coverage(ct1, rt0) if (ct1, rt0) not in seen else seen[(ct1, rt0)][0]
+    take(ct1, clip(rt0 + (target - here) / s.c, n_rt))
+
+    # then the fitted surface
+    while len(seen) < max_evals:
         s = Surface(seen)
         pred = {(c, r): s.coverage(c, r) for c in range(n_ct) for r in range(n_rt)}
         pred.update({k: v[0] for k, v in seen.items()})
         nxt = _choose(pred, s.centre, target)
-        if nxt in seen:
+        if not take(*nxt):
             break
-        ct, rt = nxt
     s = Surface(seen)
     cov = {k: v[0] for k, v in seen.items()}
     ct, rt = _choose(cov, s.centre, target)

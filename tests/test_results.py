@@ -22,3 +22,23 @@ def test_garbled_or_empty_fails(tmp_path):
     assert results.main(["x", os.path.join(CASES, "values_garbled.csv"), str(out), "t"]) == 1
     assert results.main(["x", os.path.join(CASES, "values_empty.csv"), str(out), "t"]) == 1
     assert results.main(["x", os.path.join(CASES, "no_such.csv"), str(out), "t"]) == 1
+
+
+def test_readme_table_takes_the_worst_in_either_order(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    for order in ([0.074, 0.5], [0.5, 0.074]):
+        csv = tmp_path / "v.csv"
+        csv.write_text("row,where,value,unit,netlist\n" + "".join(
+            f"rotation_min,tt range_lo={k},{v},deg,schematic\n" for k, v in enumerate(order)))
+        assert results.main(["x", str(csv), str(tmp_path / "r.md"), "a test", str(readme)]) == 0
+        text = readme.read_text()
+        assert "| rotation_min | >= 0.01 deg | 0.074 |" in text
+        assert text.startswith("intro\n") and text.endswith("tail\n") and "old" not in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    assert results.main(["x", os.path.join(CASES, "values_good.csv"), str(tmp_path / "r.md"),
+                         "t", str(readme)]) == 1

@@ -87,7 +87,7 @@ def test_surface_file_garbled_fails():
 
 
 # ---- the search on transients, on the tank's own equation ----
-def tank(dc_scale=1.0, g_scale=1.0, cfix_shift=0.0, f=1.25e9):
+def tank(dc_scale=1.0, g_scale=1.0, cfix_shift=0.0, f=1.25e9, g_step=1.035):
     """measure(ct, rt) of a parallel tank (architecture section 3): 16 nH, a 10.7 fF step,
     30 fF ctrim steps, G x1.035 an rtrim code; returns (coverage, asymmetry) and counts."""
     w = 2 * np.pi * f
@@ -95,7 +95,7 @@ def tank(dc_scale=1.0, g_scale=1.0, cfix_shift=0.0, f=1.25e9):
 
     def phase(ct, rt, code):
         c = 0.52e-12 + cfix_shift + ct * 30e-15 + code * 10.7e-15 * dc_scale
-        g = 2.55e-3 * g_scale * 1.035 ** (rt - 8)
+        g = 2.55e-3 * g_scale * g_step ** (rt - 8)
         return np.degrees(np.arctan((w * c - 1 / (w * 16e-9)) / g))
 
     def measure(ct, rt):
@@ -117,7 +117,8 @@ def true_best(phase):
 @pytest.mark.parametrize("case", [
     dict(), dict(dc_scale=1.2, g_scale=1.1), dict(dc_scale=0.83, g_scale=0.85),
     dict(cfix_shift=60e-15), dict(cfix_shift=-75e-15, g_scale=1.12),
-    dict(f=1.0625e9, cfix_shift=0.39e-12, g_scale=0.78)])
+    dict(f=1.0625e9, cfix_shift=0.39e-12, g_scale=0.78),
+    dict(g_step=1.02, g_scale=0.97), dict(g_step=1.02, g_scale=1.05, cfix_shift=-40e-15)])
 @pytest.mark.parametrize("start", [(7, 8), (4, 12)])
 def test_transient_search_lands_in_the_fine_window(case, start):
     measure, calls, phase = tank(**case)
