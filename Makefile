@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid size test pytest signoff rotate results clean
+.PHONY: all gmid size test pytest signoff rotate results crossings clean
 
 all: gmid size
 
@@ -42,3 +42,8 @@ clean:
 # the README's results table (doc/results.md) from the last whole sign-off run
 results:
 	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv doc/results.md "$(RUN)"
+
+# each block's shortest bench and the whole bench at the crossings of the corners, outside CI;
+# writes doc/crossings.md
+crossings:
+	$(PYTHON) -m novtank.crossings run

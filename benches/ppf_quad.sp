@@ -1,6 +1,7 @@
 ppf quadrature, amplitude balance and loss at the carrier (reference source, qmux load)
 * figures and set-up: doc/benches.md
 .param range_lo=0
+.param tedge=50p
 .param fclk={1.25e9 - range_lo*0.1875e9}
 .csparam fclk={fclk}
 .include benches/lib/refclk.spice
@@ -8,7 +9,7 @@ ppf quadrature, amplitude balance and loss at the carrier (reference source, qmu
 .include benches/lib/coil.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
-Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080=50p t0=0
+Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080={tedge} t0=0
 Xppf clk_p clk_n 0 i_p q_p i_n q_n 0 ppf
 Xmux vdd 0 i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
 * static pins, all low: quadrant 0
