@@ -36,9 +36,6 @@ XMS pa g pb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 
 * and drain the switch's channel charge at turn-off (1.8 kOhm x 34 fF = 60 ps at ss_cold)
 XMPA pa gd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB pb gd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated bottom-plate (met3) and local wire load of each plate
-CPA pa vss 0.5f
-CPB pb vss 0.5f
 .ends bank_unit
 
 .subckt bank tank_p tank_n vss g5 g4 g3 g2 g1 g0
@@ -124,20 +121,4 @@ XCG3 gd3 vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
 XCG2 gd2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCG1 gd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73
 XCG0 gd0 vss sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-* estimated wire load: delayed pull-down gate lines (local to each bit's units)
-CWD5 gd5 vss 5f
-CWD4 gd4 vss 4f
-CWD3 gd3 vss 3f
-CWD2 gd2 vss 2f
-CWD1 gd1 vss 2f
-CWD0 gd0 vss 2f
-* estimated wire load: tank buses across the array (top metal), gate lines per bit
-CWP tank_p vss 20f
-CWN tank_n vss 20f
-CW5 g5 vss 10f
-CW4 g4 vss 8f
-CW3 g3 vss 6f
-CW2 g2 vss 5f
-CW1 g1 vss 4f
-CW0 g0 vss 4f
 .ends bank

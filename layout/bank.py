@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Drawn bank (cells/bank.spice): 63 switched-MIM units in a common-centroid grid, gdstk."""
+import math
+import os
+
+import gdstk
+
+OUT = "build/layout"
+GRID = 0.005
+
+# sky130 GDS layers
+DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
+LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, VIA3, MET4, VIA4, MET5, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET4: (71, 5), MET5: (72, 5)}
+
+# device sizes (cells/bank.spice)
+SW_W, PD_W, L = 10.0, 0.42, 0.15
+CU = 3.65
+RES_W, RES_L = 0.35, 53.85
+CG = {4: 2.0, 3: 2.22, 2: 2.6, 1: 2.73, 0: 2.79}
+
+# grid: unit pitch, core 8 x 8 with a ring of dummies
+UX, UY = 11.6, 10.65
+CORE = 8
+X0 = 0.8                   # switch diffusion start in the unit
+MIM_X = (1.075, 6.875)     # capm of the tank_p and tank_n MIMs (equal gaps both ways)
+MIM_Y = 0.6
+PLATE_BOTTOM = -0.4        # bottom-plate reach for the via2 down to the switch
+VIA4_Y = 2.225             # via4 row on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
+TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
+TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
+RAIL = (-2.44, -2.1)       # bottom vss rail; the top one is its mirror
+SPINE_W, SPINE_PITCH = 0.3, 0.6
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    # snap the corner and the size, so cuts keep their exact size
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    x, y = snap(x0), snap(y0)
+    corner = (snap(x + snap(x1 - x0)), snap(y + snap(y1 - y0)))
+    cell.add(gdstk.rectangle((x, y), corner, layer=layer[0], datatype=layer[1]))
+
+
+def row_of(cell, layer, x0, x1, y0, size, pitch):
+    """Cuts of one size along x within x0..x1, centred."""
+    n = int((x1 - x0 - size) // pitch) + 1
+    start = x0 + (x1 - x0 - (n - 1) * pitch - size) / 2
+    for i in range(n):
+        rect(cell, layer, start + i * pitch, y0, start + i * pitch + size, y0 + size)
+
+
+def array_of(cell, layer, x0, y0, x1, y1, size, pitch):
+    n = int((y1 - y0 - size) // pitch) + 1
+    start = y0 + (y1 - y0 - (n - 1) * pitch - size) / 2
+    for j in range(n):
+        row_of(cell, layer, x0, x1, start + j * pitch, size, pitch)
+
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(cell, x, y):
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def poly_head(cell, x, y):
+    """Poly contact head centred at x, y, up to a met1 pad with a via1 below it."""
+    rect(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, MET1, x - 0.155, y - 0.5, x + 0.155, y + 0.145)
+    via1(cell, x, y - 0.345)
+
+
+def mim(cell, x, y, side, reach=PLATE_BOTTOM):
+    """capm at x, y; bottom plate grown 0.2 and reaching down to reach; top plate on met4."""
+    rect(cell, CAPM, x, y, x + side, y + side)
+    rect(cell, MET3, x - 0.2, min(reach, y - 0.2), x + side + 0.2, y + side + 0.2)
+    array_of(cell, VIA3, x + 0.26, y + 0.26, x + side - 0.26, y + min(side - 0.26, VIA4_Y - 0.2), 0.2, 0.4)
+    rect(cell, MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+
+
+def switch_and_pulldowns(cell):
+    """Series switch (gate g along x at y = 0) with plate strips pa above and pb below, and the two
+    pull-downs at its right end, gates gd joined by a poly spine."""
+    x0, x1 = X0, X0 + SW_W
+    rect(cell, DIFF, x0, -0.365, x1, 0.365)
+    rect(cell, POLY, x0 - 0.44, -0.075, x1 + 0.13, 0.075)
+    poly_head(cell, x0 - 0.275, 0)
+    for sign in (1, -1):
+        lo, hi = sorted((sign * 0.135, sign * 0.305))
+        row_of(cell, LICON, x0 + 0.06, x1 - 0.06, lo, 0.17, 0.34)
+        rect(cell, LI, x0 + 0.07, lo, x1 - 0.07, hi)
+        row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
+        rect(cell, MET1, x0 + 0.1, sign * 0.09, x1 - 0.1, sign * 0.35)
+
+    # pull-downs: drain on the plate strip, gate gd, source up (or down) to the tap rail
+    px0, px1 = x1 - PD_W, x1
+    cx0, cx1 = px0 + 0.125, px1 - 0.125
+    for sign in (1, -1):
+        d0, d1 = sorted((sign * 0.635, sign * 1.365))
+        rect(cell, DIFF, px0, d0, px1, d1)
+        g0, g1 = sorted((sign * 0.925, sign * 1.075))
+        rect(cell, POLY, px0 - 0.13, g0, x1 + 0.49, g1)
+        for c0 in (0.695, 1.135):
+            lo, hi = sorted((sign * c0, sign * (c0 + 0.17)))
+            rect(cell, LICON, cx0, lo, cx1, hi)
+        lo, hi = sorted((sign * 0.135, sign * 0.865))
+        rect(cell, LI, cx0 - 0.08, lo, cx1 + 0.08, hi)
+        lo, hi = sorted((sign * 1.135, sign * 2.355))
+        rect(cell, LI, cx0 - 0.08, lo, cx1 + 0.08, hi)
+    rect(cell, POLY, x1 + 0.34, -1.075, x1 + 0.49, 1.075)
+    poly_head(cell, x1 + 0.655, 0)
+    rect(cell, NSDM, x0 - 0.125, -1.49, x1 + 0.125, 1.49)
+
+    # substrate taps under both vss rails
+    for sign in (1, -1):
+        lo, hi = sorted((sign * 2.065, sign * 2.475))
+        rect(cell, TAP, x0, lo, x1, hi)
+        rect(cell, PSDM, x0 - 0.125, lo - 0.125, x1 + 0.125, hi + 0.125)
+        lo, hi = sorted((sign * 2.185, sign * 2.355))
+        row_of(cell, LICON, x0 + 0.1, x1 - 0.1, lo, 0.17, 0.34)
+        rect(cell, LI, x0 + 0.02, lo, x1 - 0.02, hi)
+        row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
+
+    # plates: met1 strip, via1, met2, via2 up to the MIM bottom plate
+    for xv, y in ((2.3, 0.22), (8.4, -0.22)):
+        via1(cell, xv, y)
+        via2(cell, xv + 0.5, y)
+        rect(cell, MET2, xv - 0.16, y - 0.16, xv + 0.685, y + 0.16)
+
+
+def unit_cell(lib):
+    cell = lib.new_cell("unit_cell")
+    switch_and_pulldowns(cell)
+    for x in MIM_X:
+        mim(cell, x, MIM_Y, CU)
+    return cell
+
+
+def dummy_cell(lib):
+    """MIM pair with both plates on vss (shorted, dropped by LVS)."""
+    cell = lib.new_cell("dummy_cell")
+    for x in MIM_X:
+        mim(cell, x, MIM_Y, CU)
+        # top plate to bottom plate through a via3 off the capm
+        rect(cell, MET4, x + 0.195, -0.2, x + 1.2, MIM_Y + 0.5)
+        rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
+        # bottom plate down to the vss rail
+        xv = x + 2.2
+        via2(cell, xv, -0.2)
+        rect(cell, MET2, xv - 0.15, RAIL[0], xv + 0.15, 0.0)
+        via1(cell, xv, sum(RAIL) / 2)
+    return cell
+
+
+def placement():
+    """Bit of every core position: pairs point-symmetric about the centre, ordered by radius, get
+    bits in ruler order so every bit spreads from centre to edge; the centre pair holds bit 0 and
+    the spare dummy."""
+    pairs = []
+    for r in range(CORE):
+        for c in range(CORE):
+            mate = (CORE - 1 - r, CORE - 1 - c)
+            if (r, c) < mate:
+                dy, dx = r - (CORE - 1) / 2, c - (CORE - 1) / 2
+                pairs.append((round(math.hypot(dx, dy), 3), math.atan2(dy, dx), (r, c), mate))
+    pairs.sort()
+    bits = {}
+    for j, (_, _, a, b) in enumerate(pairs):
+        i = len(pairs) - j
+        zeros = (i & -i).bit_length() - 1
+        if zeros == 5:
+            bits[a], bits[b] = 0, None
+        else:
+            bits[a] = bits[b] = 5 - zeros
+    return bits
+
+
+def track_y(name, row_y):
+    i = TRACKS.index(name)
+    top = row_y + TRACK_TOP - i * TRACK_PITCH
+    return top - TRACK_W, top
+
+
+def build(lib):
+    top = lib.new_cell("bank")
+    unit, dummy = unit_cell(lib), dummy_cell(lib)
+    bits = placement()
+    cols = range(-1, CORE + 1)
+    left, right = -UX, (CORE + 1) * UX
+
+    # spines left (vss, g5..g0) and right (gd5..gd0)
+    spine = {"vss": left - 1.0 - 6 * SPINE_PITCH}
+    for k in range(6):
+        spine[f"g{k}"] = left - 1.0 - k * SPINE_PITCH
+        spine[f"gd{k}"] = right + 0.5 + k * SPINE_PITCH
+    y_top = CORE * UY + 2.6
+    res_y = [-21.0 - k * 1.0 for k in range(6)]
+    cap_y = res_y[-1] - 6.0
+    y_bottom = cap_y - 2.5
+
+    for r in range(-1, CORE + 1):
+        row_y = r * UY
+        core_row = 0 <= r < CORE
+        for c in cols:
+            bit = bits.get((r, c)) if core_row and 0 <= c < CORE else None
+            x = c * UX
+            top.add(gdstk.Reference(unit if bit is not None else dummy, (x, row_y)))
+            if bit is not None:
+                for name, xs in ((f"g{bit}", x + X0 - 0.275), (f"gd{bit}", x + X0 + SW_W + 0.655)):
+                    t0, t1 = track_y(name, row_y)
+                    rect(top, MET2, xs - 0.15, t0, xs + 0.15, row_y - 0.19)
+                    via1(top, xs, (t0 + t1) / 2)
+        # vss rails through the row, to the vss spine
+        for sign in (1, -1):
+            lo, hi = sorted((sign * RAIL[0], sign * RAIL[1]))
+            rect(top, MET1, spine["vss"] - 0.15, row_y + lo, right, row_y + hi)
+            via1(top, spine["vss"], row_y + (lo + hi) / 2)
+        if core_row:
+            for name in TRACKS:
+                t0, t1 = track_y(name, row_y)
+                rect(top, MET1, min(spine[name], left) - 0.2, t0, max(spine[name], right) + 0.2, t1)
+                via1(top, spine[name], (t0 + t1) / 2)
+
+    # gate delay resistors: g_k at the left head, gd_k at the right
+    rx = left + 1.0
+    length = RES_L + 2 * 2.08
+    for k, y in enumerate(res_y):
+        rect(top, POLY, rx, y - RES_W / 2, rx + length, y + RES_W / 2)
+        rect(top, POLYRES, rx + 2.08, y - RES_W / 2, rx + 2.08 + RES_L, y + RES_W / 2)
+        for end, out in ((rx + 2.08, -1), (rx + 2.08 + RES_L, 1)):
+            a, b = sorted((end, end + out * 2.0))
+            rect(top, LICON, a, y - 0.095, b, y + 0.095)
+            a, b = sorted((end - out * 0.08, end + out * 2.08))
+            rect(top, LI, a, y - 0.175, b, y + 0.175)
+            a, b = sorted((end + out * 0.01, end + out * 1.99))
+            row_of(top, MCON, a, b, y - 0.085, 0.17, 0.36)
+        net_l, net_r = f"g{k}", f"gd{k}"
+        rect(top, MET1, spine[net_l] - 0.15, y - 0.14, rx + 2.08 + 0.055, y + 0.14)
+        rect(top, MET1, rx + 2.08 + RES_L - 0.055, y - 0.14, spine[net_r] + 0.15, y + 0.14)
+        via1(top, spine[net_l], y)
+        via1(top, spine[net_r], y)
+    ylo, yhi = res_y[-1] - RES_W / 2, res_y[0] + RES_W / 2
+    rect(top, RPM, rx - 0.2, ylo - 0.46, rx + length + 0.2, yhi + 0.46)
+    rect(top, PSDM, rx - 0.11, ylo - 0.11, rx + length + 0.11, yhi + 0.11)
+    rect(top, NPC, rx - 0.095, ylo - 0.095, rx + length + 0.095, yhi + 0.095)
+
+    # padding MIMs: top plate gd_k through a met3 island, bottom plate vss
+    vss_y = cap_y - 1.6
+    for i, k in enumerate(sorted(CG, reverse=True)):
+        side = CG[k]
+        x, y = left + 2.0 + i * 7.0, cap_y
+        mim(top, x, y, side, reach=y - 0.8)
+        via2(top, x + 0.6, y - 0.5)
+        rect(top, MET2, x + 0.45, vss_y - 0.2, x + 0.75, y - 0.3)
+        via1(top, x + 0.6, vss_y)
+        island_x = x + side + 1.6
+        iy = y + side - 0.5
+        rect(top, MET4, x + 0.195, iy - 0.3, island_x + 0.5, iy + 0.3)
+        rect(top, MET3, island_x, iy - 0.3, island_x + 0.6, iy + 0.3)
+        rect(top, VIA3, island_x + 0.2, iy - 0.1, island_x + 0.4, iy + 0.1)
+        via2(top, island_x + 0.3, iy)
+        rect(top, MET2, island_x + 0.1, iy - 0.2, island_x + 0.5, iy + 1.0 + i * 0.5)
+        ly = iy + 0.85 + i * 0.5
+        via1(top, island_x + 0.3, ly)
+        rect(top, MET1, island_x + 0.15, ly - 0.13, spine[f"gd{k}"] + 0.15, ly + 0.13)
+        via1(top, spine[f"gd{k}"], ly)
+    rect(top, MET1, spine["vss"] - 0.15, vss_y - 0.15, left + 2.0 + 4 * 7.0 + 1.0, vss_y + 0.15)
+    via1(top, spine["vss"], vss_y)
+
+    # spines
+    for name, x in spine.items():
+        w = 0.6 if name == "vss" else SPINE_W
+        rect(top, MET2, x - w / 2, y_bottom, x + w / 2, y_top)
+
+    # tank buses: met5 stripes over each column's MIMs, tank_p combed from the top, tank_n from
+    # the bottom; via4 onto every unit's top plate
+    row_lo, row_hi = -UY + MIM_Y - 3.0, CORE * UY + MIM_Y + 3.0
+    buses = {"tank_p": (row_hi + CU + 2.0, MIM_X[0]), "tank_n": (row_lo - 5.0, MIM_X[1])}
+    for name, (bus_y, mx) in buses.items():
+        rect(top, MET5, left, bus_y, right, bus_y + 3.0)
+        for c in cols:
+            x = c * UX + mx + CU / 2
+            if name == "tank_p":
+                rect(top, MET5, x - 1.55, row_lo, x + 1.55, bus_y + 1.0)
+            else:
+                rect(top, MET5, x - 1.55, bus_y + 1.0, x + 1.55, row_hi + CU)
+        top.add(gdstk.Label(name, (left + 2.0, bus_y + 1.5), layer=TEXT[MET5][0], texttype=TEXT[MET5][1]))
+    for r in range(CORE):
+        for c in range(CORE):
+            if bits.get((r, c)) is None:
+                continue
+            for mx in MIM_X:
+                x, y = c * UX + mx, r * UY + MIM_Y
+                for vx in (0.625, 2.225):
+                    rect(top, VIA4, x + vx, y + VIA4_Y, x + vx + 0.8, y + VIA4_Y + 0.8)
+
+    # port labels on the spines
+    for name in ["vss"] + [f"g{k}" for k in range(6)]:
+        top.add(gdstk.Label(name, (spine[name], y_top - 1.0), layer=TEXT[MET2][0], texttype=TEXT[MET2][1]))
+    return top
+
+
+def label(cell, layer, name, x, y):
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def build_unit(lib):
+    """One unit alone (bank_unit, for the off-capacitance bench): both vss rails, joined on met2."""
+    top = lib.new_cell("bank_unit")
+    top.add(gdstk.Reference(unit_cell(lib)))
+    for sign in (1, -1):
+        lo, hi = sorted((sign * RAIL[0], sign * RAIL[1]))
+        rect(top, MET1, -0.5, lo, UX - 0.6, hi)
+        via1(top, -0.3, (lo + hi) / 2)
+    rect(top, MET2, -0.45, -2.43, -0.15, 2.43)
+    label(top, MET4, "tank_p", MIM_X[0] + CU / 2, MIM_Y + CU / 2)
+    label(top, MET4, "tank_n", MIM_X[1] + CU / 2, MIM_Y + CU / 2)
+    label(top, MET1, "vss", 5.0, sum(RAIL) / 2)
+    label(top, MET1, "g", X0 - 0.275, -0.345)
+    label(top, MET1, "gd", X0 + SW_W + 0.655, -0.345)
+    return top
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for name, builder in (("bank", build), ("bank_unit", build_unit)):
+        lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        builder(lib)
+        lib.write_gds(f"{OUT}/{name}.gds")
+        print(f"wrote {OUT}/{name}.gds")
+
+
+if __name__ == "__main__":
+    main()
