@@ -22,12 +22,13 @@ RES_W, RES_L = 0.35, 53.85
 CG = {4: 2.0, 3: 2.22, 2: 2.6, 1: 2.73, 0: 2.79}
 
 # grid: unit pitch, core 8 x 8 with a ring of dummies
-UX, UY = 11.6, 10.65
+UX, UY = 11.66, 10.65
 CORE = 8
-X0 = 0.8                   # switch diffusion start in the unit
-MIM_X = (1.075, 6.875)     # capm of the tank_p and tank_n MIMs (equal gaps both ways)
-MIM_Y = 0.6
-PLATE_BOTTOM = -0.4        # bottom-plate reach for the via2 down to the switch
+X0 = 0.64                  # switch diffusion start in the unit (centred, so units mirror)
+MIM_X = (1.09, 6.92)       # capm of the tank_p and tank_n MIMs (equal gaps both ways)
+MIM_Y = 1.0
+PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
+STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
 VIA4_Y = 2.225             # via4 row on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
 TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
@@ -102,9 +103,11 @@ def switch_and_pulldowns(cell):
     for sign in (1, -1):
         lo, hi = sorted((sign * 0.135, sign * 0.305))
         row_of(cell, LICON, x0 + 0.06, x1 - 0.06, lo, 0.17, 0.34)
+        lo, hi = sorted((sign * 0.135, sign * (STRIP[1] - 0.005)))
         rect(cell, LI, x0 + 0.07, lo, x1 - 0.07, hi)
+        lo, hi = sorted((sign * (STRIP[0] + 0.035), sign * (STRIP[0] + 0.205)))
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
-        rect(cell, MET1, x0 + 0.1, sign * 0.09, x1 - 0.1, sign * 0.35)
+        rect(cell, MET1, x0 + 0.1, sign * STRIP[0], x1 - 0.1, sign * STRIP[1])
 
     # pull-downs: drain on the plate strip, gate gd, source up (or down) to the tap rail
     px0, px1 = x1 - PD_W, x1
@@ -136,7 +139,8 @@ def switch_and_pulldowns(cell):
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
 
     # plates: met1 strip, via1, met2, via2 up to the MIM bottom plate
-    for xv, y in ((2.3, 0.22), (8.4, -0.22)):
+    mid = sum(STRIP) / 2
+    for xv, y in ((2.3, mid), (8.4, -mid)):
         via1(cell, xv, y)
         via2(cell, xv + 0.5, y)
         rect(cell, MET2, xv - 0.16, y - 0.16, xv + 0.685, y + 0.16)
@@ -189,6 +193,15 @@ def placement():
     return bits
 
 
+def place(c, x):
+    """Odd columns are mirrored, so neighbouring columns face tank_p to tank_p and tank_n to
+    tank_n: x of the unit's own point x, and the tank_p and tank_n capm of column c."""
+    left = c * UX
+    if c % 2:
+        return left + UX - x, (left + UX - MIM_X[0] - CU, left + UX - MIM_X[1] - CU)
+    return left + x, (left + MIM_X[0], left + MIM_X[1])
+
+
 def track_y(name, row_y):
     i = TRACKS.index(name)
     top = row_y + TRACK_TOP - i * TRACK_PITCH
@@ -217,10 +230,14 @@ def build(lib):
         core_row = 0 <= r < CORE
         for c in cols:
             bit = bits.get((r, c)) if core_row and 0 <= c < CORE else None
-            x = c * UX
-            top.add(gdstk.Reference(unit if bit is not None else dummy, (x, row_y)))
+            cell = unit if bit is not None else dummy
+            if c % 2:
+                top.add(gdstk.Reference(cell, ((c + 1) * UX, row_y), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(cell, (c * UX, row_y)))
             if bit is not None:
-                for name, xs in ((f"g{bit}", x + X0 - 0.275), (f"gd{bit}", x + X0 + SW_W + 0.655)):
+                for name, x in ((f"g{bit}", X0 - 0.275), (f"gd{bit}", X0 + SW_W + 0.655)):
+                    xs = place(c, x)[0]
                     t0, t1 = track_y(name, row_y)
                     rect(top, MET2, xs - 0.15, t0, xs + 0.15, row_y - 0.19)
                     via1(top, xs, (t0 + t1) / 2)
@@ -286,27 +303,27 @@ def build(lib):
         w = 0.6 if name == "vss" else SPINE_W
         rect(top, MET2, x - w / 2, y_bottom, x + w / 2, y_top)
 
-    # tank buses: met5 stripes over each column's MIMs, tank_p combed from the top, tank_n from
-    # the bottom; via4 onto every unit's top plate
+    # tank buses: narrow met5 stripes over each column's MIMs, tank_p combed from the top, tank_n
+    # from the bottom; one via4 onto every unit's top plate. The stripes are kept at the 1.6 um
+    # minimum because their side coupling (tank_p to tank_n) adds straight to the code-0 capacitance.
     row_lo, row_hi = -UY + MIM_Y - 3.0, CORE * UY + MIM_Y + 3.0
-    buses = {"tank_p": (row_hi + CU + 2.0, MIM_X[0]), "tank_n": (row_lo - 5.0, MIM_X[1])}
-    for name, (bus_y, mx) in buses.items():
+    buses = {"tank_p": (row_hi + CU + 2.0, 0), "tank_n": (row_lo - 5.0, 1)}
+    for name, (bus_y, side) in buses.items():
         rect(top, MET5, left, bus_y, right, bus_y + 3.0)
         for c in cols:
-            x = c * UX + mx + CU / 2
+            x = place(c, 0)[1][side] + CU / 2
             if name == "tank_p":
-                rect(top, MET5, x - 1.55, row_lo, x + 1.55, bus_y + 1.0)
+                rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_y + 1.0)
             else:
-                rect(top, MET5, x - 1.55, bus_y + 1.0, x + 1.55, row_hi + CU)
+                rect(top, MET5, x - 0.8, bus_y + 1.0, x + 0.8, row_hi + CU)
         top.add(gdstk.Label(name, (left + 2.0, bus_y + 1.5), layer=TEXT[MET5][0], texttype=TEXT[MET5][1]))
     for r in range(CORE):
         for c in range(CORE):
             if bits.get((r, c)) is None:
                 continue
-            for mx in MIM_X:
-                x, y = c * UX + mx, r * UY + MIM_Y
-                for vx in (0.625, 2.225):
-                    rect(top, VIA4, x + vx, y + VIA4_Y, x + vx + 0.8, y + VIA4_Y + 0.8)
+            for x in place(c, 0)[1]:
+                y = r * UY + MIM_Y
+                rect(top, VIA4, x + CU / 2 - 0.4, y + VIA4_Y, x + CU / 2 + 0.4, y + VIA4_Y + 0.8)
 
     # port labels on the spines
     for name in ["vss"] + [f"g{k}" for k in range(6)]:
