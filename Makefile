@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid size test pytest signoff rotate results clean
+.PHONY: all gmid size layout test pytest signoff rotate results clean
 
 all: gmid size
 
@@ -26,13 +26,17 @@ pytest: gmid
 # the project's test command: unit tests, then the sign-off of every configuration in signoff/
 test: pytest signoff
 
-signoff:
+# the drawn bank (build/layout/bank.gds, bank_unit.gds)
+layout:
+	$(PYTHON) layout/bank.py
+
+signoff: layout
 	@echo "== signoff/pending (figures not met yet and parts not built yet)"
 	@cat signoff/pending
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # the main job: the trimmed circuit at tt through the quadrants, phases printed, a PNG written
-rotate:
+rotate: layout
 	signoff sim signoff/novtank.toml rotation --corner tt
 	$(PYTHON) -m novtank.plot_rotation build/signoff/novtank.sim.rotation/spec docs/rotation.png
 
