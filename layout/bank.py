@@ -85,8 +85,9 @@ def poly_head(cell, x, y):
     via1(cell, x, y - 0.345)
 
 
-def mim(cell, x, y, side, reach=PLATE_BOTTOM):
-    """capm at x, y; bottom plate grown 0.2 and reaching down to reach; top plate on met4."""
+def mim(cell, x, y, side, reach=None):
+    """capm at x, y; bottom plate grown 0.2 (or reaching down to reach); top plate on met4."""
+    reach = y - 0.2 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.2, min(reach, y - 0.2), x + side + 0.2, y + side + 0.2)
     array_of(cell, VIA3, x + 0.26, y + 0.26, x + side - 0.26, y + min(side - 0.26, VIA4_Y - 0.2), 0.2, 0.4)
@@ -138,12 +139,15 @@ def switch_and_pulldowns(cell):
         rect(cell, LI, x0 + 0.02, lo, x1 - 0.02, hi)
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
 
-    # plates: met1 strip, via1, met2, via2 up to the MIM bottom plate
+    # plates: met1 strip, via1, met2, via2 up to a met3 tab of the MIM bottom plate; pb climbs
+    # over the pa strip on met2, so neither plate reaches over the other's strips
     mid = sum(STRIP) / 2
     for xv, y in ((2.3, mid), (8.4, -mid)):
         via1(cell, xv, y)
-        via2(cell, xv + 0.5, y)
-        rect(cell, MET2, xv - 0.16, y - 0.16, xv + 0.685, y + 0.16)
+        via2(cell, xv + 0.5, mid)
+        rect(cell, MET2, xv - 0.16, min(y, mid) - 0.16, xv + 0.16, max(y, mid) + 0.16)
+        rect(cell, MET2, xv - 0.16, mid - 0.16, xv + 0.685, mid + 0.16)
+        rect(cell, MET3, xv + 0.2, mid - 0.165, xv + 0.8, MIM_Y - 0.1)
 
 
 def unit_cell(lib):
@@ -158,7 +162,7 @@ def dummy_cell(lib):
     """MIM pair with both plates on vss (shorted, dropped by LVS)."""
     cell = lib.new_cell("dummy_cell")
     for x in MIM_X:
-        mim(cell, x, MIM_Y, CU)
+        mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM)
         # top plate to bottom plate through a via3 off the capm
         rect(cell, MET4, x + 0.195, -0.2, x + 1.2, MIM_Y + 0.5)
         rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
@@ -310,12 +314,12 @@ def build(lib):
     buses = {"tank_p": (row_hi + CU + 2.0, 0), "tank_n": (row_lo - 5.0, 1)}
     for name, (bus_y, side) in buses.items():
         rect(top, MET5, left, bus_y, right, bus_y + 3.0)
-        for c in cols:
+        for c in range(CORE):
             x = place(c, 0)[1][side] + CU / 2
             if name == "tank_p":
-                rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_y + 1.0)
+                rect(top, MET5, x - 0.8, MIM_Y + VIA4_Y - 0.5, x + 0.8, bus_y + 1.0)
             else:
-                rect(top, MET5, x - 0.8, bus_y + 1.0, x + 0.8, row_hi + CU)
+                rect(top, MET5, x - 0.8, bus_y + 1.0, x + 0.8, (CORE - 1) * UY + MIM_Y + VIA4_Y + 1.3)
         top.add(gdstk.Label(name, (left + 2.0, bus_y + 1.5), layer=TEXT[MET5][0], texttype=TEXT[MET5][1]))
     for r in range(CORE):
         for c in range(CORE):
