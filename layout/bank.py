@@ -29,7 +29,7 @@ MIM_X = (1.09, 6.92)       # capm of the tank_p and tank_n MIMs (equal gaps both
 MIM_Y = 1.0
 PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
-VIA4_Y = 2.225             # via4 row on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
+VIA4_Y = 2.0               # via4 row on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
 TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
 RAIL = (-2.44, -2.1)       # bottom vss rail; the top one is its mirror
@@ -87,11 +87,11 @@ def poly_head(cell, x, y):
 
 def mim(cell, x, y, side, reach=None):
     """capm at x, y; bottom plate grown 0.2 (or reaching down to reach); top plate on met4."""
-    reach = y - 0.2 if reach is None else reach
+    reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
-    rect(cell, MET3, x - 0.2, min(reach, y - 0.2), x + side + 0.2, y + side + 0.2)
-    array_of(cell, VIA3, x + 0.26, y + 0.26, x + side - 0.26, y + min(side - 0.26, VIA4_Y - 0.2), 0.2, 0.4)
-    rect(cell, MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
+    array_of(cell, VIA3, x + 0.6, y + 0.6, x + side - 0.6, y + min(side - 0.6, VIA4_Y - 0.2), 0.2, 0.4)
+    rect(cell, MET4, x + 0.5, y + 0.5, x + side - 0.5, y + side - 0.5)
 
 
 def switch_and_pulldowns(cell):
