@@ -29,7 +29,7 @@ MIM_X = (1.09, 6.92)       # capm of the tank_p and tank_n MIMs (equal gaps both
 MIM_Y = 1.0
 PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
-VIA4_Y = 2.0               # via4 row on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
+VIA4_Y = 1.85              # via4 on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
 TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
 RAIL = (-2.44, -2.1)       # bottom vss rail; the top one is its mirror
@@ -51,14 +51,14 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def row_of(cell, layer, x0, x1, y0, size, pitch):
     """Cuts of one size along x within x0..x1, centred."""
-    n = int((x1 - x0 - size) // pitch) + 1
+    n = int((x1 - x0 - size + 1e-6) // pitch) + 1
     start = x0 + (x1 - x0 - (n - 1) * pitch - size) / 2
     for i in range(n):
         rect(cell, layer, start + i * pitch, y0, start + i * pitch + size, y0 + size)
 
 
 def array_of(cell, layer, x0, y0, x1, y1, size, pitch):
-    n = int((y1 - y0 - size) // pitch) + 1
+    n = int((y1 - y0 - size + 1e-6) // pitch) + 1
     start = y0 + (y1 - y0 - (n - 1) * pitch - size) / 2
     for j in range(n):
         row_of(cell, layer, x0, x1, start + j * pitch, size, pitch)
@@ -90,8 +90,8 @@ def mim(cell, x, y, side, reach=None):
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
-    array_of(cell, VIA3, x + 0.6, y + 0.6, x + side - 0.6, y + min(side - 0.6, VIA4_Y - 0.2), 0.2, 0.4)
-    rect(cell, MET4, x + 0.5, y + 0.5, x + side - 0.5, y + side - 0.5)
+    array_of(cell, VIA3, x + 0.9, y + 0.9, x + side - 0.9, y + min(side - 0.9, VIA4_Y - 0.2), 0.2, 0.4)
+    rect(cell, MET4, x + 0.8, y + 0.8, x + side - 0.8, y + side - 0.8)
 
 
 def switch_and_pulldowns(cell):
@@ -164,7 +164,7 @@ def dummy_cell(lib):
     for x in MIM_X:
         mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM)
         # top plate to bottom plate through a via3 off the capm
-        rect(cell, MET4, x + 0.195, -0.2, x + 1.2, MIM_Y + 0.5)
+        rect(cell, MET4, x + 0.195, -0.2, x + 1.2, MIM_Y + 1.0)
         rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
         # bottom plate down to the vss rail
         xv = x + 2.2
@@ -289,7 +289,7 @@ def build(lib):
         rect(top, MET2, x + 0.45, vss_y - 0.2, x + 0.75, y - 0.3)
         via1(top, x + 0.6, vss_y)
         island_x = x + side + 1.6
-        iy = y + side - 0.5
+        iy = y + side / 2
         rect(top, MET4, x + 0.195, iy - 0.3, island_x + 0.5, iy + 0.3)
         rect(top, MET3, island_x, iy - 0.3, island_x + 0.6, iy + 0.3)
         rect(top, VIA3, island_x + 0.2, iy - 0.1, island_x + 0.4, iy + 0.1)
