@@ -13,7 +13,7 @@ DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, VIA4, MET5, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET4: (71, 5), MET5: (72, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # device sizes (cells/bank.spice)
 SW_W, PD_W, L = 10.0, 0.42, 0.15
@@ -328,6 +328,10 @@ def build(lib):
             for x in place(c, 0)[1]:
                 y = r * UY + MIM_Y
                 rect(top, VIA4, x + CU / 2 - 0.4, y + VIA4_Y, x + CU / 2 + 0.4, y + VIA4_Y + 0.8)
+
+    # a bit-5 plate named as in the schematic, for benches that probe it (benches/bank_wake.sp)
+    r, c = min(p for p, b in bits.items() if b == 5)
+    label(top, MET3, "xu5_00/pa", place(c, 2.8)[0], r * UY + 0.7)
 
     # port labels on the spines
     for name in ["vss"] + [f"g{k}" for k in range(6)]:
