@@ -307,27 +307,34 @@ def build(lib):
         w = 0.6 if name == "vss" else SPINE_W
         rect(top, MET2, x - w / 2, y_bottom, x + w / 2, y_top)
 
-    # tank buses: narrow met5 stripes over each column's MIMs, tank_p combed from the top, tank_n
-    # from the bottom; one via4 onto every unit's top plate. The stripes are kept at the 1.6 um
-    # minimum because their side coupling (tank_p to tank_n) adds straight to the code-0 capacitance.
-    row_lo, row_hi = -UY + MIM_Y - 3.0, CORE * UY + MIM_Y + 3.0
-    buses = {"tank_p": (row_hi + CU + 2.0, 0), "tank_n": (row_lo - 5.0, 1)}
-    for name, (bus_y, side) in buses.items():
+    # tank buses: one met5 stripe in each gap between two columns' facing MIMs (tank_p gaps at
+    # even column edges, tank_n at odd ones), combed from the top (tank_p) and the bottom (tank_n),
+    # with a stub onto the via4 of every unit's top plate. The stripes sit in the gaps, 1.6 um wide
+    # and a column apart, because their fringe onto the plates adds to Cu (on-state loss) and
+    # their side coupling adds straight to the code-0 capacitance.
+    row_lo, row_hi = MIM_Y + VIA4_Y - 0.5, (CORE - 1) * UY + MIM_Y + VIA4_Y + 1.3
+    bus_p, bus_n = CORE * UY + MIM_Y + CU + 2.0, -UY - 6.0
+    for name, bus_y in (("tank_p", bus_p), ("tank_n", bus_n)):
         rect(top, MET5, left, bus_y, right, bus_y + 3.0)
-        for c in range(CORE):
-            x = place(c, 0)[1][side] + CU / 2
-            if name == "tank_p":
-                rect(top, MET5, x - 0.8, MIM_Y + VIA4_Y - 0.5, x + 0.8, bus_y + 1.0)
-            else:
-                rect(top, MET5, x - 0.8, bus_y + 1.0, x + 0.8, (CORE - 1) * UY + MIM_Y + VIA4_Y + 1.3)
-        top.add(gdstk.Label(name, (left + 2.0, bus_y + 1.5), layer=TEXT[MET5][0], texttype=TEXT[MET5][1]))
+        label(top, MET5, name, left + 2.0, bus_y + 1.5)
+    for c in range(CORE + 1):
+        x = c * UX
+        if c % 2 == 0:
+            rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_p + 1.0)
+        else:
+            rect(top, MET5, x - 0.8, bus_n + 1.0, x + 0.8, row_hi)
+    via_x = (MIM_X[0] + 0.99, MIM_X[1] + CU - 1.79)
+    stub_x = ((-0.8, via_x[0] + 1.11), (via_x[1] - 0.31, UX + 0.8))
     for r in range(CORE):
         for c in range(CORE):
             if bits.get((r, c)) is None:
                 continue
-            for x in place(c, 0)[1]:
-                y = r * UY + MIM_Y
-                rect(top, VIA4, x + CU / 2 - 0.4, y + VIA4_Y, x + CU / 2 + 0.4, y + VIA4_Y + 0.8)
+            y = r * UY + MIM_Y + VIA4_Y
+            for vx, (s0, s1) in zip(via_x, stub_x):
+                a, b = sorted((place(c, vx)[0], place(c, vx + 0.8)[0]))
+                rect(top, VIA4, a, y, b, y + 0.8)
+                a, b = sorted((place(c, s0)[0], place(c, s1)[0]))
+                rect(top, MET5, a, y - 0.4, b, y + 1.2)
 
     # a bit-5 plate named as in the schematic, for benches that probe it (benches/bank_wake.sp)
     r, c = min(p for p, b in bits.items() if b == 5)

@@ -1,0 +1,50 @@
+# Design failures: drawn bank
+
+The drawn bank is made by layout/bank.py and signed off by signoff/bank.toml. Each entry gives
+what failed, its cause and the fix.
+
+## Cut sizes off by one grid step
+KLayout flagged every via3 of the MIM arrays (via3.1_b, cuts must be exactly 0.2 um). The
+script snapped both corners of a cut to the 5 nm grid on their own, so a cut that started on a
+half step rounded one way at the bottom and the other way at the top (0.195 or 0.205 um). Fix:
+snap one corner and the size, then add them.
+
+## Via4 stacked on the MIM contacts
+Magic reported "MiM cap contact width < 0.32 um" on every unit MIM. Its MIM contact (via3 on
+capm) and via4 share the met4 plane and do not stack, so a via4 over the via3 array cuts the
+contacts into slivers. Fix: the via3 array stays in the lower part of the top plate and the via4
+sits above it.
+
+## Via1 enclosure
+KLayout flagged via.5a and m2.5 (0.085 um of met1 and met2 on two adjacent sides) where a via1
+landed on a 0.26 um gate track or spine. Fix: every via1 gets 0.32 um square pads on both metals.
+
+## Gate track against the rail of the row below
+The lowest gate track of a row and the top vss rail of the row below were 0.14 um apart, and the
+via1 pad on the track cut that to 0.11 um (m1.2). Fix: the row pitch went from 10.6 to 10.65 um.
+
+## Bit 0 twice
+LVS counted 2 MIMs and 3 NMOS more than the schematic. The ruler sequence gave the centre pair of
+cells bit 0 on both cells (64 units). Fix: the centre pair holds bit 0 and the spare dummy.
+
+## Unit bench on the extracted bank
+benches/bank_c.sp stopped with "unknown subckt bank_unit". Once the bank is extracted, its flat
+netlist replaces cells/bank.spice, which carried bank_unit as well. Fix: bank_unit is drawn as
+a cell of its own (the array's unit with its rails joined) and extracted, so the off
+capacitance is measured on the layout too.
+
+## Tank buses coupled to each other
+The first array had c0 = 509 fF at tt against 227 fF for the schematic. Interleaved met5 stripes
+3.1 um wide with 2.7 um gaps ran over all 20 columns, tank_p next to tank_n, and coupled them by
+113 fF, which adds straight to the differential code-0 capacitance. Fix: odd columns are mirrored
+so that neighbouring columns face tank_p to tank_p and tank_n to tank_n, the stripes are 1.6 um
+wide and cover the core only. The coupling fell to 27 fF and c0 to 376 fF.
+
+## Plate parasitics (open)
+On the extracted unit the off capacitance is 5.2 fF at tt (4.8 to 5.6 fF over the corners),
+against 3.6 fF for the schematic without wire loads. Per plate the layout adds 1.6 fF from pa to
+pb (mostly the 10 um contact strips on both sides of the switch gate, a met1 strip alone gave
+0.65 fF), 1.9 fF to vss (the met3 plate and the strips over the substrate) and 1.0 fF from the top
+plate to its own bottom plate. Moving the met1 strips 0.42 um off the gate, reaching the plates
+through small met3 tabs and shrinking the met4 top plates took the unit from 5.5 to 5.2 fF. The
+top-plate fringe also raises the on-state loss at ss_cold to 3.09 % of G (limit 3 %).
