@@ -29,7 +29,8 @@ MIM_X = (1.09, 6.92)       # capm of the tank_p and tank_n MIMs (equal gaps both
 MIM_Y = 1.0
 PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
-VIA4_Y = 1.85              # via4 on the top plate, clear of the via3 array (Magic stacks no via4 on via3)
+TOP_INSET = 1.05           # unit top-plate met4 held in from the capm's sides
+VIA4_Y = 0.99              # via4 on the unit top plate, above the capm's lower edge
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
 TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
 RAIL = (-2.44, -2.1)       # bottom vss rail; the top one is its mirror
@@ -85,13 +86,17 @@ def poly_head(cell, x, y):
     via1(cell, x, y - 0.345)
 
 
-def mim(cell, x, y, side, reach=None):
-    """capm at x, y; bottom plate grown 0.2 (or reaching down to reach); top plate on met4."""
+def mim(cell, x, y, side, reach=None, unit=False):
+    """capm at x, y; bottom plate ring of 0.14 (or reaching down to reach); top plate on met4.
+    A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu) and
+    keeps its lower part for the via4, clear of the via3 row (Magic stacks no via4 on via3)."""
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
-    array_of(cell, VIA3, x + 0.9, y + 0.9, x + side - 0.9, y + min(side - 0.9, VIA4_Y - 0.2), 0.2, 0.4)
-    rect(cell, MET4, x + 0.8, y + 0.8, x + side - 0.8, y + side - 0.8)
+    ix, iy = (TOP_INSET, 0.8) if unit else (0.3, 0.3)
+    bottom = y + VIA4_Y + 1.2 if unit else y + iy + 0.1
+    array_of(cell, VIA3, x + ix + 0.1, bottom, x + side - ix - 0.1, y + side - iy - 0.1, 0.2, 0.4)
+    rect(cell, MET4, x + ix, y + iy, x + side - ix, y + side - iy)
 
 
 def switch_and_pulldowns(cell):
@@ -154,7 +159,7 @@ def unit_cell(lib):
     cell = lib.new_cell("unit_cell")
     switch_and_pulldowns(cell)
     for x in MIM_X:
-        mim(cell, x, MIM_Y, CU)
+        mim(cell, x, MIM_Y, CU, unit=True)
     return cell
 
 
@@ -162,9 +167,9 @@ def dummy_cell(lib):
     """MIM pair with both plates on vss (shorted, dropped by LVS)."""
     cell = lib.new_cell("dummy_cell")
     for x in MIM_X:
-        mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM)
+        mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM, unit=True)
         # top plate to bottom plate through a via3 off the capm
-        rect(cell, MET4, x + 0.195, -0.2, x + 1.2, MIM_Y + 1.0)
+        rect(cell, MET4, x + 0.195, -0.2, x + TOP_INSET + 0.4, MIM_Y + 1.2)
         rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
         # bottom plate down to the vss rail
         xv = x + 2.2
@@ -323,7 +328,7 @@ def build(lib):
             rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_p + 1.0)
         else:
             rect(top, MET5, x - 0.8, bus_n + 1.0, x + 0.8, row_hi)
-    via_x = (MIM_X[0] + 0.99, MIM_X[1] + CU - 1.79)
+    via_x = (MIM_X[0] + TOP_INSET + 0.19, MIM_X[1] + CU - TOP_INSET - 0.99)
     stub_x = ((-0.8, via_x[0] + 1.11), (via_x[1] - 0.31, UX + 0.8))
     for r in range(CORE):
         for c in range(CORE):
