@@ -107,12 +107,12 @@ def switch_and_pulldowns(cell):
     rect(cell, POLY, x0 - 0.44, -0.075, x1 + 0.13, 0.075)
     poly_head(cell, x0 - 0.275, 0)
     for sign in (1, -1):
-        lo, hi = sorted((sign * 0.135, sign * 0.305))
-        row_of(cell, LICON, x0 + 0.06, x1 - 0.06, lo, 0.17, 0.34)
-        lo, hi = sorted((sign * 0.135, sign * (STRIP[1] - 0.005)))
-        rect(cell, LI, x0 + 0.07, lo, x1 - 0.07, hi)
-        lo, hi = sorted((sign * (STRIP[0] + 0.035), sign * (STRIP[0] + 0.205)))
-        row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
+        # one li finger per contact out to the met1 strip: a solid li strip couples pa to pb
+        for i in range(int((SW_W - 0.49) // 0.5) + 1):
+            xc = x1 - 0.33 - i * 0.5
+            rect(cell, LICON, xc, sign * 0.135, xc + 0.17, sign * 0.305)
+            rect(cell, LI, xc - 0.08, sign * 0.135, xc + 0.25, sign * (STRIP[1] - 0.005))
+            rect(cell, MCON, xc, sign * (STRIP[0] + 0.035), xc + 0.17, sign * (STRIP[0] + 0.205))
         rect(cell, MET1, x0 + 0.1, sign * STRIP[0], x1 - 0.1, sign * STRIP[1])
 
     # pull-downs: drain on the plate strip, gate gd, source up (or down) to the tap rail
@@ -127,7 +127,7 @@ def switch_and_pulldowns(cell):
             lo, hi = sorted((sign * c0, sign * (c0 + 0.17)))
             rect(cell, LICON, cx0, lo, cx1, hi)
         lo, hi = sorted((sign * 0.135, sign * 0.865))
-        rect(cell, LI, cx0 - 0.08, lo, cx1 + 0.08, hi)
+        rect(cell, LI, x1 - 0.59, lo, cx1 + 0.08, hi)
         lo, hi = sorted((sign * 1.135, sign * 2.355))
         rect(cell, LI, cx0 - 0.08, lo, cx1 + 0.08, hi)
     rect(cell, POLY, x1 + 0.34, -1.075, x1 + 0.49, 1.075)
