@@ -93,10 +93,10 @@ def mim(cell, x, y, side, reach=None, unit=False):
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
-    ix, iy = (TOP_INSET, 0.8) if unit else (0.3, 0.3)
+    ix, iy = (TOP_INSET, 0.7) if unit else (0.3, 0.3)
     bottom = y + VIA4_Y + 1.2 if unit else y + iy + 0.1
     array_of(cell, VIA3, x + ix + 0.1, bottom, x + side - ix - 0.1, y + side - iy - 0.1, 0.2, 0.4)
-    rect(cell, MET4, x + ix, y + iy, x + side - ix, y + side - iy)
+    rect(cell, MET4, x + ix, y + (0.8 if unit else iy), x + side - ix, y + side - iy)
 
 
 def switch_and_pulldowns(cell):
@@ -144,15 +144,16 @@ def switch_and_pulldowns(cell):
         rect(cell, LI, x0 + 0.02, lo, x1 - 0.02, hi)
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
 
-    # plates: met1 strip, via1, met2, via2 up to a met3 tab of the MIM bottom plate; pb climbs
-    # over the pa strip on met2, so neither plate reaches over the other's strips
+    # plates: met1 strip, three via1, met2, three via2 up to a met3 tab of the MIM bottom plate;
+    # pb climbs over the pa strip on met2, so neither plate reaches over the other's strips
     mid = sum(STRIP) / 2
     for xv, y in ((2.3, mid), (8.4, -mid)):
-        via1(cell, xv, y)
-        via2(cell, xv + 0.5, mid)
-        rect(cell, MET2, xv - 0.16, min(y, mid) - 0.16, xv + 0.16, max(y, mid) + 0.16)
-        rect(cell, MET2, xv - 0.16, mid - 0.16, xv + 0.685, mid + 0.16)
-        rect(cell, MET3, xv + 0.2, mid - 0.165, xv + 0.8, MIM_Y - 0.1)
+        for i in range(3):
+            via1(cell, xv + i * 0.32, y)
+            via2(cell, xv + 1.1 + i * 0.4, mid)
+        rect(cell, MET2, xv - 0.16, min(y, mid) - 0.16, xv + 0.8, max(y, mid) + 0.16)
+        rect(cell, MET2, xv - 0.16, mid - 0.16, xv + 2.085, mid + 0.16)
+        rect(cell, MET3, xv + 0.8, mid - 0.165, xv + 2.2, MIM_Y - 0.1)
 
 
 def unit_cell(lib):
