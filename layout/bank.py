@@ -29,10 +29,12 @@ MIM_X = (1.09, 6.92)       # capm of the tank_p and tank_n MIMs (equal gaps both
 MIM_Y = 1.0
 PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
+PA_VIA_X = 2.3             # first via1 from the pa strip; the met3 tab is 0.8 to 2.2 um to its right
 TOP_INSET = 1.05           # unit top-plate met4 held in from the capm's sides
 VIA4_Y = 0.99              # via4 on the unit top plate, above the capm's lower edge
-TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.26, 0.46
-TRACKS = [f"g{k}" for k in range(5, -1, -1)] + [f"gd{k}" for k in range(5, -1, -1)]
+TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.17, 0.46
+# gate track order: the tracks in every row (bits 5, 4, 3) between ones that most rows lack
+TRACKS = ["g5", "g0", "g4", "g1", "g3", "g2", "gd2", "gd3", "gd5", "gd1", "gd4", "gd0"]
 RAIL = (-2.44, -2.1)       # bottom vss rail; the top one is its mirror
 SPINE_W, SPINE_PITCH = 0.3, 0.6
 
@@ -147,7 +149,7 @@ def switch_and_pulldowns(cell):
     # plates: met1 strip, three via1, met2, three via2 up to a met3 tab of the MIM bottom plate;
     # pb climbs over the pa strip on met2, so neither plate reaches over the other's strips
     mid = sum(STRIP) / 2
-    for xv, y in ((2.3, mid), (8.4, -mid)):
+    for xv, y in ((PA_VIA_X, mid), (PA_VIA_X + 6.1, -mid)):
         for i in range(3):
             via1(cell, xv + i * 0.32, y)
             via2(cell, xv + 1.1 + i * 0.4, mid)
@@ -238,6 +240,7 @@ def build(lib):
     for r in range(-1, CORE + 1):
         row_y = r * UY
         core_row = 0 <= r < CORE
+        stubs = {}
         for c in cols:
             bit = bits.get((r, c)) if core_row and 0 <= c < CORE else None
             cell = unit if bit is not None else dummy
@@ -251,16 +254,18 @@ def build(lib):
                     t0, t1 = track_y(name, row_y)
                     rect(top, MET2, xs - 0.15, t0, xs + 0.15, row_y - 0.19)
                     via1(top, xs, (t0 + t1) / 2)
+                    stubs.setdefault(name, []).append(xs)
         # vss rails through the row, to the vss spine
         for sign in (1, -1):
             lo, hi = sorted((sign * RAIL[0], sign * RAIL[1]))
             rect(top, MET1, spine["vss"] - 0.15, row_y + lo, right, row_y + hi)
             via1(top, spine["vss"], row_y + (lo + hi) / 2)
-        if core_row:
-            for name in TRACKS:
-                t0, t1 = track_y(name, row_y)
-                rect(top, MET1, min(spine[name], left) - 0.2, t0, max(spine[name], right) + 0.2, t1)
-                via1(top, spine[name], (t0 + t1) / 2)
+        # gate tracks only where the row has units of that bit, from the spine to the last one:
+        # every um of track loads the gate lines and slows the pull-down gate delay
+        for name, xs in stubs.items():
+            t0, t1 = track_y(name, row_y)
+            rect(top, MET1, min(spine[name], *xs) - 0.2, t0, max(spine[name], *xs) + 0.2, t1)
+            via1(top, spine[name], (t0 + t1) / 2)
 
     # gate delay resistors: g_k at the left head, gd_k at the right
     rx = left + 1.0
@@ -344,7 +349,7 @@ def build(lib):
 
     # a bit-5 plate named as in the schematic, for benches that probe it (benches/bank_wake.sp)
     r, c = min(p for p, b in bits.items() if b == 5)
-    label(top, MET3, "xu5_00/pa", place(c, 2.8)[0], r * UY + 0.7)
+    label(top, MET3, "xu5_00/pa", place(c, PA_VIA_X + 1.5)[0], r * UY + 0.7)
 
     # port labels on the spines
     for name in ["vss"] + [f"g{k}" for k in range(6)]:

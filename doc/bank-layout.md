@@ -1,0 +1,85 @@
+# Drawn bank
+
+The bank (cells/bank.spice) is the only drawn core of novtank. layout/bank.py draws it with
+gdstk into build/layout/bank.gds, together with one unit alone (build/layout/bank_unit.gds) for
+the off-capacitance bench. `make layout` runs it, `signoff run signoff/bank.toml` checks both
+cells (Magic and KLayout DRC, netgen LVS, extraction, the step per unit at three corners and the
+planted fault), and `python3 layout/plot.py` redraws doc/bank_layout.png from the GDS.
+
+![bank layout](bank_layout.png)
+
+## Floorplan
+
+The 63 units sit in an 8 x 8 core with one spare cell, inside a ring of 36 dummy cells. A cell is
+11.66 x 10.65 um. Cells that are point-symmetric about the centre carry the same bit, so every
+bit's centroid is the array's centre (bit 0, a single unit, sits next to it and the spare cell
+is its mirror). The pairs are handed out by distance from the centre in ruler order
+(5 4 5 3 5 4 5 2 ...), which spreads every bit from the centre to the edge. Bits by row, top row
+first, d the spare:
+
+    5 3 2 5 4 5 5 4
+    5 3 4 4 5 5 5 4
+    5 5 5 3 5 4 3 4
+    5 5 5 5 d 4 2 1
+    1 2 4 0 5 5 5 5
+    4 3 4 5 3 5 5 5
+    4 5 5 5 4 4 3 5
+    4 5 5 4 5 2 3 5
+
+Odd columns are mirrored, so neighbouring columns face tank_p MIM to tank_p MIM and tank_n to
+tank_n. A dummy cell is the unit's MIM pair alone, with both plates tied to vss, which LVS drops
+as shorted devices.
+
+## Unit
+
+The two MIMs (tank_p on the left, tank_n on the right in an unmirrored cell) sit over the
+transistors. The series switch lies along x with its gate in the middle, the pa contacts above
+and pb below. Each contact has its own li finger out to a met1 strip held 0.42 um off the gate,
+because a solid li strip and a met1 strip next to the gate coupled pa to pb by 2.1 fF. Three
+via1 and three via2 cuts take each strip up to a small met3 tab of its MIM's bottom plate (pb
+crosses the pa strip on met2), so neither plate reaches over the other's strip. The two
+pull-downs sit at the switch's right end, their gates joined by a poly spine, with the tap rails
+(met1, vss) above and below. The top plates are 1.55 um wide on met4, held in from the capm edge
+to cut their fringe onto the bottom plate, which adds to Cu and so to the on-state loss.
+
+## Routing
+
+| net | layer | path |
+|---|---|---|
+| g5..g0, gd5..gd0 | met1 | 12 tracks under each core row, met2 stubs up to the gate heads |
+| g5..g0 | met2 | spines at the left edge, down to the gate-delay resistors |
+| gd5..gd0 | met2 | spines at the right edge, to the resistors and the padding MIMs |
+| vss | met1, met2 | two rails per row, a spine at the far left |
+| tank_p, tank_n | met5 | one 1.6 um stripe in each gap between facing columns, combed from a bus above (tank_p) and below (tank_n), a via4 stub onto every top plate |
+
+The six res_high_po (w = 0.35 um, l = 53.85 um, straight) lie under the array with one shared
+rpm, psdm and npc block, and the padding MIMs XCG4..XCG0 beside them, each top plate reaching its
+gd spine through a met3 island.
+
+## Ports
+
+| port | layer | where |
+|---|---|---|
+| tank_p | met5 | bus above the array |
+| tank_n | met5 | bus below the array |
+| vss | met2 | left spine |
+| g5..g0 | met2 | left spines |
+
+The bit-5 plate that benches/bank_wake.sp probes (xu5_00/pa) carries a met3 label.
+
+## Figures
+
+Area of the drawn bank: 16,195 um^2 (125.2 x 129.4 um with the resistors and the padding
+MIMs). benches/bank_c.sp on the extracted bank against the schematic without wire loads:
+
+| figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
+|---|---|---|---|---|
+| dc_ff (fF) | 9.97 | 10.84 | 12.04 | 8.19 |
+| coff_ff (fF) | 5.03 | 3.60 | 5.43 | 4.59 |
+| c0_ff (fF) | 354 | 227 | 379 | 326 |
+| g_on_pct (% of G) | 2.27 | 2.12 | 3.03 | 1.83 |
+| g_off_pct (% of G) | 0.054 | 0.067 | 0.069 | 0.039 |
+| ron_ohm | 71.5 | 72.1 | 70.2 | 79.2 |
+
+The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
+The extraction is capacitance only, so contact and via resistance are not in ron_ohm.
