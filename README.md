@@ -127,12 +127,13 @@ at one corner while designing.
 |---|---|
 | cells/ | the blocks, one SPICE subcircuit a file (ppf, qmux, ctl, gm, load, bias, bank, tankfix, buf) and the top, novtank.spice |
 | sizing/ | gmid.py (gm/ID tables from ngspice), gmid_lookup.py, one size_BLOCK.py a block |
+| layout/ | bank.py (the drawn bank, gdstk; `make layout` writes build/layout/), plot.py (doc/bank_layout.png) |
 | benches/ | plain ngspice decks, one question a deck; lib/ holds the bench models (reference source, coil, sampler, pin driver) |
 | novtank/ | Python: phase (demodulation over whole carrier cycles), trim (joint trim search), spice (running ngspice), whole and rotation (the whole-circuit command benches) |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/ | pytest; cases/ holds the inputs the tests use (tabulated coverage surfaces and their generator, data files) |
 | docs/ | failures.md (design failures: what, cause, fix), review.md (the design review's findings and the benches that show them), results.md (every figure of the last CI run, generated), rotation.png |
-| doc/ | design_review.rst: the cases of the second review of the plan, as checked here |
+| doc/ | design_review.rst: the cases of the second review of the plan, as checked here; bank-layout.md and bank_layout.png (the drawn bank); failures-layout.md (its design failures) |
 
 ## How the phase is measured
 

@@ -46,7 +46,7 @@ to cut their fringe onto the bottom plate, which adds to Cu and so to the on-sta
 
 | net | layer | path |
 |---|---|---|
-| g5..g0, gd5..gd0 | met1 | 12 tracks under each core row, met2 stubs up to the gate heads |
+| g5..g0, gd5..gd0 | met1 | up to 12 tracks under each core row, only for the bits the row holds, met2 stubs up to the gate heads |
 | g5..g0 | met2 | spines at the left edge, down to the gate-delay resistors |
 | gd5..gd0 | met2 | spines at the right edge, to the resistors and the padding MIMs |
 | vss | met1, met2 | two rails per row, a spine at the far left |
@@ -74,12 +74,20 @@ MIMs). benches/bank_c.sp on the extracted bank against the schematic without wir
 
 | figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
 |---|---|---|---|---|
-| dc_ff (fF) | 9.97 | 10.84 | 12.04 | 8.19 |
+| dc_ff (fF) | 9.98 | 10.84 | 12.06 | 8.20 |
 | coff_ff (fF) | 5.03 | 3.60 | 5.43 | 4.59 |
-| c0_ff (fF) | 354 | 227 | 379 | 326 |
+| c0_ff (fF) | 352 | 227 | 378 | 325 |
 | g_on_pct (% of G) | 2.27 | 2.12 | 3.03 | 1.83 |
-| g_off_pct (% of G) | 0.054 | 0.067 | 0.069 | 0.039 |
-| ron_ohm | 71.5 | 72.1 | 70.2 | 79.2 |
+| g_off_pct (% of G) | 0.054 | 0.067 | 0.070 | 0.039 |
+| ron_ohm | 71.3 | 72.1 | 70.1 | 79.1 |
 
 The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
 The extraction is capacitance only, so contact and via resistance are not in ron_ohm.
+
+The gate lines are far heavier than the schematic's estimates: the extracted wiring on g5 is
+170 fF and on gd5 171 fF (the estimates were 10 fF and 5 fF), and bits 4 and 3 are close
+behind. Every bit's units spread over the whole array, so its lines cross all eight rows. With
+the 50 kOhm gate-delay resistor the pull-downs of bit 5 now follow their gate with a time
+constant of about 11 ns instead of 1 to 2.5 ns (benches/ctl_edges.sp at tt). The wake rows still
+hold at tt (drift 0.09 deg after 15 ns, plate 20 mV, hold 18.4 ns), but the gate-delay resistors
+and padding MIMs should be sized again for the extracted load.
