@@ -106,7 +106,7 @@ def switch_and_pulldowns(cell):
     pull-downs at its right end, gates gd joined by a poly spine."""
     x0, x1 = X0, X0 + SW_W
     rect(cell, DIFF, x0, -0.365, x1, 0.365)
-    rect(cell, POLY, x0 - 0.44, -0.075, x1 + 0.13, 0.075)
+    rect(cell, POLY, x0 - 0.44, -L / 2, x1 + 0.13, L / 2)
     poly_head(cell, x0 - 0.275, 0)
     for sign in (1, -1):
         # one li finger per contact out to the met1 strip: a solid li strip couples pa to pb
@@ -353,7 +353,7 @@ def build(lib):
 
     # port labels on the spines
     for name in ["vss"] + [f"g{k}" for k in range(6)]:
-        top.add(gdstk.Label(name, (spine[name], y_top - 1.0), layer=TEXT[MET2][0], texttype=TEXT[MET2][1]))
+        label(top, MET2, name, spine[name], y_top - 1.0)
     return top
 
 
