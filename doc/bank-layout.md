@@ -84,6 +84,16 @@ MIMs). benches/bank_c.sp on the extracted bank against the schematic without wir
 The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
 The extraction is capacitance only, so contact and via resistance are not in ron_ohm.
 
+Extracted wiring capacitance of the bank's nets (all of a net's coupling, devices excluded):
+
+| net | bit 0 | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 |
+|---|---|---|---|---|---|---|
+| g (fF) | 30 | 44 | 62 | 83 | 119 | 170 |
+| gd (fF) | 53 | 72 | 85 | 125 | 156 | 171 |
+
+tank_p carries 143 fF and tank_n 132 fF besides the units' plates (72 and 57 fF of it to vss,
+6 fF between them).
+
 The gate lines are far heavier than the schematic's estimates: the extracted wiring on g5 is
 170 fF and on gd5 171 fF (the estimates were 10 fF and 5 fF), and bits 4 and 3 are close
 behind. Every bit's units spread over the whole array, so its lines cross all eight rows. With
