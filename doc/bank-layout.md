@@ -53,7 +53,7 @@ to cut their fringe onto the bottom plate, which adds to Cu and so to the on-sta
 | tank_p, tank_n | met5 | one 1.6 um stripe in each gap between facing columns, combed from a bus above (tank_p) and below (tank_n), a via4 stub onto every top plate |
 
 The six res_high_po (w = 0.35 um, l = 53.85 um, straight) lie under the array with one shared
-rpm, psdm and npc block, and the padding MIMs XCG4..XCG0 beside them, each top plate reaching its
+rpm, psdm and npc block, and the padding MIMs XCG4..XCG0 below them, each top plate reaching its
 gd spine through a met3 island.
 
 ## Ports
