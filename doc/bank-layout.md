@@ -82,7 +82,7 @@ MIMs). benches/bank_c.sp on the extracted bank against the schematic without wir
 | ron_ohm | 71.3 | 72.1 | 70.1 | 79.1 |
 
 The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
-The extracted bank holds 400 devices and about 2,300 capacitors, so benches that simulate it run
+The extracted bank holds 400 devices and about 1,700 capacitors, so benches that simulate it run
 slower: benches/bank_wake.sp (two banks) took 2 min 42 s at tt against 1 min 41 s on the
 schematic.
 The extraction is capacitance only, so contact and via resistance are not in ron_ohm.
