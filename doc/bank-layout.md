@@ -1,0 +1,106 @@
+# Drawn bank
+
+The bank (cells/bank.spice) is the only drawn core of novtank. layout/bank.py draws it with
+gdstk into build/layout/bank.gds, together with one unit alone (build/layout/bank_unit.gds) for
+the off-capacitance bench. `make layout` runs it, `signoff run signoff/bank.toml` checks both
+cells (Magic and KLayout DRC, netgen LVS, extraction, the step per unit at three corners and the
+planted fault), and `python3 layout/plot.py` redraws doc/bank_layout.png from the GDS.
+
+![bank layout](bank_layout.png)
+
+## Floorplan
+
+The 63 units sit in an 8 x 8 core with one spare cell, inside a ring of 36 dummy cells. A cell is
+11.66 x 10.65 um. Cells that are point-symmetric about the centre carry the same bit, so every
+bit's centroid is the array's centre (bit 0, a single unit, sits next to it and the spare cell
+is its mirror). The pairs are handed out by distance from the centre in ruler order
+(5 4 5 3 5 4 5 2 ...), which spreads every bit from the centre to the edge. Bits by row, top row
+first, d the spare:
+
+    5 3 2 5 4 5 5 4
+    5 3 4 4 5 5 5 4
+    5 5 5 3 5 4 3 4
+    5 5 5 5 d 4 2 1
+    1 2 4 0 5 5 5 5
+    4 3 4 5 3 5 5 5
+    4 5 5 5 4 4 3 5
+    4 5 5 4 5 2 3 5
+
+Odd columns are mirrored, so neighbouring columns face tank_p MIM to tank_p MIM and tank_n to
+tank_n. A dummy cell is the unit's MIM pair alone, with both plates tied to vss, which LVS drops
+as shorted devices.
+
+## Unit
+
+The two MIMs (tank_p on the left, tank_n on the right in an unmirrored cell) sit over the
+transistors. The series switch lies along x with its gate in the middle, the pa contacts above
+and pb below. Each contact has its own li finger out to a met1 strip held 0.42 um off the gate,
+because a solid li strip and a met1 strip next to the gate coupled pa to pb by 2.1 fF. Three
+via1 and three via2 cuts take each strip up to a small met3 tab of its MIM's bottom plate (pb
+crosses the pa strip on met2), so neither plate reaches over the other's strip. The two
+pull-downs sit at the switch's right end, their gates joined by a poly spine, with the tap rails
+(met1, vss) above and below. The top plates are 1.55 um wide on met4, held in from the capm edge
+to cut their fringe onto the bottom plate, which adds to Cu and so to the on-state loss.
+
+## Routing
+
+| net | layer | path |
+|---|---|---|
+| g5..g0, gd5..gd0 | met1 | up to 12 tracks under each core row, only for the bits the row holds, met2 stubs up to the gate heads |
+| g5..g0 | met2 | spines at the left edge, down to the gate-delay resistors |
+| gd5..gd0 | met2 | spines at the right edge, to the resistors and the padding MIMs |
+| vss | met1, met2 | two rails per row, a spine at the far left |
+| tank_p, tank_n | met5 | one 1.6 um stripe in each gap between facing columns, combed from a bus above (tank_p) and below (tank_n), a via4 stub onto every top plate |
+
+The six res_high_po (w = 0.35 um, l = 53.85 um, straight) lie under the array with one shared
+rpm, psdm and npc block, and the padding MIMs XCG4..XCG0 below them, each top plate reaching its
+gd spine through a met3 island.
+
+## Ports
+
+| port | layer | where |
+|---|---|---|
+| tank_p | met5 | bus above the array |
+| tank_n | met5 | bus below the array |
+| vss | met2 | left spine |
+| g5..g0 | met2 | left spines |
+
+The bit-5 plate that benches/bank_wake.sp probes (xu5_00/pa) carries a met3 label.
+
+## Figures
+
+Area of the drawn bank: 16,195 um^2 (125.2 x 129.4 um with the resistors and the padding
+MIMs). benches/bank_c.sp on the extracted bank against the schematic without wire loads:
+
+| figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
+|---|---|---|---|---|
+| dc_ff (fF) | 9.98 | 10.84 | 12.06 | 8.20 |
+| coff_ff (fF) | 5.03 | 3.60 | 5.43 | 4.59 |
+| c0_ff (fF) | 352 | 227 | 378 | 325 |
+| g_on_pct (% of G) | 2.27 | 2.12 | 3.03 | 1.83 |
+| g_off_pct (% of G) | 0.054 | 0.067 | 0.070 | 0.039 |
+| ron_ohm | 71.3 | 72.1 | 70.1 | 79.1 |
+
+The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
+The extracted bank holds 400 devices and about 1,700 capacitors, so benches that simulate it run
+slower: benches/bank_wake.sp (two banks) took 2 min 42 s at tt against 1 min 41 s on the
+schematic.
+The extraction is capacitance only, so contact and via resistance are not in ron_ohm.
+
+Extracted wiring capacitance of the bank's nets (all of a net's coupling, devices excluded):
+
+| net | bit 0 | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 |
+|---|---|---|---|---|---|---|
+| g (fF) | 30 | 44 | 62 | 83 | 119 | 170 |
+| gd (fF) | 53 | 72 | 85 | 125 | 156 | 171 |
+
+tank_p carries 143 fF and tank_n 132 fF besides the units' plates (72 and 57 fF of it to vss,
+6 fF between them).
+
+The gate lines are far heavier than the schematic's estimates: the extracted wiring on g5 is
+170 fF and on gd5 171 fF (the estimates were 10 fF and 5 fF), and bits 4 and 3 are close
+behind. Every bit's units spread over the whole array, so its lines cross all eight rows. With
+the 50 kOhm gate-delay resistor the pull-downs of bit 5 now follow their gate with a time
+constant of about 11 ns instead of 1 to 2.5 ns (benches/ctl_edges.sp at tt). The wake rows still
+hold at tt (drift 0.09 deg after 15 ns, plate 20 mV, hold 18.4 ns), but the gate-delay resistors
+and padding MIMs should be sized again for the extracted load.
