@@ -1,22 +1,9 @@
-* tankfix: the tank's fixed and trimmed capacitance (novtank): 4-bit ctrim, range capacitor,
-* centring MIM.
-* Ports (in order): tank_p tank_n vss gc3 gc2 gc1 gc0 gr
-*   gc3..gc0 high = ctrim unit on (more capacitance); gr high = range capacitor on (1.0625 GHz).
-* Budget (architecture sections 3 to 5, R1, R2, R10): ctrim about 30 fF differential a step,
-*   450 fF span, all 15 units on add <= 3 % of G = 2.75 mS at 1.25 GHz at ss_cold; range
-*   capacitor 0.39 pF differential, off capacitance about 30 fF, fixed loss while on about 4 % of
-*   G = 2.34 mS at 1.0625 GHz; centring MIM retuned with the whole tank's parasitics to 0 fF
-*   (see below).
-* Units are of the bank's family (cells/bank.spice): one MIM from each tank node (top plate at
-*   the tank node), bottom plates joined by one NMOS switch, two NMOS pull the plates to vss
-*   with the switch's gate delayed by an RC (on only with the unit, off about 1 ns (ctrim) or
-*   3 ns (range) after the switch, so its channel charge leaves the plates); off, the plates
-*   float (R1). The control block holds every unit on while en is low and for about 18 ns after
-*   en rises (plates at vss while the tank common mode falls at wake).
-* Sizes come from sizing/size_tankfix.py. MOSFET junctions: one finger ad = as = 0.29*W um^2,
-*   pd = ps = 2*(W + 0.29) um; nf (even) fingers of width Wf = W/nf: drain nf/2 strips,
-*   source nf/2 + 1 strips, each 0.29*Wf um^2 and 2*(Wf + 0.29) um.
+* tankfix: ctrim, range capacitor and centring MIM of the novtank tank
 
+* Units of the bank's family: the pull-downs' gate is delayed by an RC so the switch's channel
+* charge leaves the plates, and off plates float (R1). Junctions: one finger ad = as = 0.29*W,
+* pd = ps = 2*(W + 0.29); nf (even) fingers of Wf = W/nf give nf/2 drain strips and nf/2 + 1
+* source strips of 0.29*Wf um^2 and 2*(Wf + 0.29) um each.
 .subckt tf_trim tank_p tank_n vss g gd
 * ctrim unit: Cu = 2 fF/um^2 x (5.87+0.15)^2 = 72.5 fF at tt, so Cu/2 - Coff = 30 fF
 XCP tank_p pa sky130_fd_pr__cap_mim_m3_1 w=5.87 l=5.87
@@ -33,15 +20,15 @@ CPB pb vss 1f
 .ends tf_trim
 
 .subckt tf_range tank_p tank_n vss g gd
-* range unit: Cu = 2 fF/um^2 x (20.34+0.15)^2 = 840 fF at tt, so Cu/2 - Coff = 390 fF
-XRCP tank_p pa sky130_fd_pr__cap_mim_m3_1 w=20.34 l=20.34
-XRCN tank_n pb sky130_fd_pr__cap_mim_m3_1 w=20.34 l=20.34
-* switch, 80 um in two halves of opposite orientation (both plates see the same junctions):
-* 9.3 ohm at ss_cold (fixed loss about 4 % of G while on) for an off capacitance near 30 fF
-XRS1 pa g pb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRS2 pb g pa vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* pull-downs on the delayed gate gd: 2 um (0.4 kOhm x 0.85 pF = 0.34 ns at ss_cold), to drain the
-* 80 um switch's channel charge (about 130 fC) while gd decays (tau about 3 ns)
+* range unit: Cu = 2 fF/um^2 x (21.14+0.15)^2 = 907 fF at tt, so Cu/2 - Coff = 390 fF
+XRCP tank_p pa sky130_fd_pr__cap_mim_m3_1 w=21.14 l=21.14
+XRCN tank_n pb sky130_fd_pr__cap_mim_m3_1 w=21.14 l=21.14
+* switch, 192 um lvt in two halves of opposite orientation (both plates see the same junctions):
+* loss 37 uS at ss_cold, under half the first circuit's 90 uS, for an off capacitance near 60 fF
+XRS1 pa g pb vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+XRS2 pb g pa vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* pull-downs on the delayed gate gd: 2 um (0.4 kOhm x 0.9 pF = 0.35 ns at ss_cold), to drain the
+* switch's channel charge (about 300 fC) while gd decays (tau about 3 ns)
 XRPA pa gd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPB pb gd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated bottom-plate (met3) and local wire load of each plate
