@@ -67,17 +67,17 @@ XP15 dn s2b q_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XN16 dn s3 i_n vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 XP16 dn s3b i_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy loads: replica of the gm input (cells/gm.spice XC1, XRB1, XM1)
-* coupling MIM as in the gm (150 fF, top plate on the gate side)
-XCD1 gdp dp sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XCD2 gdn dn sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* coupling MIM as in the gm (200 fF, top plate on the gate side)
+XCD1 gdp dp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD2 gdn dn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * gate bias resistor as in the gm (about 4 kohm); vss stands for vcmi, which is an AC ground
 * for the differential signal
 XRD1 gdp vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 XRD2 gdn vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-* gate capacitance: nfet_01v8 l 0.15 nf 6 like the pair, off at 0 V; w 28.5 = 1.107 x the pair's
-* 25.74 um gives the pair's effective gate capacitance (sizing/size_qmux.py)
-XMD1 vss gdp vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 nf=6 ad=8.265 as=8.265 pd=60.48 ps=60.48
-XMD2 vss gdn vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.15 nf=6 ad=8.265 as=8.265 pd=60.48 ps=60.48
+* gate capacitance: nfet_01v8 l 0.15 nf 8 like the pair, off at 0 V, its width scaled from the
+* pair's 42 um to the pair's effective gate capacitance (sizing/size_qmux.py)
+XMD1 vss gdp vss vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 nf=8 ad=13.485 as=13.485 pd=97.64 ps=97.64
+XMD2 vss gdn vss vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 nf=8 ad=13.485 as=13.485 pd=97.64 ps=97.64
 * estimated wire load, replica: the mx wire (10 fF, as CWmxp) and the gm's own input wire (5 fF)
 CWdp dp vss 15f
 CWdn dn vss 15f

@@ -24,7 +24,7 @@ CPB pb vss 1f
 XRCP tank_p pa sky130_fd_pr__cap_mim_m3_1 w=21.14 l=21.14
 XRCN tank_n pb sky130_fd_pr__cap_mim_m3_1 w=21.14 l=21.14
 * switch, 192 um lvt in two halves of opposite orientation (both plates see the same junctions):
-* loss 37 uS at ss_cold, under half the first circuit's 90 uS, for an off capacitance near 60 fF
+* loss 38 uS at ss_cold, under half the first circuit's 90 uS, for an off capacitance near 60 fF
 XRS1 pa g pb vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 XRS2 pb g pa vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 * pull-downs on the delayed gate gd: 2 um (0.4 kOhm x 0.9 pF = 0.35 ns at ss_cold), to drain the

@@ -1,32 +1,30 @@
 #!/usr/bin/env python3
-"""Sizing of cells/gm.spice: source-degenerated NMOS pair, AC-coupled gates, split tail.
+"""Sizing of cells/gm.spice: cascoded, degenerated NMOS pair with AC-coupled gates.
 
 Prints one line per sized device, `INSTANCE key=value ...`, each token as written in the netlist.
-Derivation (architecture sections 3 and 5, gm/ID tables, typical corner):
-- Tail 0.9 mA at tt (R3): two sinks of 0.45 mA, each 9 units of the nb_gm mirror
-  (nfet_01v8 w=4 l=0.5 at 50 uA), so w=36 l=0.5 nf=9.
-- Pair: nfet_01v8 L 0.15 at gm/ID 12 (gm 5.4 mS a side at 0.45 mA).
-- Swing: 100 mV pk differential across 1/G = 1/2.75 mS = 364 ohm needs 0.275 mA pk around the
-  tank; with 75 mV pk a side from the mux the half circuit needs Gm = 3.67 mS, more than the
-  pair gives with useful degeneration. The degeneration is held at 1 + gm*R_deg/2 = 1.8 for
-  linearity (Gm 3.0 mS): 82 mV pk at 75 mV a side, 100 mV at 90 mV a side.
-- Gate coupling: 150 fF MIM against about 12 fF of gate; bias resistor 4 kohm to vcmi, so the
-  gate common mode recovers with tau = (R_b + 2 R_vcmi) * (C_c + C_g) of about 1.8 ns.
+The signal current is v_gate / (R_deg + 2/gm), so with 80 ohm of degeneration the pair's own gm
+sets most of it. A wider pair gives more gm per current but loads the coupling divider: at
+gm/ID 17 (64 um) the tank swing at tt fell from 84 to 79 mV (gm_lin), so the pair stays at gm/ID
+14. The cascode's length is for output conductance, the bias stack copies the pair's source.
 """
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gmid_lookup import Table, width_for  # noqa: E402
+from gmid_lookup import Table  # noqa: E402
 
 RSH, RHEAD = 325.0, 345.8312
-I_SIDE = 0.45e-3
-GMID_PAIR = 12.0
-DEGEN = 1.8             # 1 + gm*R_deg/2: linearity against swing (see below)
-SWING = 0.100
-Z_TANK = 1 / 2.75e-3
-VIN_SIDE = 0.075
+I_SIDE = 0.45e-3        # 9 nb_gm units of 50 uA
+I_UNIT = 50e-6
+UNITS_TAIL = 9
+GMID_PAIR = 14.0
+NF = 8
+L_PAIR, L_CAS = 0.15, 0.25
+R_DEG = 80.0            # HD3 of the tank about -47 dBc at ss_cold (gm_lin)
+C_COUPLE = 200e-15      # gate takes about 0.8 of the mux's swing
+R_GATE = 4000.0
+V_PAIR = 0.28           # pair's drain above its source at tt (0.2 V at ss_cold)
 
 
 def fmt(x):
@@ -39,28 +37,43 @@ def res_len(r_ohm, w):
 
 
 def main():
-    t = Table("nfet_01v8", 0.15, "tt")
-    w = width_for(t, GMID_PAIR, I_SIDE)
-    gm = GMID_PAIR * I_SIDE
-    print(f"XM1 w={fmt(w)} l=0.15 nf=6")
-    print(f"XM2 w={fmt(w)} l=0.15 nf=6")
-    # half circuit: i = gm*v_side/(1 + gm*R_deg/2) flows around the tank, v_tank = i * Z_tank
-    gm_need = SWING / Z_TANK / VIN_SIDE
-    gm_eff = min(gm_need, gm / DEGEN)
-    r_deg = 2 * (gm / gm_eff - 1) / gm
-    print(f"XRD w=2 l={fmt(res_len(r_deg, 2))}")
-    print("XT1 w=36 l=0.5 nf=9")
-    print("XT2 w=36 l=0.5 nf=9")
-    side = math.sqrt(150e-15 / 2.0e-15)          # um, 2.0 fF/um^2
-    print(f"XC1 w={fmt(side)} l={fmt(side)}")
-    print(f"XC2 w={fmt(side)} l={fmt(side)}")
-    print(f"XRB1 w=0.35 l={fmt(res_len(4000, 0.35))}")
-    print(f"XRB2 w=0.35 l={fmt(res_len(4000, 0.35))}")
-    cg = t.at_gmid(GMID_PAIR)["cgg_per_um"] * w
-    print(f"# gm {gm*1e3:.2f} mS, Gm (half circuit) {gm_eff*1e3:.2f} mS (100 mV needs "
-          f"{gm_need*1e3:.2f}), swing {gm_eff*VIN_SIDE*Z_TANK*1e3:.0f} mV at 75 mV a side, "
-          f"R_deg {r_deg:.0f} ohm, "
-          f"Cgg {cg*1e15:.1f} fF, input about {cg*150e-15/(cg+150e-15)*1e15:.1f} fF a side")
+    pair = Table("nfet_01v8", L_PAIR, "tt").at_gmid(GMID_PAIR)
+    cas = Table("nfet_01v8", L_CAS, "tt")
+    w_pair = math.floor(I_SIDE / pair["id_per_um"])
+    gm = I_SIDE / w_pair / pair["id_per_um"] * GMID_PAIR * I_SIDE
+    for name in ("XM1", "XM2"):
+        print(f"{name} w={w_pair} l={L_PAIR} nf={NF}")
+    print(f"XRD w=8 l={fmt(res_len(R_DEG, 8))}")
+
+    # cascode at the pair's width
+    dens = I_SIDE / w_pair
+    gmid_cas = float(cas.data["gm_id"][abs(cas.data["id_per_um"] - dens).argmin()])
+    for name in ("XMC1", "XMC2"):
+        print(f"{name} w={w_pair} l={L_CAS} nf={NF}")
+    print(f"XT1 w={4 * UNITS_TAIL} l=0.5 nf={UNITS_TAIL}")
+    print(f"XT2 w={4 * UNITS_TAIL} l=0.5 nf={UNITS_TAIL}")
+
+    side = math.sqrt(C_COUPLE / 2.0e-15)
+    for name in ("XC1", "XC2"):
+        print(f"{name} w={fmt(side)} l={fmt(side)}")
+    for name in ("XRB1", "XRB2"):
+        print(f"{name} w=0.35 l={fmt(res_len(R_GATE, 0.35))}")
+
+    # cascode bias: replicas one ninth of the pair, at the nb_gm unit current
+    w_rep = round(w_pair / UNITS_TAIL, 2)
+    print(f"XNR w={fmt(w_rep)} l={L_PAIR}")
+    print(f"XNA w={fmt(w_rep)} l={L_CAS}")
+    print("XNT w=8 l=0.5 nf=2")
+    print("XNC w=4 l=0.5")
+    l_rv = round(res_len(V_PAIR / I_UNIT, 1) * 2) / 2
+    print(f"XRV w=1 l={fmt(l_rv)}")
+    print("XPC w=20 l=0.5 nf=4")
+    print("XPM w=20 l=0.5 nf=4")
+    print("XCC w=5 l=5")
+
+    cg = pair["cgg_per_um"] * w_pair
+    print(f"# pair gm {gm*1e3:.2f} mS a side, 2/gm {2/gm:.0f} ohm + R_deg {R_DEG:.0f} ohm, "
+          f"Cgg {cg*1e15:.1f} fF; cascode gm/ID {gmid_cas:.1f}")
 
 
 if __name__ == "__main__":
