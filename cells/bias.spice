@@ -113,13 +113,14 @@ XNGS ngx range_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNB hb nb_buf vss sky130_fd_pr__res_high_po w=1 l=44.23
 XNB nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- vcmi: plain copy, 80 uA into a short diode at Vgs(pair) + 0.3 V; the current sets the
-* source impedance (about 4 kohm) that recharges the gm gates after en rises
-XMPV vcmi pg hv vdd sky130_fd_pr__pfet_01v8_lvt w=19.25 l=0.35 nf=7 ad=5.582 as=5.582 pd=42.56 ps=42.56
+* --- vcmi: plain copy, 160 uA into a short diode at Vgs(pair) + 0.3 V; the current slews the
+* gm's 200 fF coupling MIMs after en rises (80 uA left the gates 20 ns from settled at ss_cold)
+XMPV vcmi pg hv vdd sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.165 as=11.165 pd=85.12 ps=85.12
 * header: the lvt copies leak several uA at ff_hot with pg at vdd; regular-Vt PMOS headers
 * (gate enb, XHG, XHB, XHV; about 15 mV drop at 50 uA) open the output branches in power-down
-XHV hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNV vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XHV hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* two fingers of the former 0.56 um diode, so its narrow-width Vt and vcmi stay as they were
+XNV vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4
 * --- nb_load: held at vss (unused by the load)
 XNL nb_load vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * --- power-down: PMOS gates to vdd, NMOS gates and outputs to vss

@@ -16,16 +16,14 @@
 * takes in code k+1), so each ppf output drives exactly one on switch into one equal load
 * (the gm input or its replica) whatever the code; without it the selected pair alone carries the
 * gm input and the ppf quadrature moves by degrees (nodal calc; about 0.04 deg per fF of unequal load).
-* Replica of the gm input on dp/dn (cells/gm.spice): the same coupling MIM (w 8.66) in series with
+* Replica of the gm input on dp/dn (cells/gm.spice): the same coupling MIM (w 10) in series with
 * the same res_high_po (w 0.35 l 3.05) to an AC ground, and a kit nfet_01v8 for the gate. The gm
 * gate sits at vcmi with the pair in saturation and its source degenerated; no port brings vcmi
 * here and a biased replica would need a tail current, so the replica gate sits at 0 V (device
 * off) and its width is scaled so that its gate capacitance equals the pair's effective one.
-* Input of the real gm at mx (scratch .ac run: gm + bias + load + coil, tank phase -52 to +60 deg,
-* tt, ss_cold, ff_hot): 29.9 to 32.2 fF with 5.1 to 6.1 kohm, its own 5 fF wire included; this
-* replica with the same 5 fF: 29.9 to 31.6 fF with 5.4 to 5.7 kohm. benches/qmux_gmin.sp compares
+* The width ratio is fitted on the cascoded gm (sizing/size_qmux.py); benches/qmux_gmin.sp compares
 * the two through the mux itself.
-* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger); the nf=6 replica
+* Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger); the nf=8 replica
 * device: ad = as = 0.29 W, pd = ps = 2 W + 0.58 nf (as in cells/gm.spice).
 * Sizes: sizing/size_qmux.py (ss_cold gm/ID table, nfet_01v8 L 0.15).
 .subckt qmux vdd vss i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n
@@ -76,8 +74,8 @@ XRD1 gdp vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 XRD2 gdn vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 * gate capacitance: nfet_01v8 l 0.15 nf 8 like the pair, off at 0 V, its width scaled from the
 * pair's 42 um to the pair's effective gate capacitance (sizing/size_qmux.py)
-XMD1 vss gdp vss vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 nf=8 ad=13.485 as=13.485 pd=97.64 ps=97.64
-XMD2 vss gdn vss vss sky130_fd_pr__nfet_01v8 w=46.5 l=0.15 nf=8 ad=13.485 as=13.485 pd=97.64 ps=97.64
+XMD1 vss gdp vss vss sky130_fd_pr__nfet_01v8 w=60.5 l=0.15 nf=8 ad=17.545 as=17.545 pd=125.64 ps=125.64
+XMD2 vss gdn vss vss sky130_fd_pr__nfet_01v8 w=60.5 l=0.15 nf=8 ad=17.545 as=17.545 pd=125.64 ps=125.64
 * estimated wire load, replica: the mx wire (10 fF, as CWmxp) and the gm's own input wire (5 fF)
 CWdp dp vss 15f
 CWdn dn vss 15f

@@ -13,7 +13,8 @@ Derivation (architecture sections 3 to 5, gm/ID tables from sizing/gmid.py, typi
   switches (one per level, equal size, so it is the same at every code).
 - Output copies (pfet_01v8_lvt L 0.35, fingers of W_ref; nb_gm and nb_buf cascoded at the
   density of MK) carry nb_gm 5 I_ref (50 uA into nfet_01v8 w=4 l=0.5; the gm tail is 9 units a
-  side = 45 I_ref, the load's 45 fingers), vcmi about 8 I_ref (into an nfet_01v8 L 0.15 diode at Vgs_pair + 0.30 V).
+  side = 45 I_ref, the load's 45 fingers), vcmi about 16 I_ref (into two nfet_01v8 L 0.15
+  diode fingers at Vgs_pair + 0.30 V).
 - nb_buf is not a copy of I_ref: a res_high_po from the header to the contract diode (nfet_01v8
   w=2 l=1) sets (vdd - Vgs)/R, 50 uA at tt, so the buffer's CML swing is constant in R and code.
 - range_lo adds a w=1.62 diode beside the w=4 nb_gm diode: tail x32/45, as the load's fingers.
@@ -100,8 +101,10 @@ def main():
     vgs_nb = vgs_at_density(n1, I_BUF / 2.0)
     r_nb = (VDD_TT - V_HDR - vgs_nb) / I_BUF
     print(f"XRNB w=1 l={fmt(res_len(r_nb, 1.0))}")
-    # vcmi copy: plain, 7 fingers; Vsd exceeds Vsg1 by about 0.6 V at tt, so about 80 uA
-    print(f"XMPV w={fmt(7 * w_ref)} l=0.35 nf=7")
+    # vcmi copy: plain, 14 fingers; Vsd exceeds Vsg1 by about 0.6 V at tt, so about 160 uA,
+    # which slews the gm's 200 fF coupling MIMs after en
+    print(f"XMPV w={fmt(14 * w_ref)} l=0.35 nf=14")
+    print("XHV w=20 l=0.15")
     # nb_gm diode: unit device of the tail mirror
     print("XNG w=4 l=0.5")                 # 50 uA, 12.5 uA/um
     # load: 45 fingers a side, 32 kept in range_lo = 1 -> extra diode 4*(45/32 - 1)
@@ -110,7 +113,7 @@ def main():
     vgs_pair = n015.at_gmid(10.0)["vgs"]
     idpu = n015.at_vgs(vgs_pair + 0.30)["id_per_um"]
     w_v = math.ceil(8 * I_REF / idpu * 100) / 100
-    print(f"XNV w={fmt(max(w_v, 0.42))} l=0.15")
+    print(f"XNV w={fmt(2 * max(w_v, 0.42))} l=0.15 nf=2")
 
     # trim string: R_eff(c) = r_typ * Q**(14-c); taps hold R_eff - N_LEVELS*RON_SW
     r_eff = [r_typ * Q ** (CODE_TYP - c) for c in range(16)]

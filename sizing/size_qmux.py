@@ -19,10 +19,10 @@ The PMOS half is off at this common mode (VSG ~ 0); it is the minimum useful wid
 The dummy outputs dp/dn carry a replica of the gm input, so that every ppf output sees one switch
 into one equal load whatever the code: the coupling MIM and the gate resistor are read from
 cells/gm.spice (XC1, XRB1) and copied; the gate is a nfet_01v8 of the pair's length and finger
-count, off at 0 V, whose width is the pair's times K_GATE = 1.107, the ratio of the pair's
-effective gate capacitance (saturated, source degenerated, Miller from the tank) to that of an off
-device, from the .ac runs of the gm input at tt, ss_cold and ff_hot (benches/qmux_gmin.sp then
-shows the two loads within 1.7 fF).
+count, off at 0 V, whose width is the pair's times K_GATE = 1.44, the ratio of the pair's
+effective gate capacitance (saturated, source degenerated, cascoded) to that of an off device,
+fitted on benches/qmux_gmin.sp, which then shows the two loads within 1.2 fF at tt, ss_cold and
+ff_hot.
 Prints: INSTANCE key=value ... exactly as in the netlist.
 """
 import math
@@ -75,7 +75,7 @@ def fet(wu):
 
 
 # replica of the gm input: sizes read from cells/gm.spice
-K_GATE = 1.107
+K_GATE = 1.44
 GM_CELL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "gm.spice")
 gm_lines = {}
 with open(GM_CELL) as f:
