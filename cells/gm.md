@@ -51,6 +51,13 @@ figure already has 50 mV taken off for the tank swing. At ss_cold the tank commo
 0.97 V with today's load, so the cascode has about 0.2 V to spare if the load moves the common
 mode down to 0.75 V.
 
+## Gate bias at wake
+
+At en, vcmi charges both coupling MIMs and the pair's gates from 0 V. The bias block's vcmi
+branch carries 160 uA for this (80 uA left the gates 20 ns from settled at ss_cold). From about
+12 ns after en at tt the gates follow vcmi within 0.2 %, and what is left is the bias
+reference's own settling.
+
 ## Power-down
 
 With nb_gm at 0 V the tails, the follower's sink and the mirror into the stack carry no current,

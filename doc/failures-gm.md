@@ -37,3 +37,20 @@ What: doubling the range switch's width halved its loss, but the range step fell
 Cause: the wider switch adds about 30 fF of off capacitance on each plate, and the step is
 Cu/2 - Coff.
 Fix: the range MIM grows from 20.34 to 21.14 um a side: 392 fF at tt.
+
+## Gate common mode slower with the larger coupling MIMs
+What: the gm gates took 20.0 ns to settle within 1 % at ss_cold (gm_lin), against 13.6 ns with
+the first circuit's gm.
+Cause: at en, vcmi charges both coupling MIMs and the pair's gates from 0 V, and the 200 fF MIMs
+and the wider pair doubled the charge that the vcmi branch's 80 uA had to supply.
+Fix: the vcmi branch of the bias block carries 160 uA (two fingers of the same diode, so vcmi
+stays where it was): 15.0 ns at ss_cold. At tt it stays at 20 ns, set by the reference's own
+settling.
+
+## Replica of the gm input in the quadrant mux
+What: after the cascode went in, the mux's replica load was 6.8 to 9.3 fF smaller than the real
+gm input (qmux_gmin), against 3 fF.
+Cause: the replica's width ratio (1.107 times the pair's width) had been fitted to a pair whose
+drain swings with the tank, so its gate-drain capacitance counted with Miller gain. The cascode
+changed that ratio.
+Fix: the ratio is refitted to 1.44 on qmux_gmin: within 1.2 fF at tt, ss_cold and ff_hot.
