@@ -50,7 +50,7 @@ settling.
 ## Replica of the gm input in the quadrant mux
 What: after the cascode went in, the mux's replica load was 6.8 to 9.3 fF smaller than the real
 gm input (qmux_gmin), against 3 fF.
-Cause: the replica's width ratio (1.107 times the pair's width) had been fitted to a pair whose
-drain swings with the tank, so its gate-drain capacitance counted with Miller gain. The cascode
-changed that ratio.
+Cause: the replica's width ratio (1.107 times the pair's width) had been fitted to a pair with
+296 ohm between its sources, whose sources follow the gates and hide part of the gate-source
+capacitance. With 80 ohm they follow less, so more of it is seen from the mux.
 Fix: the ratio is refitted to 1.44 on qmux_gmin: within 1.2 fF at tt, ss_cold and ff_hot.
