@@ -1,6 +1,6 @@
 * gm: cascoded, degenerated NMOS pair driving the novtank tank (cells/gm.md)
 .subckt gm vdd vss mx_p mx_n vcmi nb_gm en enb tank_p tank_n
-* coupling: 200 fF MIM, top plate on the gate side; the gate takes 0.8 of the mux swing
+* coupling: 200 fF MIM, top plate on the gate side (150 fF left the gate 0.75 of the mux swing)
 XC1 gp mx_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC2 gn mx_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * gate bias: 4 kohm to vcmi
@@ -10,7 +10,7 @@ XRB2 gn vcmi vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 * pair: gm/ID 14 at 0.45 mA (6.3 mS a side); wider loses more gate drive than it gains in gm
 XM1 dn gp sp vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
 XM2 dp gn sn vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-* degeneration: 80 ohm, HD3 of the tank -47 dBc at ss_cold
+* degeneration: 80 ohm, HD3 of the tank -46 dBc at ss_cold
 XRD sp sn vss sky130_fd_pr__res_high_po w=8 l=0.68
 
 * cascodes: l=0.25 for gm/gds about 55 (l=0.15 left 45 uS at ff_hot); pole near 10 GHz

@@ -25,11 +25,12 @@ degeneration against 2/gm of about 370 ohm, so the resistor capped the current w
 tail. With 80 ohm and a pair at gm/ID 14 (2/gm about 310 ohm at tt) the pair's own gm sets most
 of it. A wider pair does not help: its gate capacitance takes more of the mux's swing than it
 gains in gm (64 um gave 79 mV against 84 mV at 42 um, at tt, 150 fF coupling). The coupling MIM
-went from 150 to 200 fF for the same reason, so the gate now gets about 0.8 of the swing at mx.
+went from 150 to 200 fF for the same reason (with 150 fF the gate got 0.75 of the swing at mx
+at ss_cold).
 The replica of the gm input in the quadrant mux follows these sizes (sizing/size_qmux.py reads
 them from this cell).
 
-The third harmonic of the tank voltage stays at -47 dBc at ss_cold, where the tail is smallest
+The third harmonic of the tank voltage stays at -46 dBc at ss_cold, where the tail is smallest
 and the pair is closest to weak inversion, and near -54 dBc at tt.
 
 ## Output conductance and headroom
@@ -63,3 +64,9 @@ reference's own settling.
 With nb_gm at 0 V the tails, the follower's sink and the mirror into the stack carry no current,
 so the cell draws only leakage. At wake, vcas is charged by 50 uA, so its decoupling MIM is kept
 small (50 fF) and vcas settles together with the bias.
+
+## Junction estimates
+
+The pair and the cascodes are drawn as nf = 8 fingers of Wf = W/8: nf/2 drain strips and
+nf/2 + 1 source strips of 0.29*Wf um^2 and 2*(Wf + 0.29) um each. The other devices take
+ad = as = 0.29*W um^2 and pd = ps = 2*W + 0.58*nf um.
