@@ -44,8 +44,8 @@ The cascode gate vcas is made in the cell from nb_gm. A follower XNR, a one-nint
 pair with its gate on vcmi, sits at the pair's source voltage. Above it, 50 uA through XRV
 (5.6 kohm) gives the pair's drain-source headroom, and the diode XNA, a replica of the cascode
 at its density, adds the cascode's Vgs. The 50 uA comes from one nb_gm unit through an lvt PMOS
-mirror, which stays saturated with vcas near 1.3 V at ss_cold. The stack costs 100 uA from vdd
-(0.18 mW at tt).
+mirror, which stays saturated with vcas near 1.3 V at ss_cold. The follower and the stack
+draw 150 uA from vdd (0.27 mW at tt).
 
 We measure the margins Vds - Vdsat at the operating point in the gm_rout bench. The cascode's
 figure already has 50 mV taken off for the tank swing. At ss_cold the tank common mode is
