@@ -21,8 +21,10 @@
 * gate sits at vcmi with the pair in saturation and its source degenerated; no port brings vcmi
 * here and a biased replica would need a tail current, so the replica gate sits at 0 V (device
 * off) and its width is scaled so that its gate capacitance equals the pair's effective one.
-* The width ratio is fitted on the cascoded gm (sizing/size_qmux.py); benches/qmux_gmin.sp compares
-* the two through the mux itself.
+* The width ratio is fitted on the cascoded gm (sizing/size_qmux.py): benches/qmux_gmin.sp
+* compares the two through the mux itself, within 1.2 fF at tt, ss_cold and ff_hot, whatever the
+* tank phase (-46 to +52 deg at tt). The ratio follows the pair's degeneration: the first gm,
+* with 296 ohm between its sources, needed 1.107.
 * Junctions: ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger); the nf=8 replica
 * device: ad = as = 0.29 W, pd = ps = 2 W + 0.58 nf (as in cells/gm.spice).
 * Sizes: sizing/size_qmux.py (ss_cold gm/ID table, nfet_01v8 L 0.15).
