@@ -10,8 +10,8 @@
 *   joined by one NMOS switch (gate g); two small NMOS pull the bottom plates to vss (gate gd),
 *   so they conduct only while the unit is on. Off, the plates float (R1).
 * Bit k is 2^k separate bank_unit instances (63 in all, each with its own mismatch draw).
-* Pull-down gates: gd of bit k is the bit's gate g through a res_high_po (XRGk, 50 kOhm) into
-*   the pull-downs' gates plus a MIM (XCGk, padding to about 20 fF): tau about 1 to 1.3 ns. The
+* Pull-down gates: gd of bit k is the bit's gate g through a res_high_po (XRGk) into the
+*   pull-downs' gates and the drawn gd line (33 to 165 fF of wiring): tau about 1.15 ns. The
 *   pull-downs turn off about 1 ns after the switch, so the switch's channel charge at turn-off
 *   (about 16 fC, -0.24 V on each plate if left there) drains to vss instead of staying on the
 *   floating plates; at turn-on they join about 1 ns late (harmless: the switch already ties
@@ -108,17 +108,19 @@ XU1_00 tank_p tank_n vss g1 gd1 bank_unit
 XU1_01 tank_p tank_n vss g1 gd1 bank_unit
 * bit 0: 1 units
 XU0_00 tank_p tank_n vss g0 gd0 bank_unit
-* pull-down gate delay per bit: 50 kOhm res_high_po (body to vss) from the bit's gate into
-* its pull-downs' gates (2^(k+1) x 0.36 fF) and a MIM padding bits 0 to 4 to about 20 fF
-XRG5 g5 gd5 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XRG4 g4 gd4 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XRG3 g3 gd3 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XRG2 g2 gd2 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XRG1 g1 gd1 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XRG0 g0 gd0 vss sky130_fd_pr__res_high_po w=0.35 l=53.85
-XCG4 gd4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCG3 gd3 vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22
-XCG2 gd2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XCG1 gd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73
-XCG0 gd0 vss sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+* pull-down gate delay per bit (body to vss): each resistor is sized for tau = 1.15 ns at tt on
+* its drawn gd line, extracted wiring plus 2^(k+1) x 0.36 fF of pull-down gates. The wiring gives
+* the capacitance, so no bit needs a padding MIM.
+* gd5: 6.1 kOhm into 188 fF
+XRG5 g5 gd5 vss sky130_fd_pr__res_high_po w=0.35 l=5.2
+* gd4: 8.0 kOhm into 144 fF
+XRG4 g4 gd4 vss sky130_fd_pr__res_high_po w=0.35 l=7.1
+* gd3: 11.0 kOhm into 104 fF
+XRG3 g3 gd3 vss sky130_fd_pr__res_high_po w=0.35 l=10.1
+* gd2: 18.5 kOhm into 62 fF
+XRG2 g2 gd2 vss sky130_fd_pr__res_high_po w=0.35 l=17.6
+* gd1: 24.1 kOhm into 48 fF
+XRG1 g1 gd1 vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+* gd0: 33.9 kOhm into 34 fF
+XRG0 g0 gd0 vss sky130_fd_pr__res_high_po w=0.35 l=33
 .ends bank

@@ -18,8 +18,8 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5
 # device sizes (cells/bank.spice)
 SW_W, PD_W, L = 10.0, 0.42, 0.15
 CU = 3.65
-RES_W, RES_L = 0.35, 53.85
-CG = {4: 2.0, 3: 2.22, 2: 2.6, 1: 2.73, 0: 2.79}
+RES_W = 0.35
+RES_L = {5: 5.2, 4: 7.1, 3: 10.1, 2: 17.6, 1: 23.2, 0: 33}
 
 # grid: unit pitch, core 8 x 8 with a ring of dummies
 UX, UY = 11.66, 10.65
@@ -234,8 +234,7 @@ def build(lib):
         spine[f"gd{k}"] = right + 0.5 + k * SPINE_PITCH
     y_top = CORE * UY + 2.6
     res_y = [-21.0 - k * 1.0 for k in range(6)]
-    cap_y = res_y[-1] - 6.0
-    y_bottom = cap_y - 2.5
+    y_bottom = res_y[-1] - 1.0
 
     for r in range(-1, CORE + 1):
         row_y = r * UY
@@ -267,13 +266,16 @@ def build(lib):
             rect(top, MET1, min(spine[name], *xs) - 0.2, t0, max(spine[name], *xs) + 0.2, t1)
             via1(top, spine[name], (t0 + t1) / 2)
 
-    # gate delay resistors: g_k at the left head, gd_k at the right
-    rx = left + 1.0
-    length = RES_L + 2 * 2.08
+    # gate delay resistors, g_k at the left head and gd_k at the right: their right heads line
+    # up next to the gd spines, so the long met1 runs are on the driven g side
+    res_right = right - 1.0
+    res_left = res_right - max(RES_L.values()) - 2 * 2.08
     for k, y in enumerate(res_y):
-        rect(top, POLY, rx, y - RES_W / 2, rx + length, y + RES_W / 2)
-        rect(top, POLYRES, rx + 2.08, y - RES_W / 2, rx + 2.08 + RES_L, y + RES_W / 2)
-        for end, out in ((rx + 2.08, -1), (rx + 2.08 + RES_L, 1)):
+        r1 = res_right - 2.08
+        r0 = r1 - RES_L[k]
+        rect(top, POLY, r0 - 2.08, y - RES_W / 2, res_right, y + RES_W / 2)
+        rect(top, POLYRES, r0, y - RES_W / 2, r1, y + RES_W / 2)
+        for end, out in ((r0, -1), (r1, 1)):
             a, b = sorted((end, end + out * 2.0))
             rect(top, LICON, a, y - 0.095, b, y + 0.095)
             a, b = sorted((end - out * 0.08, end + out * 2.08))
@@ -281,37 +283,14 @@ def build(lib):
             a, b = sorted((end + out * 0.01, end + out * 1.99))
             row_of(top, MCON, a, b, y - 0.085, 0.17, 0.36)
         net_l, net_r = f"g{k}", f"gd{k}"
-        rect(top, MET1, spine[net_l] - 0.15, y - 0.14, rx + 2.08 + 0.055, y + 0.14)
-        rect(top, MET1, rx + 2.08 + RES_L - 0.055, y - 0.14, spine[net_r] + 0.15, y + 0.14)
+        rect(top, MET1, spine[net_l] - 0.15, y - 0.14, r0 + 0.055, y + 0.14)
+        rect(top, MET1, r1 - 0.055, y - 0.14, spine[net_r] + 0.15, y + 0.14)
         via1(top, spine[net_l], y)
         via1(top, spine[net_r], y)
     ylo, yhi = res_y[-1] - RES_W / 2, res_y[0] + RES_W / 2
-    rect(top, RPM, rx - 0.2, ylo - 0.46, rx + length + 0.2, yhi + 0.46)
-    rect(top, PSDM, rx - 0.11, ylo - 0.11, rx + length + 0.11, yhi + 0.11)
-    rect(top, NPC, rx - 0.095, ylo - 0.095, rx + length + 0.095, yhi + 0.095)
-
-    # padding MIMs: top plate gd_k through a met3 island, bottom plate vss
-    vss_y = cap_y - 1.6
-    for i, k in enumerate(sorted(CG, reverse=True)):
-        side = CG[k]
-        x, y = left + 2.0 + i * 7.0, cap_y
-        mim(top, x, y, side, reach=y - 0.8)
-        via2(top, x + 0.6, y - 0.5)
-        rect(top, MET2, x + 0.45, vss_y - 0.2, x + 0.75, y - 0.3)
-        via1(top, x + 0.6, vss_y)
-        island_x = x + side + 1.6
-        iy = y + side / 2
-        rect(top, MET4, x + 0.195, iy - 0.3, island_x + 0.5, iy + 0.3)
-        rect(top, MET3, island_x, iy - 0.3, island_x + 0.6, iy + 0.3)
-        rect(top, VIA3, island_x + 0.2, iy - 0.1, island_x + 0.4, iy + 0.1)
-        via2(top, island_x + 0.3, iy)
-        rect(top, MET2, island_x + 0.1, iy - 0.2, island_x + 0.5, iy + 1.0 + i * 0.5)
-        ly = iy + 0.85 + i * 0.5
-        via1(top, island_x + 0.3, ly)
-        rect(top, MET1, island_x + 0.15, ly - 0.13, spine[f"gd{k}"] + 0.15, ly + 0.13)
-        via1(top, spine[f"gd{k}"], ly)
-    rect(top, MET1, spine["vss"] - 0.15, vss_y - 0.15, left + 2.0 + 4 * 7.0 + 1.0, vss_y + 0.15)
-    via1(top, spine["vss"], vss_y)
+    rect(top, RPM, res_left - 0.2, ylo - 0.46, res_right + 0.2, yhi + 0.46)
+    rect(top, PSDM, res_left - 0.11, ylo - 0.11, res_right + 0.11, yhi + 0.11)
+    rect(top, NPC, res_left - 0.095, ylo - 0.095, res_right + 0.095, yhi + 0.095)
 
     # spines
     for name, x in spine.items():

@@ -15,10 +15,15 @@ Off capacitance: each floating plate carries the switch's junction and gate over
 the share the unit's own series MIM hides), a pull-down's and an estimated 0.5 fF of plate wiring;
 the differential off capacitance is Cu*Cx/(Cu + Cx)/2.
 Pull-down gate delay (wake and turn-off): the pull-downs' gates of bit k (gd_k) hang on the bit's
-gate line through R_GD (res_high_po, 50 kOhm) and see their own gate capacitance (cgg per um at
-VGS = vdd from the tt table) plus a wire estimate, padded by a MIM to C_GD_MIN: tau = R C is
-about 1 ns, so the pull-downs stay on for about 1 ns after the switch turns off and drain its
-channel charge (W L Cox (vdd - Vt), about 16 fC) before the plates float.
+gate line through a res_high_po, with tau = R C about 1 ns, so the pull-downs stay on for about
+1 ns after the switch turns off and drain its channel charge (W L Cox (vdd - Vt), about 16 fC)
+before the plates float. C is the pull-downs' own gate capacitance (cgg per um at VGS = vdd from
+the tt table) plus the gd line. Undrawn blocks (gd_rc, used for the tankfix) keep R_GD = 50 kOhm
+and pad a small wire estimate with a MIM up to C_GD_MIN. In the drawn bank the gd line's extracted
+wiring (all of its coupling) is 33 to 165 fF, so each bit gets its own R for TAU_GD and no MIM.
+R becomes a length with the kit's res_high_po at tt: one contact head of 718 ohm, and 325 ohm/sq
+over l + 0.247 um by an effective width of 0.326 um (Magic extracts it as res_high_po_0p35, which
+the kit maps to the same model).
 Prints one line per sized device: INSTANCE key=value ...
 """
 import math
@@ -48,7 +53,6 @@ R_GD = 50e3           # pull-down gate series resistor
 C_GD_MIN = 20e-15     # pull-down gate node, at least
 R_SHEET, W_RES = 325.0, 0.35
 MIM_MIN_W = 2.0
-WIRE_GD = (2e-15, 2e-15, 2e-15, 3e-15, 4e-15, 5e-15)   # gd0..gd5 wire estimate
 
 
 def res_len(r):
@@ -86,6 +90,28 @@ def print_gate_delays(wires, w_pd=W_PD):
             print(f"XCG{k} w={side:g} l={side:g}")
 
 
+TAU_GD = 1.15e-9       # pull-down gate delay, tt
+R_HEAD, W_EFF, DL_RES = 718.0, 0.326, 0.247
+WIRE_GD_DRAWN = (33.2e-15, 46.3e-15, 59.2e-15, 98.4e-15, 131.9e-15, 164.5e-15)  # extracted
+
+
+def res_len_drawn(r):
+    """res_high_po length (um) at W_RES for r ohms, with its head."""
+    return round((r - R_HEAD) / R_SHEET * W_EFF - DL_RES, 1)
+
+
+def print_drawn_gate_delays(wires, w_pd=W_PD):
+    """Print the pull-down gate resistor XRGk of bits 0.. (bit k drives 2^k units, two
+    pull-downs each) for tau = TAU_GD on the drawn line."""
+    cgg = Table("nfet_01v8", L_SW, "tt").at_vgs(1.8)["cgg_per_um"]
+    for k, wire in enumerate(wires):
+        c = 2 ** (k + 1) * w_pd * cgg + wire
+        length = res_len_drawn(TAU_GD / c)
+        tau = (R_HEAD + R_SHEET * (length + DL_RES) / W_EFF) * c
+        print(f"# gd{k}: {c*1e15:.1f} fF, tau {tau*1e9:.2f} ns")
+        print(f"XRG{k} w={W_RES:g} l={length:g}")
+
+
 def main():
     t_ss = Table("nfet_01v8", L_SW, "ss_cold")
     op = t_ss.at_vgs(VDD_SS)
@@ -111,7 +137,7 @@ def main():
     print(f"XMS w={wsw:g} l={L_SW:g}")
     for name in ("XMPA", "XMPB"):
         print(f"{name} w={W_PD:g} l={L_SW:g}")
-    print_gate_delays(WIRE_GD)
+    print_drawn_gate_delays(WIRE_GD_DRAWN)
 
 
 if __name__ == "__main__":

@@ -48,13 +48,13 @@ to cut their fringe onto the bottom plate, which adds to Cu and so to the on-sta
 |---|---|---|
 | g5..g0, gd5..gd0 | met1 | up to 12 tracks under each core row, only for the bits the row holds, met2 stubs up to the gate heads |
 | g5..g0 | met2 | spines at the left edge, down to the gate-delay resistors |
-| gd5..gd0 | met2 | spines at the right edge, to the resistors and the padding MIMs |
+| gd5..gd0 | met2 | spines at the right edge, down to the gate-delay resistors |
 | vss | met1, met2 | two rails per row, a spine at the far left |
 | tank_p, tank_n | met5 | one 1.6 um stripe in each gap between facing columns, combed from a bus above (tank_p) and below (tank_n), a via4 stub onto every top plate |
 
-The six res_high_po (w = 0.35 um, l = 53.85 um, straight) lie under the array with one shared
-rpm, psdm and npc block, and the padding MIMs XCG4..XCG0 below them, each top plate reaching its
-gd spine through a met3 island.
+The six res_high_po (w = 0.35 um, straight, 5.2 to 33 um long) lie under the array with one
+shared rpm, psdm and npc block. Their gd ends line up next to the gd spines, so the long met1 runs
+to the left spines are on the driven g lines and the gd lines stay short.
 
 ## Ports
 
@@ -69,8 +69,7 @@ The bit-5 plate that benches/bank_wake.sp probes (xu5_00/pa) carries a met3 labe
 
 ## Figures
 
-Area of the drawn bank: 16,195 um^2 (125.2 x 129.4 um with the resistors and the padding
-MIMs). benches/bank_c.sp on the extracted bank against the schematic without wire loads:
+Area of the drawn bank: 15,256 um^2 (125.2 x 121.9 um with the resistors). benches/bank_c.sp on the extracted bank against the schematic without wire loads:
 
 | figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
 |---|---|---|---|---|
@@ -91,16 +90,39 @@ Extracted wiring capacitance of the bank's nets (all of a net's coupling, device
 
 | net | bit 0 | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 |
 |---|---|---|---|---|---|---|
-| g (fF) | 30 | 44 | 62 | 83 | 119 | 170 |
-| gd (fF) | 53 | 72 | 85 | 125 | 156 | 171 |
+| g (fF) | 38 | 53 | 72 | 93 | 130 | 179 |
+| gd (fF) | 33 | 46 | 59 | 98 | 132 | 165 |
 
 tank_p carries 143 fF and tank_n 132 fF besides the units' plates (72 and 57 fF of it to vss,
 6 fF between them).
 
-The gate lines are far heavier than the schematic's estimates: the extracted wiring on g5 is
-170 fF and on gd5 171 fF (the estimates were 10 fF and 5 fF), and bits 4 and 3 are close
-behind. Every bit's units spread over the whole array, so its lines cross all eight rows. With
-the 50 kOhm gate-delay resistor the pull-downs of bit 5 now follow their gate with a time
-constant of about 11 ns instead of 1 to 2.5 ns (benches/ctl_edges.sp at tt). The wake rows still
-hold at tt (drift 0.09 deg after 15 ns, plate 20 mV, hold 18.4 ns), but the gate-delay resistors
-and padding MIMs should be sized again for the extracted load.
+## Pull-down gate delay
+
+The gate lines are far heavier than a schematic estimate would suggest. Every bit's units spread
+over the whole array, so its lines cross all eight rows, and the gd spines run side by side at
+the right edge (gd5 couples 39 fF to gd4 and 36 fF to gd3). The gd wiring is therefore the gate
+delay's capacitor, and each bit has its own resistor for a time constant of 1.15 ns at tt with
+no padding MIM:
+
+| bit | gd node (fF) | resistor l (um) | R (kOhm) |
+|---|---|---|---|
+| 5 | 188 | 5.2 | 6.1 |
+| 4 | 144 | 7.1 | 8.0 |
+| 3 | 104 | 10.1 | 11.0 |
+| 2 | 62 | 17.6 | 18.5 |
+| 1 | 48 | 23.2 | 24.1 |
+| 0 | 34 | 33.0 | 33.9 |
+
+The gd node is the wiring plus 2^(k+1) x 0.36 fF of pull-down gates, and sizing/size_bank.py
+prints the lengths from the wiring table above. With one bit switching and the others held, gd
+on the extracted bank reaches 63 % of its swing this long after a 50 ps step on g (through
+200 Ohm) crosses mid-swing, rising or falling, and the pull-downs are off (gd below 0.5 V) this
+long after g falls through mid-swing:
+
+| corner | gd to 63 % (ns) | pull-downs off (ns) |
+|---|---|---|
+| tt | 1.09 to 1.24 | 1.44 to 1.58 |
+| ss_cold | 1.15 to 1.27 | 1.38 to 1.50 |
+| ff_hot | 1.00 to 1.17 | 1.43 to 1.59 |
+
+Bits 5 and 4 are the slowest at every corner.

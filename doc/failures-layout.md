@@ -49,13 +49,16 @@ plate to its own bottom plate. Moving the met1 strips 0.42 um off the gate, reac
 through small met3 tabs and shrinking the met4 top plates took the unit from 5.5 to 5.2 fF. The
 top-plate fringe also raises the on-state loss at ss_cold to 3.09 % of G (limit 3 %).
 
-## Gate lines heavier than estimated (open)
+## Gate lines heavier than estimated
 With the drawn bank, benches/ctl_edges.sp at tt read 8.4 uA of ctl supply current in its quiet
 window (limit 1 uA, 4.4 nA on the schematic). The current was ctl still charging bit 5's
 pull-down gates through the 50 kOhm gate-delay resistor: every core row carried all 12 gate
 tracks across the whole array, 0.2 um apart, and gd5 had 278 fF of wiring against the
 schematic's 5 fF estimate. Tracks now run only where a row holds the bit, and only as far as its
 last unit, are 0.17 um wide, and are ordered so that the bits present in every row sit next to
-rare ones. gd5 fell to 171 fF and the current to 4.65 uA, still over the limit, because the
-units of a bit spread over the whole array. The gate-delay resistors and padding MIMs need sizing
-for the extracted load.
+rare ones. gd5 fell to 171 fF and the current to 4.4 to 4.8 uA over the corners, still over the
+limit, because the units of a bit spread over the whole array and the gd spines couple to each
+other. Fix: the gd wiring is now the gate-delay capacitor. Every bit has its own resistor
+(6.1 to 33.9 kOhm) for a time constant of 1.15 ns on its extracted gd node, the padding MIMs are
+gone, and the resistors end next to the gd spines so that gd carries no long met1 run. The
+current is 0.4 nA at tt and 124 nA at ff_hot (junction leakage, as on the schematic).
