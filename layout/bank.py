@@ -147,15 +147,15 @@ def switch_and_pulldowns(cell):
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
 
     # plates: met1 strip, three via1, met2, three via2 up to a met3 tab of the MIM bottom plate;
-    # pb climbs over the pa strip on met2, so neither plate reaches over the other's strips
+    # pb goes up to met3 over its own strip and crosses the pa strip on met3, because a met2
+    # crossing coupled pa to pb by 0.1 fF more
     mid = sum(STRIP) / 2
     for xv, y in ((PA_VIA_X, mid), (PA_VIA_X + 6.1, -mid)):
         for i in range(3):
             via1(cell, xv + i * 0.32, y)
-            via2(cell, xv + 1.1 + i * 0.4, mid)
-        rect(cell, MET2, xv - 0.16, min(y, mid) - 0.16, xv + 0.8, max(y, mid) + 0.16)
-        rect(cell, MET2, xv - 0.16, mid - 0.16, xv + 2.085, mid + 0.16)
-        rect(cell, MET3, xv + 0.8, mid - 0.165, xv + 2.2, MIM_Y - 0.1)
+            via2(cell, xv + 1.1 + i * 0.4, y)
+        rect(cell, MET2, xv - 0.16, y - 0.16, xv + 2.085, y + 0.16)
+        rect(cell, MET3, xv + 0.8, y - 0.165, xv + 2.2, MIM_Y - 0.1)
 
 
 def unit_cell(lib):

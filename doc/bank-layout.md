@@ -36,8 +36,8 @@ The two MIMs (tank_p on the left, tank_n on the right in an unmirrored cell) sit
 transistors. The series switch lies along x with its gate in the middle, the pa contacts above
 and pb below. Each contact has its own li finger out to a met1 strip held 0.42 um off the gate,
 because a solid li strip and a met1 strip next to the gate coupled pa to pb by 2.1 fF. Three
-via1 and three via2 cuts take each strip up to a small met3 tab of its MIM's bottom plate (pb
-crosses the pa strip on met2), so neither plate reaches over the other's strip. The two
+via1 and three via2 cuts take each strip up to a small met3 tab of its MIM's bottom plate. The pb
+stack climbs to met3 over its own strip, so only its met3 tab crosses the pa strip. The two
 pull-downs sit at the switch's right end, their gates joined by a poly spine, with the tap rails
 (met1, vss) above and below. The top plates are 1.55 um wide on met4, held in from the capm edge
 to cut their fringe onto the bottom plate, which adds to Cu and so to the on-state loss.
@@ -73,14 +73,16 @@ Area of the drawn bank: 15,256 um^2 (125.2 x 121.9 um with the resistors). bench
 
 | figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
 |---|---|---|---|---|
-| dc_ff (fF) | 9.98 | 10.84 | 12.06 | 8.20 |
-| coff_ff (fF) | 5.03 | 3.60 | 5.43 | 4.59 |
-| c0_ff (fF) | 352 | 227 | 378 | 325 |
+| dc_ff (fF) | 10.03 | 10.84 | 12.11 | 8.24 |
+| coff_ff (fF) | 4.99 | 3.60 | 5.39 | 4.55 |
+| c0_ff (fF) | 350 | 227 | 375 | 322 |
 | g_on_pct (% of G) | 2.27 | 2.12 | 3.03 | 1.83 |
-| g_off_pct (% of G) | 0.054 | 0.067 | 0.070 | 0.039 |
-| ron_ohm | 71.3 | 72.1 | 70.1 | 79.1 |
+| g_off_pct (% of G) | 0.058 | 0.067 | 0.073 | 0.042 |
+| ron_ohm | 71.2 | 72.1 | 70.0 | 78.9 |
 
 The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
+Of the 123 fF that the layout adds to code 0 at tt, about 87 fF is the 63 units' extra off
+capacitance and the rest is the tank wiring to vss and between the tank nodes.
 The extracted bank holds 400 devices and about 1,700 capacitors, so benches that simulate it run
 slower: benches/bank_wake.sp (two banks) took 2 min 42 s at tt against 1 min 41 s on the
 schematic.

@@ -46,8 +46,14 @@ against 3.6 fF for the schematic without wire loads. Per plate the layout adds 1
 pb (mostly the 10 um contact strips on both sides of the switch gate, a met1 strip alone gave
 0.65 fF), 1.9 fF to vss (the met3 plate and the strips over the substrate) and 1.0 fF from the top
 plate to its own bottom plate. Moving the met1 strips 0.42 um off the gate, reaching the plates
-through small met3 tabs and shrinking the met4 top plates took the unit from 5.5 to 5.2 fF. The
-top-plate fringe also raises the on-state loss at ss_cold to 3.09 % of G (limit 3 %).
+through small met3 tabs and shrinking the met4 top plates took the unit from 5.5 to 5.2 fF. Pb
+then still crossed the pa strip on met2. Taking pb up to met3 over its own strip, so that only
+its met3 tab crosses, cut pa to pb from 1.43 to 1.32 fF and the off capacitance to 4.99 fF at tt
+(4.55 to 5.39 fF over the corners), and code 0 by 2.7 fF. On the extraction, each further 0.1 um
+between the strips and the gate saves only 0.03 fF per plate, and a unit without its upper vss
+rail under the MIMs only 0.1 fF to vss, so neither was kept. What remains is the li fingers
+facing each other across the gate and the plates over the substrate. The top-plate fringe also
+raises the on-state loss at ss_cold to 3.03 % of G (limit 3 %).
 
 ## Gate lines heavier than estimated
 With the drawn bank, benches/ctl_edges.sp at tt read 8.4 uA of ctl supply current in its quiet
