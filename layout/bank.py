@@ -31,6 +31,7 @@ PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
 PA_VIA_X = 2.3             # first via1 from the pa strip; the met3 tab is 0.8 to 2.2 um to its right
 TOP_INSET = 1.05           # unit top-plate met4 held in from the capm's sides
+TOP_NEAR = 0.3             # but only 0.3 um on the side its tank stripe comes from
 VIA4_Y = 0.99              # via4 on the unit top plate, above the capm's lower edge
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.17, 0.46
 # gate track order: the tracks in every row (bits 5, 4, 3) between ones that most rows lack
@@ -88,6 +89,12 @@ def poly_head(cell, x, y):
     via1(cell, x, y - 0.345)
 
 
+def top_span(x):
+    """Left and right inset of a unit's top plate, 1.55 um wide."""
+    far = CU - TOP_NEAR - (CU - 2 * TOP_INSET)
+    return (TOP_NEAR, far) if x == MIM_X[0] else (far, TOP_NEAR)
+
+
 def mim(cell, x, y, side, reach=None, unit=False):
     """capm at x, y; bottom plate ring of 0.14 (or reaching down to reach); top plate on met4.
     A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu) and
@@ -95,10 +102,10 @@ def mim(cell, x, y, side, reach=None, unit=False):
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
-    ix, iy = (TOP_INSET, 0.7) if unit else (0.3, 0.3)
+    (il, ir), iy = (top_span(x), 0.7) if unit else ((0.3, 0.3), 0.3)
     bottom = y + VIA4_Y + 1.2 if unit else y + iy + 0.1
-    array_of(cell, VIA3, x + ix + 0.1, bottom, x + side - ix - 0.1, y + side - iy - 0.1, 0.2, 0.4)
-    rect(cell, MET4, x + ix, y + (0.8 if unit else iy), x + side - ix, y + side - iy)
+    array_of(cell, VIA3, x + il + 0.1, bottom, x + side - ir - 0.1, y + side - iy - 0.1, 0.2, 0.4)
+    rect(cell, MET4, x + il, y + (0.8 if unit else iy), x + side - ir, y + side - iy)
 
 
 def switch_and_pulldowns(cell):
@@ -172,7 +179,7 @@ def dummy_cell(lib):
     for x in MIM_X:
         mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM, unit=True)
         # top plate to bottom plate through a via3 off the capm
-        rect(cell, MET4, x + 0.195, -0.2, x + TOP_INSET + 0.4, MIM_Y + 1.2)
+        rect(cell, MET4, x + 0.195, -0.2, x + top_span(x)[0] + 0.4, MIM_Y + 1.2)
         rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
         # bottom plate down to the vss rail
         xv = x + 2.2
@@ -313,7 +320,7 @@ def build(lib):
             rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_p + 1.0)
         else:
             rect(top, MET5, x - 0.8, bus_n + 1.0, x + 0.8, row_hi)
-    via_x = (MIM_X[0] + TOP_INSET + 0.19, MIM_X[1] + CU - TOP_INSET - 0.99)
+    via_x = (MIM_X[0] + TOP_NEAR + 0.19, MIM_X[1] + CU - TOP_NEAR - 0.99)
     stub_x = ((-0.8, via_x[0] + 1.11), (via_x[1] - 0.31, UX + 0.8))
     for r in range(CORE):
         for c in range(CORE):

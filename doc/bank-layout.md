@@ -40,7 +40,9 @@ via1 and three via2 cuts take each strip up to a small met3 tab of its MIM's bot
 stack climbs to met3 over its own strip, so only its met3 tab crosses the pa strip. The two
 pull-downs sit at the switch's right end, their gates joined by a poly spine, with the tap rails
 (met1, vss) above and below. The top plates are 1.55 um wide on met4, held in from the capm edge
-to cut their fringe onto the bottom plate, which adds to Cu and so to the on-state loss.
+to cut their fringe onto the bottom plate, which adds to Cu and so to the on-state loss. Each
+sits 0.3 um from the capm edge on the side its tank stripe comes from (1.8 um on the other), so
+the met5 stub to its via4 crosses little of the bottom plate.
 
 ## Routing
 
@@ -73,15 +75,15 @@ Area of the drawn bank: 15,256 um^2 (125.2 x 121.9 um with the resistors). bench
 
 | figure | tt extracted | tt schematic | ss_cold extracted | ff_hot extracted |
 |---|---|---|---|---|
-| dc_ff (fF) | 10.03 | 10.84 | 12.11 | 8.24 |
-| coff_ff (fF) | 4.99 | 3.60 | 5.39 | 4.55 |
-| c0_ff (fF) | 350 | 227 | 375 | 322 |
-| g_on_pct (% of G) | 2.27 | 2.12 | 3.03 | 1.83 |
+| dc_ff (fF) | 10.00 | 10.84 | 12.08 | 8.21 |
+| coff_ff (fF) | 4.98 | 3.60 | 5.38 | 4.54 |
+| c0_ff (fF) | 347 | 227 | 372 | 319 |
+| g_on_pct (% of G) | 2.26 | 2.12 | 3.02 | 1.82 |
 | g_off_pct (% of G) | 0.058 | 0.067 | 0.073 | 0.042 |
-| ron_ohm | 71.2 | 72.1 | 70.0 | 78.9 |
+| ron_ohm | 71.3 | 72.1 | 70.0 | 79.0 |
 
 The off capacitance and the on-state loss at ss_cold are over their limits (signoff/pending).
-Of the 123 fF that the layout adds to code 0 at tt, about 87 fF is the 63 units' extra off
+Of the 120 fF that the layout adds to code 0 at tt, about 87 fF is the 63 units' extra off
 capacitance and the rest is the tank wiring to vss and between the tank nodes.
 The extracted bank holds 400 devices and about 1,700 capacitors, so benches that simulate it run
 slower: benches/bank_wake.sp (two banks) took 2 min 42 s at tt against 1 min 41 s on the
@@ -95,8 +97,8 @@ Extracted wiring capacitance of the bank's nets (all of a net's coupling, device
 | g (fF) | 38 | 53 | 72 | 93 | 130 | 179 |
 | gd (fF) | 33 | 46 | 59 | 98 | 132 | 165 |
 
-tank_p carries 143 fF and tank_n 132 fF besides the units' plates (72 and 57 fF of it to vss,
-6 fF between them).
+tank_p carries 135 fF and tank_n 125 fF besides the units' MIMs (70 and 54 fF of it to vss,
+4 fF between them, the rest mostly onto the bottom plates).
 
 ## Pull-down gate delay
 

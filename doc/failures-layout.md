@@ -52,8 +52,11 @@ its met3 tab crosses, cut pa to pb from 1.43 to 1.32 fF and the off capacitance 
 (4.55 to 5.39 fF over the corners), and code 0 by 2.7 fF. On the extraction, each further 0.1 um
 between the strips and the gate saves only 0.03 fF per plate, and a unit without its upper vss
 rail under the MIMs only 0.1 fF to vss, so neither was kept. What remains is the li fingers
-facing each other across the gate and the plates over the substrate. The top-plate fringe also
-raises the on-state loss at ss_cold to 3.03 % of G (limit 3 %).
+facing each other across the gate and the plates over the substrate. The top-plate fringe and the
+tank wiring over the bottom plates also raise the on-state loss at ss_cold to 3.03 % of G (limit
+3 %). Moving each top plate to 0.3 um from the capm edge on the side of its tank stripe, so that
+the met5 stub to its via4 crosses less of the bottom plate, cut the tank wiring onto the plates
+by 4 to 5 fF per tank node, the loss to 3.02 % of G and code 0 by a further 3 fF.
 
 ## Gate lines heavier than estimated
 With the drawn bank, benches/ctl_edges.sp at tt read 8.4 uA of ctl supply current in its quiet
