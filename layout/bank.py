@@ -97,8 +97,9 @@ def top_span(x):
 
 def mim(cell, x, y, side, reach=None, unit=False):
     """capm at x, y; bottom plate ring of 0.14 (or reaching down to reach); top plate on met4.
-    A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu) and
-    keeps its lower part for the via4, clear of the via3 row (Magic stacks no via4 on via3)."""
+    A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu),
+    least on its tank stripe's side, where it keeps the met5 stub off the bottom plate, and keeps
+    its lower part for the via4, clear of the via3 row (Magic stacks no via4 on via3)."""
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
