@@ -130,3 +130,17 @@ long after g falls through mid-swing:
 | ff_hot | 1.00 to 1.17 | 1.43 to 1.59 |
 
 Bits 5 and 4 are the slowest at every corner.
+
+With these resistors benches/ctl_edges.sp reads a static ctl current of 0.45 nA at tt, 0.41 nA at
+ss_cold and 124 nA at ff_hot (junction leakage, as on the schematic), against 4.4 to 4.8 uA with
+the earlier 50 kOhm resistors, and the g5 edge is 64, 76 and 62 ps (63 ps at tt before). The wake
+rows of benches/bank_wake.sp hold at every corner:
+
+| corner | drift after 15 ns (deg) | plate (mV) | hold (ns) |
+|---|---|---|---|
+| tt | 0.19 | 4.2 | 18.4 |
+| ss_cold | 0.23 | 3.1 | 27.4 |
+| ff_hot | 0.16 | -1.9 | 14.4 |
+
+The plates now sit closer to vss after the release (20 mV at tt and 16 mV at ss_cold before),
+while the drift grew from 0.09 and 0.12 deg, still well inside its 0.5 deg.
