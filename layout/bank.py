@@ -18,8 +18,8 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5
 # device sizes (cells/bank.spice)
 SW_W, PD_W, L = 10.0, 0.42, 0.15
 CU = 3.65
-RES_W, RES_L = 0.35, 53.85
-CG = {4: 2.0, 3: 2.22, 2: 2.6, 1: 2.73, 0: 2.79}
+RES_W = 0.35
+RES_L = {5: 5.2, 4: 7.1, 3: 10.1, 2: 17.6, 1: 23.2, 0: 33}
 
 # grid: unit pitch, core 8 x 8 with a ring of dummies
 UX, UY = 11.66, 10.65
@@ -31,6 +31,7 @@ PLATE_BOTTOM = -0.8        # bottom-plate reach for the via2 down to the switch
 STRIP = (0.415, 0.655)     # plate met1 strips, held off the gate to cut pa-pb coupling
 PA_VIA_X = 2.3             # first via1 from the pa strip; the met3 tab is 0.8 to 2.2 um to its right
 TOP_INSET = 1.05           # unit top-plate met4 held in from the capm's sides
+TOP_NEAR = 0.3             # but only 0.3 um on the side its tank stripe comes from
 VIA4_Y = 0.99              # via4 on the unit top plate, above the capm's lower edge
 TRACK_TOP, TRACK_W, TRACK_PITCH = -2.7, 0.17, 0.46
 # gate track order: the tracks in every row (bits 5, 4, 3) between ones that most rows lack
@@ -88,17 +89,24 @@ def poly_head(cell, x, y):
     via1(cell, x, y - 0.345)
 
 
+def top_span(x):
+    """Left and right inset of a unit's top plate, 1.55 um wide."""
+    far = CU - TOP_NEAR - (CU - 2 * TOP_INSET)
+    return (TOP_NEAR, far) if x == MIM_X[0] else (far, TOP_NEAR)
+
+
 def mim(cell, x, y, side, reach=None, unit=False):
     """capm at x, y; bottom plate ring of 0.14 (or reaching down to reach); top plate on met4.
-    A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu) and
-    keeps its lower part for the via4, clear of the via3 row (Magic stacks no via4 on via3)."""
+    A unit's met4 is held in from the capm edge (its fringe onto the bottom plate adds to Cu),
+    least on its tank stripe's side, where it keeps the met5 stub off the bottom plate, and keeps
+    its lower part for the via4, clear of the via3 row (Magic stacks no via4 on via3)."""
     reach = y - 0.14 if reach is None else reach
     rect(cell, CAPM, x, y, x + side, y + side)
     rect(cell, MET3, x - 0.14, min(reach, y - 0.14), x + side + 0.14, y + side + 0.14)
-    ix, iy = (TOP_INSET, 0.7) if unit else (0.3, 0.3)
+    (il, ir), iy = (top_span(x), 0.7) if unit else ((0.3, 0.3), 0.3)
     bottom = y + VIA4_Y + 1.2 if unit else y + iy + 0.1
-    array_of(cell, VIA3, x + ix + 0.1, bottom, x + side - ix - 0.1, y + side - iy - 0.1, 0.2, 0.4)
-    rect(cell, MET4, x + ix, y + (0.8 if unit else iy), x + side - ix, y + side - iy)
+    array_of(cell, VIA3, x + il + 0.1, bottom, x + side - ir - 0.1, y + side - iy - 0.1, 0.2, 0.4)
+    rect(cell, MET4, x + il, y + (0.8 if unit else iy), x + side - ir, y + side - iy)
 
 
 def switch_and_pulldowns(cell):
@@ -147,15 +155,15 @@ def switch_and_pulldowns(cell):
         row_of(cell, MCON, x0 + 0.15, x1 - 0.15, lo, 0.17, 0.36)
 
     # plates: met1 strip, three via1, met2, three via2 up to a met3 tab of the MIM bottom plate;
-    # pb climbs over the pa strip on met2, so neither plate reaches over the other's strips
+    # pb goes up to met3 over its own strip and crosses the pa strip on met3, because a met2
+    # crossing coupled pa to pb by 0.1 fF more
     mid = sum(STRIP) / 2
     for xv, y in ((PA_VIA_X, mid), (PA_VIA_X + 6.1, -mid)):
         for i in range(3):
             via1(cell, xv + i * 0.32, y)
-            via2(cell, xv + 1.1 + i * 0.4, mid)
-        rect(cell, MET2, xv - 0.16, min(y, mid) - 0.16, xv + 0.8, max(y, mid) + 0.16)
-        rect(cell, MET2, xv - 0.16, mid - 0.16, xv + 2.085, mid + 0.16)
-        rect(cell, MET3, xv + 0.8, mid - 0.165, xv + 2.2, MIM_Y - 0.1)
+            via2(cell, xv + 1.1 + i * 0.4, y)
+        rect(cell, MET2, xv - 0.16, y - 0.16, xv + 2.085, y + 0.16)
+        rect(cell, MET3, xv + 0.8, y - 0.165, xv + 2.2, MIM_Y - 0.1)
 
 
 def unit_cell(lib):
@@ -172,7 +180,7 @@ def dummy_cell(lib):
     for x in MIM_X:
         mim(cell, x, MIM_Y, CU, reach=PLATE_BOTTOM, unit=True)
         # top plate to bottom plate through a via3 off the capm
-        rect(cell, MET4, x + 0.195, -0.2, x + TOP_INSET + 0.4, MIM_Y + 1.2)
+        rect(cell, MET4, x + 0.195, -0.2, x + top_span(x)[0] + 0.4, MIM_Y + 1.2)
         rect(cell, VIA3, x + 0.4, -0.1, x + 0.6, 0.1)
         # bottom plate down to the vss rail
         xv = x + 2.2
@@ -234,8 +242,7 @@ def build(lib):
         spine[f"gd{k}"] = right + 0.5 + k * SPINE_PITCH
     y_top = CORE * UY + 2.6
     res_y = [-21.0 - k * 1.0 for k in range(6)]
-    cap_y = res_y[-1] - 6.0
-    y_bottom = cap_y - 2.5
+    y_bottom = res_y[-1] - 1.0
 
     for r in range(-1, CORE + 1):
         row_y = r * UY
@@ -267,13 +274,16 @@ def build(lib):
             rect(top, MET1, min(spine[name], *xs) - 0.2, t0, max(spine[name], *xs) + 0.2, t1)
             via1(top, spine[name], (t0 + t1) / 2)
 
-    # gate delay resistors: g_k at the left head, gd_k at the right
-    rx = left + 1.0
-    length = RES_L + 2 * 2.08
+    # gate delay resistors, g_k at the left head and gd_k at the right: their right heads line
+    # up next to the gd spines, so the long met1 runs are on the driven g side
+    res_right = right - 1.0
+    res_left = res_right - max(RES_L.values()) - 2 * 2.08
     for k, y in enumerate(res_y):
-        rect(top, POLY, rx, y - RES_W / 2, rx + length, y + RES_W / 2)
-        rect(top, POLYRES, rx + 2.08, y - RES_W / 2, rx + 2.08 + RES_L, y + RES_W / 2)
-        for end, out in ((rx + 2.08, -1), (rx + 2.08 + RES_L, 1)):
+        r1 = res_right - 2.08
+        r0 = r1 - RES_L[k]
+        rect(top, POLY, r0 - 2.08, y - RES_W / 2, res_right, y + RES_W / 2)
+        rect(top, POLYRES, r0, y - RES_W / 2, r1, y + RES_W / 2)
+        for end, out in ((r0, -1), (r1, 1)):
             a, b = sorted((end, end + out * 2.0))
             rect(top, LICON, a, y - 0.095, b, y + 0.095)
             a, b = sorted((end - out * 0.08, end + out * 2.08))
@@ -281,37 +291,14 @@ def build(lib):
             a, b = sorted((end + out * 0.01, end + out * 1.99))
             row_of(top, MCON, a, b, y - 0.085, 0.17, 0.36)
         net_l, net_r = f"g{k}", f"gd{k}"
-        rect(top, MET1, spine[net_l] - 0.15, y - 0.14, rx + 2.08 + 0.055, y + 0.14)
-        rect(top, MET1, rx + 2.08 + RES_L - 0.055, y - 0.14, spine[net_r] + 0.15, y + 0.14)
+        rect(top, MET1, spine[net_l] - 0.15, y - 0.14, r0 + 0.055, y + 0.14)
+        rect(top, MET1, r1 - 0.055, y - 0.14, spine[net_r] + 0.15, y + 0.14)
         via1(top, spine[net_l], y)
         via1(top, spine[net_r], y)
     ylo, yhi = res_y[-1] - RES_W / 2, res_y[0] + RES_W / 2
-    rect(top, RPM, rx - 0.2, ylo - 0.46, rx + length + 0.2, yhi + 0.46)
-    rect(top, PSDM, rx - 0.11, ylo - 0.11, rx + length + 0.11, yhi + 0.11)
-    rect(top, NPC, rx - 0.095, ylo - 0.095, rx + length + 0.095, yhi + 0.095)
-
-    # padding MIMs: top plate gd_k through a met3 island, bottom plate vss
-    vss_y = cap_y - 1.6
-    for i, k in enumerate(sorted(CG, reverse=True)):
-        side = CG[k]
-        x, y = left + 2.0 + i * 7.0, cap_y
-        mim(top, x, y, side, reach=y - 0.8)
-        via2(top, x + 0.6, y - 0.5)
-        rect(top, MET2, x + 0.45, vss_y - 0.2, x + 0.75, y - 0.3)
-        via1(top, x + 0.6, vss_y)
-        island_x = x + side + 1.6
-        iy = y + side / 2
-        rect(top, MET4, x + 0.195, iy - 0.3, island_x + 0.5, iy + 0.3)
-        rect(top, MET3, island_x, iy - 0.3, island_x + 0.6, iy + 0.3)
-        rect(top, VIA3, island_x + 0.2, iy - 0.1, island_x + 0.4, iy + 0.1)
-        via2(top, island_x + 0.3, iy)
-        rect(top, MET2, island_x + 0.1, iy - 0.2, island_x + 0.5, iy + 1.0 + i * 0.5)
-        ly = iy + 0.85 + i * 0.5
-        via1(top, island_x + 0.3, ly)
-        rect(top, MET1, island_x + 0.15, ly - 0.13, spine[f"gd{k}"] + 0.15, ly + 0.13)
-        via1(top, spine[f"gd{k}"], ly)
-    rect(top, MET1, spine["vss"] - 0.15, vss_y - 0.15, left + 2.0 + 4 * 7.0 + 1.0, vss_y + 0.15)
-    via1(top, spine["vss"], vss_y)
+    rect(top, RPM, res_left - 0.2, ylo - 0.46, res_right + 0.2, yhi + 0.46)
+    rect(top, PSDM, res_left - 0.11, ylo - 0.11, res_right + 0.11, yhi + 0.11)
+    rect(top, NPC, res_left - 0.095, ylo - 0.095, res_right + 0.095, yhi + 0.095)
 
     # spines
     for name, x in spine.items():
@@ -334,7 +321,7 @@ def build(lib):
             rect(top, MET5, x - 0.8, row_lo, x + 0.8, bus_p + 1.0)
         else:
             rect(top, MET5, x - 0.8, bus_n + 1.0, x + 0.8, row_hi)
-    via_x = (MIM_X[0] + TOP_INSET + 0.19, MIM_X[1] + CU - TOP_INSET - 0.99)
+    via_x = (MIM_X[0] + TOP_NEAR + 0.19, MIM_X[1] + CU - TOP_NEAR - 0.99)
     stub_x = ((-0.8, via_x[0] + 1.11), (via_x[1] - 0.31, UX + 0.8))
     for r in range(CORE):
         for c in range(CORE):
