@@ -1,23 +1,25 @@
-bias_trim: load conductance and reference current against the rtrim code (span and step)
-* The bias block feeds the real gm pair (gates at the mux's DC level, 0 V) and the real load;
-* a differential AC current at the carrier across the tank reads the conductance the load adds
-* (with the gm pair's drains, whose own conductance is small). All 16 codes run (alterparam):
-* printed are code 0, 14, 15, the largest and smallest step between adjacent codes (% of the
-* lower code's G), and the tail current (the load's current) at codes 0, 14 and 15.
+bias_trim: load conductance against the rtrim code with the clocked reference
+* The bias block clocked through sclk from the 50 ohm source feeds the real gm pair and load.
+* The code steps 0 to 15 in one transient (pin drivers, one code every 35 ns after 55 ns at
+* code 0); a 10 uA pk differential test current at the carrier reads G of the load and gm
+* drains by demodulation over the last 10 cycles of each code. Steps are in % of the lower
+* code's G; ratios are against code 10, the typical code.
 .include benches/lib/pindrv.spice
+.include benches/lib/refclk.spice
 .param range_lo=0
-.param code=14
-.param fc=1.25e9
-.param c3={floor(code/8)} c2={floor(code/4)-2*floor(code/8)}
-.param c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
+.param fc={1.25e9 - range_lo*0.1875e9}
+.csparam fcv={fc}
+.param td=20n tseg=35n
+.csparam tdv={td}
+.csparam tsegv={tseg}
 Vdd vdd 0 {vdd}
 Vl vddl vdd 0
 Ven len 0 {vdd}
 Venb lenb 0 0
-Vr3 l3 0 {vdd*c3}
-Vr2 l2 0 {vdd*c2}
-Vr1 l1 0 {vdd*c1}
-Vr0 l0 0 {vdd*c0}
+Vr0 l0 0 pulse(0 {vdd} {td+tseg} 50p 50p {tseg-50p} {2*tseg})
+Vr1 l1 0 pulse(0 {vdd} {td+2*tseg} 50p 50p {2*tseg-50p} {4*tseg})
+Vr2 l2 0 pulse(0 {vdd} {td+4*tseg} 50p 50p {4*tseg-50p} {8*tseg})
+Vr3 l3 0 pulse(0 {vdd} {td+8*tseg} 50p 50p {8*tseg-50p} {16*tseg})
 Vrl lrl 0 {vdd*range_lo}
 Xd1 len en vdd 0 pindrv
 Xd2 lenb enb vdd 0 pindrv
@@ -26,65 +28,81 @@ Xd4 l2 rt2 vdd 0 pindrv
 Xd5 l1 rt1 vdd 0 pindrv
 Xd6 l0 rt0 vdd 0 pindrv
 Xd7 lrl rl vdd 0 pindrv
-Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi bias
-* nb_buf's load: the buffer's tail mirrors, stand-in 4 x the contract device (w=8 l=1)
+Xref clk_p clk_n ref_p ref_n 0 refclk f={fc}
+Cpp clk_p 0 1p
+Cpn clk_n 0 1p
+Xk vdd 0 clk_p clk_n en enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
+Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-* mux outputs: DC 0 V through the mux's on-resistance (estimate 300 ohm)
 Rmp mxp 0 300
 Rmn mxn 0 300
 Xg vdd 0 mxp mxn vcmi nbg en enb tp tn gm
 Xl vddl 0 tp tn nbl rl en enb load
-Iac tn tp dc 0 ac 1
+Itest tn tp dc 0 sin(0 10u {fc} 0 0 0)
 .control
 set noaskquit
+save v(tp) v(tn) i(vl)
+let tend = tdv + 16*tsegv
+set tendv = "$&tend"
+tran 5p $tendv 0 5p
+let ilc = vector(16)
 let k = 0
-set gprev = 0
-set smax = -100
-set smin = 100
 while k < 16
-  alterparam code = $&k
-  reset
-  op
-  let itl = -i(vl)*1e3
-  set inow = "$&itl"
-  ac lin 1 1.25e9 1.25e9
-  let gla = real(1/(v(tp)-v(tn)))*1e3
-  set gnow = "$&gla"
-  if k > 0
-    let st = 100*($gnow/$gprev - 1)
-    if st > $smax
-      set smax = "$&st"
-    end
-    if st < $smin
-      set smin = "$&st"
-    end
-  end
-  if k = 0
-    set g0 = "$gnow"
-    set i0 = "$inow"
-  end
-  if k = 14
-    set g14 = "$gnow"
-    set i14 = "$inow"
-  end
-  if k = 15
-    set g15 = "$gnow"
-    set i15 = "$inow"
-  end
-  set gprev = "$gnow"
+  let tb = tdv + (k+1)*tsegv
+  let ta = tb - 10/fcv
+  meas tran ilk avg i(vl) from=$&ta to=$&tb
+  let ilc[k] = -ilk*1e3
   let k = k + 1
 end
-echo "g_code0_ms = $g0"
-echo "g_code14_ms = $g14"
-echo "g_code15_ms = $g15"
-let r0 = $g0/$g14
-let r15 = $g15/$g14
+let il0 = ilc[0]
+let il10 = ilc[10]
+let il15 = ilc[15]
+echo "i_load_code0_ma = $&il0"
+echo "i_load_code10_ma = $&il10"
+echo "i_load_code15_ma = $&il15"
+set fv = "$&fcv"
+set tdx = "$&tdv"
+set tsx = "$&tsegv"
+linearize v(tp) v(tn)
+let vd = v(tp) - v(tn)
+let wt = 2*pi*$fv*time
+let g = vector(16)
+let k = 0
+while k < 16
+  let tb = $tdx + (k+1)*$tsx
+  let ta = tb - 10/$fv
+  let win = (time ge ta) * (time lt tb)
+  let a = 2*mean(vd*sin(wt)*win)/mean(win)
+  let b = 2*mean(vd*cos(wt)*win)/mean(win)
+  let g[k] = 10e-6*a/(a*a + b*b)*1e3
+  let k = k + 1
+end
+let smax = -100
+let smin = 100
+let k = 1
+while k < 16
+  let st = 100*(g[k]/g[k-1] - 1)
+  let smax = (st gt smax)*st + (st le smax)*smax
+  let smin = (st lt smin)*st + (st ge smin)*smin
+  let k = k + 1
+end
+let sabs = (smax gt -smin)*smax + (smax le -smin)*(-smin)
+let g0 = g[0]
+let g10 = g[10]
+let g15 = g[15]
+echo "g_code0_ms = $&g0"
+echo "g_code10_ms = $&g10"
+echo "g_code15_ms = $&g15"
+let r0 = g[0]/g[10]
+let r2 = g[2]/g[10]
+let r13 = g[13]/g[10]
+let r15 = g[15]/g[10]
 echo "ratio_code0 = $&r0"
+echo "ratio_code2 = $&r2"
+echo "ratio_code13 = $&r13"
 echo "ratio_code15 = $&r15"
-echo "step_max_pct = $smax"
-echo "step_min_pct = $smin"
-echo "i_tail_code0_ma = $i0"
-echo "i_tail_code14_ma = $i14"
-echo "i_tail_code15_ma = $i15"
+echo "step_max_pct = $&smax"
+echo "step_min_pct = $&smin"
+echo "step_abs_max_pct = $&sabs"
 .endc
 .end

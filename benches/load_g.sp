@@ -1,21 +1,20 @@
-load_g: differential conductance and capacitance the load adds at the carrier, at the tank CM
-* The diode load carries the real gm tail (gm cell, gates at the mux's 0 V DC through 300 ohm),
-* biased by the real bias block at code 14 (range_lo from .param). A differential AC current
-* at the range's carrier across the tank reads Y = G + jwC of load + gm drains (the gm pair's
-* drain conductance is small; its drain capacitance is included). Printed: g_load_ms, c_diff_ff
-* (differential), v_cm (tank common mode, V), i_load_ma (the load's current), and g_lin_ms: the
-* small-signal G at 2.5 % more and less current, as a check of how G follows the bias.
+load_g: load conductance, tank common mode and core headroom with the clocked reference
+* Load and gm pair biased by the real reference, clocked through sclk from the 50 ohm source.
+* A 10 uA pk differential test current at the carrier reads G of the load and gm drains by
+* demodulation over 10 cycles after the reference has settled. A replica of the eight slices
+* and the bleed, on their own sclk between two fixed levels, gives the corner's R_eq.
 .include benches/lib/pindrv.spice
+.include benches/lib/refclk.spice
 .param range_lo=0
-.param code=14
+.param code=10
 .param fc={1.25e9 - range_lo*0.1875e9}
 .csparam fcv={fc}
 .param c3={floor(code/8)} c2={floor(code/4)-2*floor(code/8)}
 .param c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
 Vdd vdd 0 {vdd}
 Vl vddl vdd 0
-Ven len 0 {vdd}
-Venb lenb 0 0
+Ven len 0 pwl(0 0 2n 0 2.05n {vdd})
+Venb lenb 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 Vr3 l3 0 {vdd*c3}
 Vr2 l2 0 {vdd*c2}
 Vr1 l1 0 {vdd*c1}
@@ -28,25 +27,99 @@ Xd4 l2 rt2 vdd 0 pindrv
 Xd5 l1 rt1 vdd 0 pindrv
 Xd6 l0 rt0 vdd 0 pindrv
 Xd7 lrl rl vdd 0 pindrv
-Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi bias
+* reference clock; the polyphase filter's pin load stands as 1 pF a pin
+Xref clk_p clk_n ref_p ref_n 0 refclk f={fc}
+Cpp clk_p 0 1p
+Cpn clk_n 0 1p
+Xk vdd 0 clk_p clk_n en enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
+Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Rmp mxp 0 300
 Rmn mxn 0 300
 Xg vdd 0 mxp mxn vcmi nbg en enb tp tn gm
 Xl vddl 0 tp tn nbl rl en enb load
-Iac tn tp dc 0 ac 1
+Itest tn tp dc 0 sin(0 10u {fc} 0 0 0)
+* R_eq replica: the same slices and bleed between vdd - 20 mV and vdd - 220 mV
+Xk2 vdd 0 clk_p clk_n en enb q1 q2 q3 q4 q5 q6 q7 q8 sclk
+Vra ra 0 {vdd-0.02}
+Vrb rb 0 {vdd-0.22}
+XR1 ra rb q1 q5 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR2 ra rb q2 q6 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR3 ra rb q3 q7 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR4 ra rb q4 q8 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR5 ra rb q5 q1 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR6 ra rb q6 q2 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR7 ra rb q7 q3 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XR8 ra rb q8 q4 rt3 rt2 rt1 rt0 vdd 0 bias_slice
+XRB ra rb 0 sky130_fd_pr__res_high_po w=1 l=70
 .control
 set noaskquit
-op
-let vcm = v(tp)
-let il = -i(vl)*1e3
+save v(tp) v(tn) i(vl) i(vrb)
++ @m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xb.xng.msky130_fd_pr__nfet_01v8[vds] @m.xb.xng.msky130_fd_pr__nfet_01v8[vdsat]
+tran 5p 72n 0 5p
+let ta = 72e-9 - 10/fcv
+let tb = 72e-9
+meas tran vcm avg v(tp) from=$&ta to=$&tb
+meas tran il avg i(vl) from=$&ta to=$&tb
+meas tran ir avg i(vrb) from=$&ta to=$&tb
+let ilm = -il*1e3
+let req = 0.2/ir/1e3
 echo "v_cm = $&vcm"
-echo "i_load_ma = $&il"
-ac lin 1 $&fcv $&fcv
-let y = 1/(v(tp)-v(tn))
-let gl = real(y)*1e3
-let cl = imag(y)/(2*pi*fcv)*1e15
+echo "i_load_ma = $&ilm"
+echo "r_eq_kohm = $&req"
+* headroom: least |Vds| - |Vdsat| over the core and the nb_gm path, averaged over the window
+let hr = 10
+let mg0 = abs(@m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm0 avg mg0 from=$&ta to=$&tb
+let hr = (hm0 lt hr)*hm0 + (hm0 ge hr)*hr
+let mg1 = abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm1 avg mg1 from=$&ta to=$&tb
+let hr = (hm1 lt hr)*hm1 + (hm1 ge hr)*hr
+let mg2 = abs(@m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm2 avg mg2 from=$&ta to=$&tb
+let hr = (hm2 lt hr)*hm2 + (hm2 ge hr)*hr
+let mg3 = abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm3 avg mg3 from=$&ta to=$&tb
+let hr = (hm3 lt hr)*hm3 + (hm3 ge hr)*hr
+let mg4 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm4 avg mg4 from=$&ta to=$&tb
+let hr = (hm4 lt hr)*hm4 + (hm4 ge hr)*hr
+let mg5 = abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran hm5 avg mg5 from=$&ta to=$&tb
+let hr = (hm5 lt hr)*hm5 + (hm5 ge hr)*hr
+let mg6 = abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hm6 avg mg6 from=$&ta to=$&tb
+let hr = (hm6 lt hr)*hm6 + (hm6 ge hr)*hr
+let mg7 = abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hm7 avg mg7 from=$&ta to=$&tb
+let hr = (hm7 lt hr)*hm7 + (hm7 ge hr)*hr
+let mg8 = abs(@m.xb.xng.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xng.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran hm8 avg mg8 from=$&ta to=$&tb
+let hr = (hm8 lt hr)*hm8 + (hm8 ge hr)*hr
+let hrm = hr*1e3
+echo "headroom_mv = $&hrm"
+* G by demodulation over whole cycles on a uniform grid
+set tav = "$&ta"
+set tbv = "$&tb"
+set fv = "$&fcv"
+set rv = "$&req"
+linearize v(tp) v(tn)
+let vd = v(tp) - v(tn)
+let wt = 2*pi*$fv*time
+let win = (time ge $tav) * (time lt $tbv)
+let a = 2*mean(vd*sin(wt)*win)/mean(win)
+let b = 2*mean(vd*cos(wt)*win)/mean(win)
+let gl = 10e-6*a/(a*a + b*b)*1e3
 echo "g_load_ms = $&gl"
-echo "c_diff_ff = $&cl"
+let gr = gl*$rv
+echo "g_r_eq = $&gr"
 .endc
 .end

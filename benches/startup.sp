@@ -1,24 +1,28 @@
-startup: constant-gm reference start-up after supply ramps of 10 ns and 10 us and after en rises
-* The bias block with its real loads: the gm pair and the diode load on nb_gm and vcmi, a
-* buffer mirror stand-in (4 x the contract device) on nb_buf, plus one nb_gm unit device and one
-* nb_buf unit device whose drain currents are the reference's copies measured here.
-* Run 1: vdd ramps 0 -> vdd in 10 ns with en high (en follows vdd through its pin driver),
-* en falls 200 ns after the ramp and rises again 100 ns later. Run 2: the same with a 10 us ramp.
-* settle_ns = worst time, over the three events and both copies, from the event (end of the
-* ramp, or en rising) to the copy current staying within 2 % of its final value (average of the
-* last 5 ns before en falls, or before the end). ioff_ua: the bias block's supply current with
-* en = 0 (average over the last 50 ns of power-down, run 1).
+startup: clocked constant-gm reference after supply ramps, en and a late clock
+* The bias block with sclk on the 50 ohm reference, its real loads (gm pair, diode load, a
+* buffer mirror stand-in on nb_buf) and one nb_gm unit device whose drain current is measured.
+* Run 1: vdd ramps in 10 ns with the clock running, en follows vdd; en falls 80 ns after the
+* ramp and rises again 60 ns later. Run 2: a 10 us ramp on the bleed alone, the clock starting
+* 200 ns before its end. Run 3: vdd up, en rises at 20 ns with no clock, which starts 100 ns
+* later. Settling is judged on the per-cycle average of the unit current, from the end of the
+* ramp, en rising or the clock's arrival (the later), to the last cycle outside 2 % of final.
 .include benches/lib/pindrv.spice
+.include benches/lib/refclk.spice
 .param range_lo=0
-.param code=14
+.param code=10
+.param fc={1.25e9 - range_lo*0.1875e9}
+.csparam fcv={fc}
 .param tr=10n
-.param toff={tr+200n} ton={toff+100n} tend={ton+100n}
+.param tclk=0.1n
+.param ten=0
+.param toff={tr+80n} ton={toff+60n}
 .param c3={floor(code/8)} c2={floor(code/4)-2*floor(code/8)}
 .param c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vbs vddb vdd 0
-Ven len 0 pwl(0 0 {tr} {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
-Venb lenb 0 pwl(0 0 {toff} 0 {toff+50p} {vdd} {ton} {vdd} {ton+50p} 0)
+Vks vddk vdd 0
+Ven len 0 pwl(0 0 {ten} 0 {ten+tr} {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+Venb lenb 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0 {toff} 0 {toff+50p} {vdd} {ton} {vdd} {ton+50p} 0)
 Vr3 l3 0 pwl(0 0 {tr} {vdd*c3})
 Vr2 l2 0 pwl(0 0 {tr} {vdd*c2})
 Vr1 l1 0 pwl(0 0 {tr} {vdd*c1})
@@ -31,78 +35,113 @@ Xd4 l2 rt2 vdd 0 pindrv
 Xd5 l1 rt1 vdd 0 pindrv
 Xd6 l0 rt0 vdd 0 pindrv
 Xd7 lrl rl vdd 0 pindrv
-Xb vddb 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi bias
+Xref clk_p clk_n ref_p ref_n 0 refclk f={fc} t0={tclk}
+Cpp clk_p 0 1p
+Cpn clk_n 0 1p
+Xk vddk 0 clk_p clk_n en enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
+Xb vddb 0 en enb rt3 rt2 rt1 rt0 rl p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Rmp mxp 0 300
 Rmn mxn 0 300
 Xg vdd 0 mxp mxn vcmi nbg en enb tp tn gm
 Xl vdd 0 tp tn nbl rl en enb load
-* the measured copies
+* the measured copy
 Vsg dg vdd 0
 XUG dg nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vsb db vdd 0
-XUB db nbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.tran 10p 410n
 .control
 set noaskquit
-set worst = 0
+save i(vsg) i(vbs) i(vks)
+let tcy = 1/fcv
+let worst = 0
 let run = 1
-while run < 3
+while run < 4
+  if run = 1
+    tran 10p 230n 0 10p
+    let t_ev = 10e-9
+    let t_fin = 90e-9
+    let t_ev2 = 150e-9
+    let t_fin2 = 230e-9
+  end
   if run = 2
     alterparam tr = 10u
+    alterparam tclk = 9.8u
     reset
-    tran 100p 10.41u 0 0.5n
-  else
-    tran 10p 410n 0 20p
+    tran 1n 10.08u 0 1n
+    let t_ev = 10e-6
+    let t_fin = 10.08e-6
+    let t_ev2 = 0
   end
-  let trr = (run = 1)*10e-9 + (run = 2)*10e-6
-  let tof = trr + 200e-9
-  let tn = tof + 100e-9
-  let tx = tn + 100e-9
-  let ta = tof - 5.1e-9
-  let tb = tof - 0.1e-9
-  let tc = tx - 5.1e-9
-  let td = tx - 0.1e-9
-  let te = tof + 50e-9
-  let tf = tn - 0.1e-9
-  let ig = -i(vsg)
-  let ib = -i(vsb)
-  meas tran fg1 avg ig from=$&ta to=$&tb
-  meas tran fb1 avg ib from=$&ta to=$&tb
-  meas tran fg2 avg ig from=$&tc to=$&td
-  meas tran fb2 avg ib from=$&tc to=$&td
-  let w1 = (time ge trr) * (time le tof)
-  let w2 = (time ge tn) * (time le tx)
-  let s1 = vecmax(w1 * (abs(ig - fg1) gt 0.02*fg1) * time) - trr
-  let s2 = vecmax(w1 * (abs(ib - fb1) gt 0.02*fb1) * time) - trr
-  let s3 = vecmax(w2 * (abs(ig - fg2) gt 0.02*fg2) * time) - tn
-  let s4 = vecmax(w2 * (abs(ib - fb2) gt 0.02*fb2) * time) - tn
-  let sr = 1e9 * ((s1 gt s2)*s1 + (s1 le s2)*s2)
-  let sr = (sr gt 0)*sr
-  let se = 1e9 * ((s3 gt s4)*s3 + (s3 le s4)*s4)
-  let se = (se gt 0)*se
+  if run = 3
+    alterparam tr = 1n
+    alterparam tclk = 120n
+    alterparam ten = 20n
+    alterparam toff = 1
+    alterparam ton = 2
+    reset
+    tran 10p 200n 0 10p
+    let t_ev = 120e-9
+    let t_fin = 200e-9
+    let t_ev2 = 0
+  end
+  let ev = 1
+  while ev < 3
+    if ev = 1
+      let ta = t_ev
+      let tb = t_fin
+    else
+      let ta = t_ev2
+      let tb = t_fin2
+    end
+    if ta > 0
+      let tf0 = tb - 6*tcy
+      meas tran ifin avg i(vsg) from=$&tf0 to=$&tb
+      let st = 0
+      let tk = ta
+      while tk < (tb - 7*tcy)
+        let tk2 = tk + tcy
+        meas tran icy avg i(vsg) from=$&tk to=$&tk2
+        if abs(icy - ifin) > 0.02*abs(ifin)
+          let st = tk2 - ta
+        end
+        let tk = tk2
+      end
+      let stn = st*1e9
+      if run = 1
+        if ev = 1
+          echo "settle_ramp10n_ns = $&stn"
+          let iu = -ifin*1e6
+          echo "i_nbgm_unit_ua = $&iu"
+        else
+          echo "settle_en_ns = $&stn"
+        end
+      end
+      if run = 2
+        echo "settle_ramp10u_ns = $&stn"
+      end
+      if run = 3
+        echo "settle_noclk_ns = $&stn"
+        let tb0 = ta - 10e-9
+        let tb1 = ta - 1e-9
+        meas tran ibl avg i(vsg) from=$&tb0 to=$&tb1
+        let blp = 100*ibl/ifin
+        echo "bleed_pct = $&blp"
+      end
+      if stn > worst
+        let worst = stn
+      end
+    end
+    let ev = ev + 1
+  end
   if run = 1
-    meas tran ioff avg i(vbs) from=$&te to=$&tf
+    meas tran ioff avg i(vbs) from=120n to=149n
     let ioffu = -ioff*1e6
     echo "ioff_ua = $&ioffu"
-    echo "settle_ramp10n_ns = $&sr"
-    echo "settle_en_ns = $&se"
-    let ig_ua = fg2*1e6
-    let ib_ua = fb2*1e6
-    echo "i_nbgm_unit_ua = $&ig_ua"
-    echo "i_nbbuf_unit_ua = $&ib_ua"
-  else
-    echo "settle_ramp10u_ns = $&sr"
-    echo "settle_en2_ns = $&se"
-  end
-  if sr > $worst
-    set worst = "$&sr"
-  end
-  if se > $worst
-    set worst = "$&se"
+    meas tran ikoff avg i(vks) from=120n to=149n
+    let ikoffu = -ikoff*1e6
+    echo "ioff_sclk_ua = $&ikoffu"
   end
   let run = run + 1
 end
-echo "settle_ns = $worst"
+echo "settle_ns = $&worst"
 .endc
 .end

@@ -1,143 +1,147 @@
-* bias: constant-gm reference of the novtank core, with a 4-bit geometric resistor trim and a
-* start-up that turns itself off. Sized by sizing/size_bias.py (gm/ID tables, typical corner).
-* Ports: vdd vss en enb rt3 rt2 rt1 rt0 range_lo nb_gm nb_load nb_buf vcmi
-* Budget: start-up <= 15 ns from en or a supply ramp; off current <= 0.5 uA at ff_hot; about
-* 0.36 mW at tt (I_ref 10 uA in each core branch, 50 + 50 + about 80 uA in the outputs).
-* Outputs (all 0 V when en = 0):
-*   nb_gm   gate of an NMOS mirror whose unit is nfet_01v8 w=4 l=0.5 carrying 5 I_ref = 50 uA
-*           at tt, code 14, range_lo = 0; range_lo = 1 scales the unit current by 32/45
-*           (the gm tail, 9 units a side = 0.45 mA, carried by the load diodes).
-*   nb_buf  gate of the contract mirror nfet_01v8 w=2 l=1 at 50 uA at tt; its current is
-*           (vdd - Vgs)/R in res_high_po (every rtrim code), not the constant-gm copy.
-*   vcmi    gm-pair gate bias: Vgs of the pair + about 0.3 V of tail headroom.
-*   nb_load held at vss: the load diodes carry the gm tail and need no bias of their own.
-* The defining device M1 (pfet_01v8_lvt l=0.35) runs at the load diode's current density, diode
-* connected like the load, so the load's gm tracks 1/R. M2 = 8 x M1 sits behind the trimmed
-* resistor. MK and the cascodes XMC2, XMCG, XMCB hold M2 and the copies at Vsd = Vsg, as in M1.
-* Trim: a res_high_po string of 16 taps in a geometric series, R(code) = R(14)*1.037^(14-code)
-* (steps 3.7 % in R, about 3.3 % in the load's gm; gm x0.63 at code 0, x1.03 at code 15);
-* a 4-level tree of equal PMOS switches joins the selected tap to M2's source, so the switch
-* resistance (4 in series) is the same at every code.
-* Start-up: sx is precharged high while en = 0 (XMPRE) and pulled high by XCS on a supply ramp;
-* then XMS pulls the cascode node down until the reference's NMOS gate nr turns XMD on, which
-* discharges sx: no start-up current once the reference runs.
-* Junction estimate for every MOSFET: ad = as = 0.29*W um^2, pd = ps = 2*W + 0.58*nf um.
-.subckt bias vdd vss en enb rt3 rt2 rt1 rt0 range_lo nb_gm nb_load nb_buf vcmi
-* --- core: M1 diode at the load's density (gm/ID 7.5, 3.64 uA/um), I_ref 10 uA
-XH1 h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1 pg pg h1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-* M2 = 8 x M1 (K = 8); bulk on vdd: a well tied to s2 loads the resistor node and makes the
-* loop ring after start-up (seen: 40 ns recovery at tt)
-XM2 d2 pg s2 vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=8 ad=6.38 as=6.38 pd=48.64 ps=48.64
-* MK: diode below M1 at M1's density, sets pcas = pg - Vsg(MK) for the cascodes
-XMK pcas pcas pg vdd sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-* cascode of M2 at MK's density: M2's drain sits at pg, so Vsd2 = Vsg2 + (tap voltage)
-XMC2 nr pcas d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.797 as=0.797 pd=6.08 ps=6.08
-* NMOS mirror of the core, contract device form (10 uA in w=2 l=1, gm/ID about 10)
-XM3 pcas nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- trim string: vdd - XH2 - XRB - t15 - XRS14 - t14 - ... - XRS0 - t0 (w 1.41 for small head share)
-* header of the core (gate enb): the same drop per current as the output headers (w 2 for 10 uA
-* against w 10 for 50 uA), and no leakage through M2 in power-down
-XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB h2 t15 vss sky130_fd_pr__res_high_po w=1.41 l=40.96
-XRS14 t15 t14 vss sky130_fd_pr__res_high_po w=1.41 l=1.31
-XRS13 t14 t13 vss sky130_fd_pr__res_high_po w=1.41 l=1.41
-XRS12 t13 t12 vss sky130_fd_pr__res_high_po w=1.41 l=1.52
-XRS11 t12 t11 vss sky130_fd_pr__res_high_po w=1.41 l=1.63
-XRS10 t11 t10 vss sky130_fd_pr__res_high_po w=1.41 l=1.74
-XRS9 t10 t9 vss sky130_fd_pr__res_high_po w=1.41 l=1.86
-XRS8 t9 t8 vss sky130_fd_pr__res_high_po w=1.41 l=1.99
-XRS7 t8 t7 vss sky130_fd_pr__res_high_po w=1.41 l=2.12
-XRS6 t7 t6 vss sky130_fd_pr__res_high_po w=1.41 l=2.26
-XRS5 t6 t5 vss sky130_fd_pr__res_high_po w=1.41 l=2.4
-XRS4 t5 t4 vss sky130_fd_pr__res_high_po w=1.41 l=2.55
-XRS3 t4 t3 vss sky130_fd_pr__res_high_po w=1.41 l=2.7
-XRS2 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=2.86
-XRS1 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.03
-XRS0 t1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-* --- tap tree: level k passes the tap with bit k = 0 (gate rtk) or 1 (gate rkb); all switches
-* equal (pfet_01v8_lvt w=4 l=0.35, about 1.1 kohm at tt with the gate at vss; small, as the
-* capacitance on the resistor nodes slows the reference loop after start-up)
-XS0A0 a0 rt0 t0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B0 a0 r0b t1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A1 a1 rt0 t2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B1 a1 r0b t3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A2 a2 rt0 t4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B2 a2 r0b t5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A3 a3 rt0 t6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B3 a3 r0b t7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A4 a4 rt0 t8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B4 a4 r0b t9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A5 a5 rt0 t10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B5 a5 r0b t11 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A6 a6 rt0 t12 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B6 a6 r0b t13 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0A7 a7 rt0 t14 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0B7 a7 r0b t15 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1A0 b0 rt1 a0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1B0 b0 r1b a1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1A1 b1 rt1 a2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1B1 b1 r1b a3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1A2 b2 rt1 a4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1B2 b2 r1b a5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1A3 b3 rt1 a6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1B3 b3 r1b a7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2A0 c0 rt2 b0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2B0 c0 r2b b1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2A1 c1 rt2 b2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2B1 c1 r2b b3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3A0 s2 rt3 c0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3B0 s2 r3b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* trim bit inverters (static CMOS, no current with the pins at the rails)
-XIP0 r0b rt0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN0 r0b rt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP1 r1b rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN1 r1b rt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP2 r2b rt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN2 r2b rt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP3 r3b rt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIN3 r3b rt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* --- nb_gm: cascoded copy of 5 I_ref (50 uA) into the tail mirror's unit diode
-XMPG xg pg hg vdd sky130_fd_pr__pfet_01v8_lvt w=13.75 l=0.35 nf=5 ad=3.987 as=3.987 pd=30.4 ps=30.4
-XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMCG nb_gm pcas xg vdd sky130_fd_pr__pfet_01v8_lvt w=13.75 l=0.35 nf=5 ad=3.987 as=3.987 pd=30.4 ps=30.4
+* bias: constant-gm reference on a switched-capacitor resistor of bank-unit replicas (cells/bias.md)
+
+* One slice of the resistor between a and b: its node n is sampled onto b while s is low and
+* reset to a while r is low, so each packet is C(n) (v(a) - v(b)) with no memory of the last one.
+* The units are the bank unit's devices (cells/bank.spice) with tank_p on a; grouped units are
+* one kit device with m and the kit's own mismatch scaling (mult, mf).
+.subckt bias_slice a b s r g3 g2 g1 g0 hi vss
+* sample and reset switches: 0.9 pF settles within the three-cycle window at ss_cold
+XSB n s b a sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSR n r a a sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* base: 19 units always on, so that one trim unit is at most 3.5 % of the slice
+XCPB a paB sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=19 mf=19
+XCNB n pbB sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=19 mf=19
+XMSB paB hi pbB vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=19 mult=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMAB paB hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=19 mult=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBB pbB hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=19 mult=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPAB paB vss 9.5f
+CPBB pbB vss 9.5f
+* trim: bit k switches 2^k units between on and off, a step of Cu - Coff
+XCP3 a pa3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8 mf=8
+XCN3 n pb3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8 mf=8
+XMS3 pa3 g3 pb3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA3 pa3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3 pb3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPA3 pa3 vss 4f
+CPB3 pb3 vss 4f
+XCP2 a pa2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4 mf=4
+XCN2 n pb2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4 mf=4
+XMS2 pa2 g2 pb2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2 pa2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2 pb2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPA2 pa2 vss 2f
+CPB2 pb2 vss 2f
+XCP1 a pa1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2 mf=2
+XCN1 n pb1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2 mf=2
+XMS1 pa1 g1 pb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA1 pa1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1 pb1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPA1 pa1 vss 1f
+CPB1 pb1 vss 1f
+XCP0 a pa0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
+XCN0 n pb0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
+XMS0 pa0 g0 pb0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA0 pa0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB0 pb0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CPA0 pa0 vss 0.5f
+CPB0 pb0 vss 0.5f
+.ends bias_slice
+
+.subckt bias vdd vss en enb rt3 rt2 rt1 rt0 range_lo phb1 phb2 phb3 phb4 phb5 phb6 phb7 phb8
++ nb_gm nb_load nb_buf vcmi
+* core headers, equal, so M1's source and the resistor's top sit at the same drop
+XH1 h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* core: fingers of 2.75 um at the load diode's density, K = 4; wells on the sources (no body effect)
+XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=176.00 l=0.35 nf=64 ad=51.04 as=51.04 pd=389.1 ps=389.1
+* MK sets pcas one Vsg below pg, so the cascode holds M2's drain at pg and Vsd2 = Vsg2
+XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XM3 pcas nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+XM4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+
+* switched-capacitor resistor h2-s2: eight slices, one packet a reference cycle
+XS1 h2 s2 phb1 phb5 g3 g2 g1 g0 vdd vss bias_slice
+XS2 h2 s2 phb2 phb6 g3 g2 g1 g0 vdd vss bias_slice
+XS3 h2 s2 phb3 phb7 g3 g2 g1 g0 vdd vss bias_slice
+XS4 h2 s2 phb4 phb8 g3 g2 g1 g0 vdd vss bias_slice
+XS5 h2 s2 phb5 phb1 g3 g2 g1 g0 vdd vss bias_slice
+XS6 h2 s2 phb6 phb2 g3 g2 g1 g0 vdd vss bias_slice
+XS7 h2 s2 phb7 phb3 g3 g2 g1 g0 vdd vss bias_slice
+XS8 h2 s2 phb8 phb4 g3 g2 g1 g0 vdd vss bias_slice
+* bleed, about 10 R: about 1 % of the current with the clock stopped
+XRBL h2 s2 vss sky130_fd_pr__res_high_po w=1 l=70
+* M2's gate-source capacitance padded: with the resistor shorted by its sampling capacitance the
+* loop gain would exceed one
+XCX pg s2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* trim gates, buffered from the pins (bit 3 drives 64 unit switches, about 1 pF)
+XTI0 t0 rt0 vdd vss bias_inv
+XTB0 g0 t0 vdd vss bias_drv
+XTI1 t1 rt1 vdd vss bias_inv
+XTB1 g1 t1 vdd vss bias_drv
+XTI2 t2 rt2 vdd vss bias_inv
+XTB2 g2 t2 vdd vss bias_drv
+XTI3 t3 rt3 vdd vss bias_inv
+XTB3 g3 t3 vdd vss bias_drv
+
+
+* nb_gm: cascoded copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo
+* turns one finger's cascode off (4/5, with the load's 36 of 45 fingers)
+XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPG xg pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11.00 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=11.00 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+XMPR xr pg hg hg sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+XMCR nb_gm pcr xr xr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+XRI rlb range_lo vdd vss bias_inv
+XRTN pcr rlb pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRTP pcr range_lo pcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPU pcr rlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* range_lo = 1: a w=1.62 diode joins (4 -> 5.62), the tail falls to 32/45 like the load's fingers
-XNGX nb_gm nb_gm ngx vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.5 ad=0.47 as=0.47 pd=3.82 ps=3.82
-XNGS ngx range_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- nb_buf: (vdd - Vgs)/R into the contract's reference device, R in res_high_po like the
-* buffer's CML loads, so the CML swing I x R_load follows vdd - Vgs (the CML headroom) and is
-* independent of the rtrim code and of the constant-gm current; 50 uA at tt. The w=2 l=1
-* diode runs at 25 uA/um, near its zero-temperature-coefficient Vgs (about 1.05 V at all corners)
+
+* nb_buf: (vdd - Vgs)/R into the contract device, independent of the trim (unchanged)
 XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNB hb nb_buf vss sky130_fd_pr__res_high_po w=1 l=44.23
 XNB nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- vcmi: plain copy, 80 uA into a short diode at Vgs(pair) + 0.3 V; the current sets the
-* source impedance (about 4 kohm) that recharges the gm gates after en rises
-XMPV vcmi pg hv vdd sky130_fd_pr__pfet_01v8_lvt w=19.25 l=0.35 nf=7 ad=5.582 as=5.582 pd=42.56 ps=42.56
-* header: the lvt copies leak several uA at ff_hot with pg at vdd; regular-Vt PMOS headers
-* (gate enb, XHG, XHB, XHV; about 15 mV drop at 50 uA) open the output branches in power-down
+
+* vcmi: plain copy of 8 fingers, about 80 uA into a short diode at Vgs(pair) + 0.3 V
 XHV hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPV vcmi pg hv hv sky130_fd_pr__pfet_01v8_lvt w=22.00 l=0.35 nf=8 ad=6.38 as=6.38 pd=48.64 ps=48.64
 XNV vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.162 as=0.162 pd=1.7 ps=1.7
-* --- nb_load: held at vss (unused by the load)
+
+* nb_load: held at vss (unused by the load)
 XNL nb_load vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* --- power-down: PMOS gates to vdd, NMOS gates and outputs to vss
+
+* power-down: PMOS gates to vdd, NMOS gates and outputs to vss
 XPU1 pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPU2 pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD1 nr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD2 nb_gm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD3 nb_buf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD4 vcmi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- start-up
+
+* start-up: sx precharged high in power-down; XMS pulls pcas down until nr turns XMD on
 XMPRE sx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCS sx vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMS pcas sx se vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XME se en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS pcas sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME se en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD sx nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- estimated wire loads on the nets that leave the block
+
+* estimated wire loads on the nets that leave the block
 CW1 nb_gm vss 20f
 CW2 nb_buf vss 20f
 CW3 vcmi vss 10f
 CW4 nb_load vss 5f
 .ends bias
+
+.subckt bias_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends bias_inv
+
+.subckt bias_drv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bias_drv
