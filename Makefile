@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid size test pytest signoff rotate results clean
+.PHONY: all gmid size test pytest signoff rotate results clean startup-slow
 
 all: gmid size
 
@@ -42,3 +42,10 @@ clean:
 # the README's results table (docs/results.md) from the last whole sign-off run
 results:
 	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv docs/results.md "$(RUN)"
+
+# the reference through a 10 us supply ramp with the clock running (hours; not in CI); a missed
+# row still writes the record, a run without the figure does not
+startup-slow:
+	mkdir -p build
+	-signoff sim slow/startup.toml startup_slow --corner tt > build/startup-slow.log 2>&1
+	$(PYTHON) slow/record.py build/startup-slow.log doc/startup-slow.md

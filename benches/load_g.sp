@@ -1,8 +1,12 @@
-load_g: load conductance, tank common mode and core headroom with the clocked reference
-* Load and gm pair biased by the real reference, clocked through sclk from the 50 ohm source.
-* A 10 uA pk differential test current at the carrier reads G of the load and gm drains by
-* demodulation over 10 cycles after the reference has settled. A replica of the eight slices
-* and the bleed, on their own sclk between two fixed levels, gives the corner's R_eq.
+load_g: load conductance in both ranges, tank common mode and core headroom, clocked reference
+* Load and gm pair biased by the real reference, clocked through sclk from the 50 ohm source,
+* once per range (1.25 GHz, then range_lo = 1 at 1.0625 GHz). A 10 uA pk differential test
+* current at the carrier reads G of the load and gm drains by demodulation over 10 cycles after
+* the reference has settled. A replica of the eight slices and the bleed, on their own sclk
+* between two fixed levels, gives the corner's R_eq. G R_eq is compared with its tt value
+* (1.6845 and 1.4027, simulated at tt); the range ratio with the needs' 1.40 / 1.95 mS.
+* Headroom: least Vds - Vdsat of the core's non-diode devices (M2, its cascode, M3) and the
+* nb_gm copy; the diode-connected ones are saturated by their connection.
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -54,72 +58,84 @@ XR8 ra rb q8 q4 rt3 rt2 rt1 rt0 vdd 0 bias_slice
 XRB ra rb 0 sky130_fd_pr__res_high_po w=1 l=70
 .control
 set noaskquit
-save v(tp) v(tn) i(vl) i(vrb)
-+ @m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xb.xng.msky130_fd_pr__nfet_01v8[vds] @m.xb.xng.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5p 72n 0 5p
-let ta = 72e-9 - 10/fcv
-let tb = 72e-9
-meas tran vcm avg v(tp) from=$&ta to=$&tb
-meas tran il avg i(vl) from=$&ta to=$&tb
-meas tran ir avg i(vrb) from=$&ta to=$&tb
-let ilm = -il*1e3
-let req = 0.2/ir/1e3
-echo "v_cm = $&vcm"
-echo "i_load_ma = $&ilm"
-echo "r_eq_kohm = $&req"
-* headroom: least |Vds| - |Vdsat| over the core and the nb_gm path, averaged over the window
-let hr = 10
-let mg0 = abs(@m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm0 avg mg0 from=$&ta to=$&tb
-let hr = (hm0 lt hr)*hm0 + (hm0 ge hr)*hr
-let mg1 = abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm1 avg mg1 from=$&ta to=$&tb
-let hr = (hm1 lt hr)*hm1 + (hm1 ge hr)*hr
-let mg2 = abs(@m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmk.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm2 avg mg2 from=$&ta to=$&tb
-let hr = (hm2 lt hr)*hm2 + (hm2 ge hr)*hr
-let mg3 = abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm3 avg mg3 from=$&ta to=$&tb
-let hr = (hm3 lt hr)*hm3 + (hm3 ge hr)*hr
-let mg4 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm4 avg mg4 from=$&ta to=$&tb
-let hr = (hm4 lt hr)*hm4 + (hm4 ge hr)*hr
-let mg5 = abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran hm5 avg mg5 from=$&ta to=$&tb
-let hr = (hm5 lt hr)*hm5 + (hm5 ge hr)*hr
-let mg6 = abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hm6 avg mg6 from=$&ta to=$&tb
-let hr = (hm6 lt hr)*hm6 + (hm6 ge hr)*hr
-let mg7 = abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hm7 avg mg7 from=$&ta to=$&tb
-let hr = (hm7 lt hr)*hm7 + (hm7 ge hr)*hr
-let mg8 = abs(@m.xb.xng.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xng.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran hm8 avg mg8 from=$&ta to=$&tb
-let hr = (hm8 lt hr)*hm8 + (hm8 ge hr)*hr
-let hrm = hr*1e3
+set hr = 10
+set vcmin = 10
+set gdev = 0
+set rng = 0
+while $rng < 2
+  if $rng = 1
+    alterparam range_lo = 1
+    reset
+  end
+  save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  tran 5p 72n 0 5p
+  let fq = 1.25e9 - $rng*0.1875e9
+  let tb = 72e-9
+  let ta = tb - 10/fq
+  meas tran vcm avg v(tp) from=$&ta to=$&tb
+  meas tran il avg i(vl) from=$&ta to=$&tb
+  meas tran ir avg i(vrb) from=$&ta to=$&tb
+  let ilm = -il*1e3
+  let iu = ilm/18*1e3
+  let req = 0.2/ir/1e3
+  let hr = $hr
+  let mg0 = abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm0 avg mg0 from=$&ta to=$&tb
+  let hr = (hm0 lt hr)*hm0 + (hm0 ge hr)*hr
+  let mg1 = abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm1 avg mg1 from=$&ta to=$&tb
+  let hr = (hm1 lt hr)*hm1 + (hm1 ge hr)*hr
+  let mg2 = abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+  meas tran hm2 avg mg2 from=$&ta to=$&tb
+  let hr = (hm2 lt hr)*hm2 + (hm2 ge hr)*hr
+  let mg3 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm3 avg mg3 from=$&ta to=$&tb
+  let hr = (hm3 lt hr)*hm3 + (hm3 ge hr)*hr
+  set hr = "$&hr"
+  let vm = $vcmin
+  let vm = (vcm lt vm)*vcm + (vcm ge vm)*vm
+  set vcmin = "$&vm"
+  set vcm$rng = "$&vcm"
+  set il$rng = "$&ilm"
+  set iu$rng = "$&iu"
+  set req$rng = "$&req"
+  set reqnow = "$&req"
+  set fv = "$&fq"
+  set tav = "$&ta"
+  set tbv = "$&tb"
+  linearize v(tp) v(tn)
+  let vd = v(tp) - v(tn)
+  let wt = 2*pi*$fv*time
+  let win = (time ge $tav) * (time lt $tbv)
+  let a = 2*mean(vd*sin(wt)*win)/mean(win)
+  let b = 2*mean(vd*cos(wt)*win)/mean(win)
+  let gl = 10e-6*a/(a*a + b*b)*1e3
+  set g$rng = "$&gl"
+  let grt = 1.6845 + (1.4027 - 1.6845)*$rng
+  let dev = 100*(gl*$reqnow/grt - 1)
+  let gd = $gdev
+  let gd = (abs(dev) gt abs(gd))*dev + (abs(dev) le abs(gd))*gd
+  set gdev = "$&gd"
+  let rng = $rng + 1
+  set rng = "$&rng"
+end
+echo "v_cm_hi = $vcm0"
+echo "v_cm_lo = $vcm1"
+echo "v_cm = $vcmin"
+echo "i_load_ma = $il0"
+echo "i_load_lo_ma = $il1"
+echo "i_unit_ua = $iu0"
+echo "i_unit_lo_ua = $iu1"
+echo "r_eq_kohm = $req0"
+echo "r_eq_lo_kohm = $req1"
+echo "g_load_ms = $g0"
+echo "g_load_lo_ms = $g1"
+let gra = $g1/$g0
+let gre = 100*(gra/(1.40/1.95) - 1)
+echo "g_ratio = $&gra"
+echo "g_ratio_err_pct = $&gre"
+echo "g_r_dev_pct = $gdev"
+let hrm = $hr*1e3
 echo "headroom_mv = $&hrm"
-* G by demodulation over whole cycles on a uniform grid
-set tav = "$&ta"
-set tbv = "$&tb"
-set fv = "$&fcv"
-set rv = "$&req"
-linearize v(tp) v(tn)
-let vd = v(tp) - v(tn)
-let wt = 2*pi*$fv*time
-let win = (time ge $tav) * (time lt $tbv)
-let a = 2*mean(vd*sin(wt)*win)/mean(win)
-let b = 2*mean(vd*cos(wt)*win)/mean(win)
-let gl = 10e-6*a/(a*a + b*b)*1e3
-echo "g_load_ms = $&gl"
-let gr = gl*$rv
-echo "g_r_eq = $&gr"
 .endc
 .end

@@ -5,9 +5,9 @@
 * The units are the bank unit's devices (cells/bank.spice) with tank_p on a; grouped units are
 * one kit device with m and the kit's own mismatch scaling (mult, mf).
 .subckt bias_slice a b s r g3 g2 g1 g0 hi vss
-* sample and reset switches: 0.9 pF settles within the three-cycle window at ss_cold
-XSB n s b a sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSR n r a a sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sample and reset switches: 0.9 pF settles to 0.1 % within the three-cycle window at ss_cold
+XSB n s b a sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSR n r a a sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * base: 19 units always on, so that one trim unit is at most 3.5 % of the slice
 XCPB a paB sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=19 mf=19
 XCNB n pbB sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=19 mf=19
@@ -54,11 +54,11 @@ XH1 h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 
 XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * core: fingers of 2.75 um at the load diode's density, K = 4; wells on the sources (no body effect)
-XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
-XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=176.00 l=0.35 nf=64 ad=51.04 as=51.04 pd=389.1 ps=389.1
+XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=176 l=0.35 nf=64 ad=51.04 as=51.04 pd=389.1 ps=389.1
 * MK sets pcas one Vsg below pg, so the cascode holds M2's drain at pg and Vsd2 = Vsg2
-XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
-XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=44.00 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
 XM3 pcas nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 XM4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 
@@ -88,17 +88,14 @@ XTI3 t3 rt3 vdd vss bias_inv
 XTB3 g3 t3 vdd vss bias_drv
 
 
-* nb_gm: cascoded copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo
-* turns one finger's cascode off (4/5, with the load's 36 of 45 fingers)
+* nb_gm: copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo opens the
+* fifth finger's own header (4/5, with the load's 36 of 45 fingers). No cascode: at ss_cold
+* pg - nb_gm is below 0.1 V, so a cascode here sits in triode.
 XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPG xg pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11.00 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
-XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=11.00 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
-XMPR xr pg hg hg sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
-XMCR nb_gm pcr xr xr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
-XRI rlb range_lo vdd vss bias_inv
-XRTN pcr rlb pcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRTP pcr range_lo pcas vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPU pcr rlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPG nb_gm pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+* range header: 10 uA at a few mV, so the fifth finger keeps its share within 0.5 %
+XHR hr range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPR nb_gm pg hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nb_buf: (vdd - Vgs)/R into the contract device, independent of the trim (unchanged)
@@ -108,7 +105,7 @@ XNB nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 * vcmi: plain copy of 8 fingers, about 80 uA into a short diode at Vgs(pair) + 0.3 V
 XHV hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPV vcmi pg hv hv sky130_fd_pr__pfet_01v8_lvt w=22.00 l=0.35 nf=8 ad=6.38 as=6.38 pd=48.64 ps=48.64
+XMPV vcmi pg hv hv sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=8 ad=6.38 as=6.38 pd=48.64 ps=48.64
 XNV vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.162 as=0.162 pd=1.7 ps=1.7
 
 * nb_load: held at vss (unused by the load)

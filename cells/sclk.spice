@@ -40,30 +40,23 @@ XI2P phb z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.
 .ends sclk_phase
 
 .subckt sclk vdd vss clk_p clk_n en enb phb1 phb2 phb3 phb4 phb5 phb6 phb7 phb8
-* limiter input: 29 fF MIM into a self-biased inverter on each pin, so both pins see the same
-* few fF beside the polyphase filter; the 20 kohm feedback puts the coupling corner near 0.3 GHz
+* limiter input: 29 fF MIM into a self-biased inverter on clk_n; clk_p sees the same MIM into an
+* unpowered copy, so both pins carry the same few fF beside the polyphase filter
 XCP ap clk_p sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 XCN an clk_n sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 XRFP ap op vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRFN an on vss sky130_fd_pr__res_high_po w=0.35 l=60
+XL1PP op ap vss vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1NP op ap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * header off in power-down, output parked low, so no crowbar current
 XHL hl enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long channels keep the self-biased crowbar current near 30 uA a side
-XL1PP op ap hl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL1NP op ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL1PN on an hl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL1NN on an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPDP op enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* low-Vt: at ss_cold the regular devices self-bias near threshold and give less than unity gain
+XL1PN on an hl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1NN on an vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPDN on enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* second stage, then a weak cross-coupled pair that squares the two sides against each other
-XL2PP bp op hl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL2NP bp op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL2PN bn on hl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL2NN bn on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XXPP bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XXNP bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XXPN bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XXNN bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* second stage
+XL2PN bn on hl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2NN bn on vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * counter clock and its complement, gated low in power-down
 XG1N ckx bn g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XG1E g1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -2,15 +2,15 @@
 """Sizing of cells/load.spice: diode-connected pfet_01v8_lvt pair across the tank.
 
 Prints one line per sized device, `INSTANCE key=value ...`, each token as written in the netlist.
-Derivation (architecture section 3, gm/ID tables, typical corner):
-- Added differential conductance 1.95 mS (range_lo = 0): each diode gm = 3.9 mS at half the
-  gm tail, 0.45 mA, so gm/ID = 8.67 (Vov about 0.2 V).
-- The diode runs at the current density of the bias block's defining device M1 (same device,
-  L 0.35, I_ref 10 uA in W_ref): 45 fingers of W_ref a side, as 0.45 mA = 45 I_ref.
-- range_lo = 1: 1.40 mS; the tail falls to 32/45 (bias block), so 13 of 45 fingers leave:
-  main device 32 fingers, switched device 13 fingers (1.95 * 32/45 = 1.39 mS).
-- The switched device's sources share one node: differentially it is a virtual ground, so the
-  range switch only carries the common mode; its width keeps its drop below 10 mV.
+- Added differential conductance 1.95 mS at 0.45 mA a side: the diode runs at gm/ID 7.5 (gm + gds
+  gives the 1.95 mS), the density of the bias block's defining device M1.
+- Fingers of W_ref (M1's finger, one model bin): the tail is 9 nb_gm units of 5 fingers' current
+  a side, so 45 fingers a side.
+- range_lo = 1 needs 1.40 mS, x0.718. The switched-capacitor reference with its bleed gives
+  x0.872 (R_eq 0.865 / 0.992 kohm, tt run of benches/load_g.sp), so the fingers go x0.823; with
+  a 5-finger copy in the bias block the nearest is 4/5: 36 of 45 fingers stay.
+- The switched fingers' sources share one node, a differential virtual ground, so the range
+  switch carries only their common mode.
 """
 import os
 import sys
@@ -18,9 +18,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gmid_lookup import Table  # noqa: E402
 
-I_REF = 10e-6
+I_F = 10e-6                                  # finger current at tt
 GMID = 8.67 * (1.95 / 0.9) / (2.21 / 0.88)   # as in sizing/size_bias.py (gm + gds = 1.95 mS)
-DENS_DIODE = 0.862      # diode density / table density at gm/ID 8.67 (as in sizing/size_bias.py)
+DENS_DIODE = 0.862      # diode density / table density (as in sizing/size_bias.py)
+F_RATIO = 0.865 / 0.992                      # reference current ratio of the two ranges, tt
 
 
 def fmt(x):
@@ -30,17 +31,19 @@ def fmt(x):
 def main():
     t = Table("pfet_01v8_lvt", 0.35, "tt")
     op = t.at_gmid(GMID)
-    w_ref = round(I_REF / (DENS_DIODE * op["id_per_um"]), 2)   # as in sizing/size_bias.py
-    w_side = 45 * w_ref                                 # 45 fingers of W_ref (M1's model bin)
-    n_lo = round(45 * 1.40 / 1.95)                      # fingers kept in range_lo = 1: 32
+    w_ref = round(I_F / (DENS_DIODE * op["id_per_um"]), 2)
+    copy = 5
+    n_side = 9 * copy
+    want = (1.40 / 1.95) / F_RATIO
+    copy_lo = min(range(1, copy + 1), key=lambda k: abs(k / copy - want))
+    n_lo = n_side * copy_lo // copy
     for inst in ("XMP1", "XMN1"):
         print(f"{inst} w={fmt(n_lo * w_ref)} l=0.35 nf={n_lo}")
     for inst in ("XMP2", "XMN2"):
-        print(f"{inst} w={fmt((45 - n_lo) * w_ref)} l=0.35 nf={45 - n_lo}")
-    print("XSW w=20 l=0.35")
-    cgg = op["cgg_per_um"] * w_side
-    print(f"# W_ref {w_ref} um, {w_side:.1f} um a side, Cgg {cgg*1e15:.0f} fF a side "
-          f"({cgg*1e15/2:.0f} fF differential, gate only), Vsg {op['vgs']:.3f} V at tt")
+        print(f"{inst} w={fmt((n_side - n_lo) * w_ref)} l=0.35 nf={n_side - n_lo}")
+    print("XSW w=60 l=0.35 nf=6")
+    print(f"# W_ref {w_ref} um, {n_side} fingers a side, range_lo keeps {n_lo} "
+          f"(x{n_lo / n_side:.3f} against x{want:.3f} wanted)")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,62 @@
+# bias: the clocked constant-gm reference
+
+The reference sets the load's conductance, so it must follow the bank's step over the corners
+rather than a poly resistor (architecture section 4, design review R11). Its resistor is a
+switched capacitor, R_eq = 1/(f C_slice), built from copies of the bank unit and clocked by the
+reference clock through sclk.
+
+## Core
+
+A PMOS beta multiplier with K = 4. M1 (16 fingers of 2.75 um, pfet_01v8_lvt L 0.35) is diode
+connected like the load and runs at the load's density, 10 uA a finger at tt. M2 (64 fingers)
+sits above the resistor, its drain held at pg by the cascode MC2, whose gate comes from the
+diode MK below M1, so Vsd2 = Vsg2 as Vsd1 = Vsg1. Every ratioed PMOS has its well on its source.
+The NMOS mirror M3/M4 closes the loop. With gm1 R_eq about 1.06, I_ref is about 160 uA at
+code 10 (tt), and the load gets G = 1.95 mS at 1.25 GHz.
+
+The sampling capacitance acts as a capacitor across the resistor at high frequency, where M2
+without degeneration would give the loop a gain above one. A 1 pF MIM from pg to s2 makes s2
+follow pg there (doc/failures-ref.md).
+
+## The switched-capacitor resistor
+
+Eight slices, each a group of bank units (MIM pair, series switch, plate pull-downs, the
+devices of cells/bank.spice) with tank_p on the top node h2. The other side, node n, is sampled
+onto s2 and then reset to h2:
+
+| phase (active low, from sclk) | slice k |
+|---|---|
+| phb k | n joined to s2 (three cycles) |
+| phb k+4 | n joined to h2 (three cycles) |
+
+The two windows of a slice are a cycle apart, and the slices are staggered by one cycle, so one
+packet C_slice (v(h2) - v(s2)) starts every reference cycle and the ripple sits on the carrier.
+The packet depends on nothing earlier than its own window.
+
+A slice holds 19 units always on and 15 trim units, bit k switching 2^k of them on or off. A
+trim step is Cu - Coff of one unit (about 23 fF against about 0.9 pF), at most 3.5 % at code 0.
+The trim is linear in C, so in G: codes 0 to 15 span x0.67 to x1.14 of code 10.
+
+With the pull-downs on, an on unit's plates sit at vss and the slice's capacitance is mostly
+MIM. The bank's step Cu/2 - Coff moves more than the MIM over the corners, and a passive
+switched capacitor cannot subtract Coff, so that part of the spread stays with the trim.
+
+## Bleed, start-up and power-down
+
+A res_high_po of about 26 R_eq across the resistor gives the core a defined current (about
+0.15 %) with the clock stopped, and the one-shot start-up (sx precharged in power-down, XMS
+pulling pcas until nr turns XMD on) lifts it out of the zero state. The bleed is 4 % of the
+conductance, so its poly corner moves G by about 1.6 %. In power-down the headers open, pg and
+pcas go to vdd and the NMOS gates and outputs to vss.
+
+## Outputs
+
+| pin | at tt, code 10 | note |
+|---|---|---|
+| nb_gm | 50 uA into nfet_01v8 w=4 l=0.5 (5 fingers) | range_lo = 1 opens the fifth finger's header: 4/5 |
+| nb_buf | 50 uA, (vdd - Vgs)/R | unchanged, independent of the trim |
+| vcmi | about 80 uA into a short diode | plain 8-finger copy |
+| nb_load | vss | unused |
+
+The range ratio of the load is the needs' 1.40 / 1.95 mS = 0.718: f C gives x0.872 with the
+bleed, and 4/5 of the fingers gives the rest.

@@ -1,0 +1,49 @@
+# Design failures: reference, slice clock and load
+
+## Capacitance across the reference's resistor
+**What.** The first switched-capacitor reference, with a 0.8 pF filter from the resistor node
+s2 to its top, ran into bursts of 3 mA load current and relaxed back, about every 24 ns (tt).
+**Cause.** A capacitor across the resistor removes M2's degeneration at high frequency, where
+the K-times mirror gives the positive loop a gain above one. The sampling capacitors of the
+slices act the same way while they are connected.
+**Fix.** No capacitor across the resistor. M2's gate-source capacitance is padded instead (1 pF
+MIM from pg to s2), so s2 follows pg at high frequency and M2's current does not.
+
+## Differential slices remembered the previous packet
+**What.** With slices that sample across h2-s2 and reset by shorting their two nodes, the loop
+rang for 60 to 80 ns with a period near 30 ns, although the same core on a 2 kohm resistor
+settled in 10 ns.
+**Cause.** The on units' plates are held at vss by their pull-downs, so each slice node is a
+capacitor to ground. The shorted nodes settle at the mean of the previous sample, so half of the
+packet depended on s2 eight cycles earlier: a delay inside the loop.
+**Fix.** Single-ended slices. The unit's tank_p side sits on the top node, the switched node is
+sampled onto s2 and reset to the top node, so every packet is C (v(h2) - v(s2)) of that cycle.
+This doubles the packet per unit, and the core runs at twice the current for the same density.
+
+## Coff cannot be subtracted by crossed dummies
+**What.** Off units connected with their plates crossed were meant to subtract Coff, so that
+the slice would transfer n (Cu/2 - Coff) like the bank's step. They added capacitance instead.
+**Cause.** A passive switched-capacitor network between two nodes only has positive
+conductance. Crossing a symmetric two-terminal capacitor changes nothing.
+**Fix.** None passive. The slice's capacitance is that of on units (MIM with its junctions);
+only the trim step is Cu - Coff. The Coff leverage on the bank's step is left to the trim.
+
+## Limiter without gain
+**What.** The first limiter stage swung 0.13 V pp for 0.39 V pp in at 1.25 GHz, and the counter
+never clocked.
+**Cause.** 20 kohm of feedback across long-channel (L 0.3) self-biased inverters: the feedback
+conductance was comparable to their gm.
+**Fix.** L 0.15 and 60 um of res_high_po (about 56 kohm); the stage swings 0.24 to 1.37 V.
+
+## Cross-coupled pair shorted in power-down
+**What.** sclk drew 24.6 uA with en low (tt) against its 1 uA share.
+**Cause.** With the limiter header off, both second-stage PMOS still conducted into the floating
+header node, which shorted the outputs of the cross-coupled squaring pair.
+**Fix.** The pair was removed; the second stage alone gives rail-to-rail edges.
+
+## nb_gm cascode in triode at ss_cold
+**What.** The cascode of the nb_gm copy sat 164 mV inside triode at ss_cold (R13's case again).
+**Cause.** pg - nb_gm is below 0.1 V at ss_cold: the load's density sets Vsg1 and the tail
+mirror's unit sets nb_gm.
+**Fix.** No cascode on the nb_gm copy; the range finger has its own header instead of a
+switched cascode.
