@@ -3,10 +3,11 @@ load_g: load conductance in both ranges, tank common mode and core headroom, clo
 * once per range (1.25 GHz, then range_lo = 1 at 1.0625 GHz). A 10 uA pk differential test
 * current at the carrier reads G of the load and gm drains by demodulation over 10 cycles after
 * the reference has settled. A replica of the eight slices and the bleed, on their own sclk
-* between two fixed levels, gives the corner's R_eq. G R_eq is compared with its tt value
-* (1.6845 and 1.4027, simulated at tt); the range ratio with the needs' 1.40 / 1.95 mS.
+* between two fixed levels, gives the corner's R_eq. The diodes' own conductance (gm + gds of
+* the load, halved for the pair) times R_eq is compared with its tt value (1.4949 and 1.2232,
+* simulated at tt); the range ratio of the tank's G with the needs' 1.40 / 1.95 mS.
 * Headroom: least Vds - Vdsat of the core's non-diode devices (M2, its cascode, M3) and the
-* nb_gm copy; the diode-connected ones are saturated by their connection.
+* nb_gm copy with its cascode; the diode-connected ones are saturated by their connection.
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -67,7 +68,7 @@ while $rng < 2
     alterparam range_lo = 1
     reset
   end
-  save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds]
   tran 5p 72n 0 5p
   let fq = 1.25e9 - $rng*0.1875e9
   let tb = 72e-9
@@ -91,7 +92,19 @@ while $rng < 2
   let mg3 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   meas tran hm3 avg mg3 from=$&ta to=$&tb
   let hr = (hm3 lt hr)*hm3 + (hm3 ge hr)*hr
+  let mg4 = abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm4 avg mg4 from=$&ta to=$&tb
+  let hr = (hm4 lt hr)*hm4 + (hm4 ge hr)*hr
   set hr = "$&hr"
+  let gdi = (@m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds])/2
+  meas tran gdm avg gdi from=$&ta to=$&tb
+  let gdms = gdm*1e3
+  set gd$rng = "$&gdms"
+  let grt = 1.4949 + (1.2232 - 1.4949)*$rng
+  let dev = 100*(gdms*req/grt - 1)
+  let gd = $gdev
+  let gd = (abs(dev) gt abs(gd))*dev + (abs(dev) le abs(gd))*gd
+  set gdev = "$&gd"
   let vm = $vcmin
   let vm = (vcm lt vm)*vcm + (vcm ge vm)*vm
   set vcmin = "$&vm"
@@ -111,11 +124,6 @@ while $rng < 2
   let b = 2*mean(vd*cos(wt)*win)/mean(win)
   let gl = 10e-6*a/(a*a + b*b)*1e3
   set g$rng = "$&gl"
-  let grt = 1.6845 + (1.4027 - 1.6845)*$rng
-  let dev = 100*(gl*$reqnow/grt - 1)
-  let gd = $gdev
-  let gd = (abs(dev) gt abs(gd))*dev + (abs(dev) le abs(gd))*gd
-  set gdev = "$&gd"
   let rng = $rng + 1
   set rng = "$&rng"
 end
@@ -130,6 +138,8 @@ echo "r_eq_kohm = $req0"
 echo "r_eq_lo_kohm = $req1"
 echo "g_load_ms = $g0"
 echo "g_load_lo_ms = $g1"
+echo "g_diode_ms = $gd0"
+echo "g_diode_lo_ms = $gd1"
 let gra = $g1/$g0
 let gre = 100*(gra/(1.40/1.95) - 1)
 echo "g_ratio = $&gra"

@@ -1,8 +1,9 @@
 sclk: slice clock from an illegal counter state, its power and its power-down current
-* sclk on the 50 ohm reference with its real load, the bias block (rtrim code 0). The counter starts in 1010 (three slices hot), the worst of the illegal
-* states. Printed: clock edges until the counter is legal and every later cycle has exactly
-* three neighbouring slices sampling (legal_cycles), power over 16 cycles at the end of the running part, and
-* the supply current with en low and the clock still at the pins.
+* sclk on the 50 ohm reference with its real load, the bias block (rtrim code 0). The counter
+* starts in 1010, the worst of the illegal states (one slice sampling where three should).
+* Printed: clock edges until the counter is legal and every later cycle has exactly three
+* neighbouring slices sampling (legal_cycles), power over 16 cycles at the end of the running
+* part, and the supply current with en low and the clock still at the pins.
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -69,7 +70,7 @@ meas tran irun avg i(vk) from=$&tp1 to=28e-9
 let pmw = -irun*vddv*1e3
 echo "p_mw = $&pmw"
 meas tran ipd avg i(vk) from=45n to=60n
-let ipdu = -ipd*1e6
+let ipdu = abs(ipd)*1e6
 echo "ipd_ua = $&ipdu"
 .endc
 .end

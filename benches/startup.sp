@@ -51,27 +51,27 @@ XUG dg nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .control
 set noaskquit
 save i(vsg) i(vbs) i(vks)
-let tcy = 1/fcv
-let worst = 0
-let run = 1
-while run < 4
-  if run = 1
+set worst = 0
+set run = 1
+while $run < 4
+  if $run = 1
     tran 10p 230n 0 10p
-    let t_ev = 10e-9
-    let t_fin = 90e-9
-    let t_ev2 = 150e-9
-    let t_fin2 = 230e-9
+    set tev = 10e-9
+    set tfin = 90e-9
+    set tev2 = 150e-9
+    set tfin2 = 230e-9
   end
-  if run = 2
+  if $run = 2
     alterparam tr = 10u
     alterparam tclk = 9.8u
     reset
     tran 1n 10.08u 0 1n
-    let t_ev = 10e-6
-    let t_fin = 10.08e-6
-    let t_ev2 = 0
+    set tev = 10e-6
+    set tfin = 10.08e-6
+    set tev2 = 0
+    set tfin2 = 0
   end
-  if run = 3
+  if $run = 3
     alterparam tr = 1n
     alterparam tclk = 120n
     alterparam ten = 20n
@@ -79,18 +79,20 @@ while run < 4
     alterparam ton = 2
     reset
     tran 10p 200n 0 10p
-    let t_ev = 120e-9
-    let t_fin = 200e-9
-    let t_ev2 = 0
+    set tev = 120e-9
+    set tfin = 200e-9
+    set tev2 = 0
+    set tfin2 = 0
   end
-  let ev = 1
-  while ev < 3
-    if ev = 1
-      let ta = t_ev
-      let tb = t_fin
+  let tcy = 1/fcv
+  set ev = 1
+  while $ev < 3
+    if $ev = 1
+      let ta = $tev
+      let tb = $tfin
     else
-      let ta = t_ev2
-      let tb = t_fin2
+      let ta = $tev2
+      let tb = $tfin2
     end
     if ta > 0
       let tf0 = tb - 6*tcy
@@ -106,8 +108,8 @@ while run < 4
         let tk = tk2
       end
       let stn = st*1e9
-      if run = 1
-        if ev = 1
+      if $run = 1
+        if $ev = 1
           echo "settle_ramp10n_ns = $&stn"
           let iu = -ifin*1e6
           echo "i_nbgm_unit_ua = $&iu"
@@ -115,10 +117,10 @@ while run < 4
           echo "settle_en_ns = $&stn"
         end
       end
-      if run = 2
+      if $run = 2
         echo "settle_ramp10u_ns = $&stn"
       end
-      if run = 3
+      if $run = 3
         echo "settle_noclk_ns = $&stn"
         let tb0 = ta - 10e-9
         let tb1 = ta - 1e-9
@@ -126,22 +128,24 @@ while run < 4
         let blp = 100*ibl/ifin
         echo "bleed_pct = $&blp"
       end
-      if stn > worst
-        let worst = stn
+      if stn > $worst
+        set worst = "$&stn"
       end
     end
-    let ev = ev + 1
+    let evn = $ev + 1
+    set ev = "$&evn"
   end
-  if run = 1
+  if $run = 1
     meas tran ioff avg i(vbs) from=120n to=149n
-    let ioffu = -ioff*1e6
+    let ioffu = abs(ioff)*1e6
     echo "ioff_ua = $&ioffu"
     meas tran ikoff avg i(vks) from=120n to=149n
-    let ikoffu = -ikoff*1e6
+    let ikoffu = abs(ikoff)*1e6
     echo "ioff_sclk_ua = $&ikoffu"
   end
-  let run = run + 1
+  let rn = $run + 1
+  set run = "$&rn"
 end
-echo "settle_ns = $&worst"
+echo "settle_ns = $worst"
 .endc
 .end

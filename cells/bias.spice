@@ -54,11 +54,12 @@ XH1 h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 
 XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * core: fingers of 2.75 um at the load diode's density, K = 4; wells on the sources (no body effect)
-XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
-XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=176 l=0.35 nf=64 ad=51.04 as=51.04 pd=389.1 ps=389.1
-* MK sets pcas one Vsg below pg, so the cascode holds M2's drain at pg and Vsd2 = Vsg2
-XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
-XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=16 ad=12.76 as=12.76 pd=97.28 ps=97.28
+XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
+XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=154 l=0.35 nf=56 ad=44.66 as=44.66 pd=340.5 ps=340.5
+* MK, at a third of M1's density, sets pcas one (smaller) Vsg below pg: the cascodes put M2's
+* drain and the nb_gm copy's drain a little above pg, which leaves the nb_gm cascode its headroom
+XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=115.5 l=0.35 nf=42 ad=33.49 as=33.49 pd=255.4 ps=255.4
+XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
 XM3 pcas nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 XM4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 
@@ -88,14 +89,16 @@ XTI3 t3 rt3 vdd vss bias_inv
 XTB3 g3 t3 vdd vss bias_drv
 
 
-* nb_gm: copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo opens the
-* fifth finger's own header (4/5, with the load's 36 of 45 fingers). No cascode: at ss_cold
-* pg - nb_gm is below 0.1 V, so a cascode here sits in triode.
+* nb_gm: cascoded copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo
+* opens the fifth finger's own header (4/5, with the load's 36 of 45 fingers)
 XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPG nb_gm pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+XMPG xg pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+* cascode at twice M1's density: at ss_cold nb_gm is within 0.1 V of pg
+XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
 * range header: 10 uA at a few mV, so the fifth finger keeps its share within 0.5 %
 XHR hr range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPR nb_gm pg hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+XMPR xr pg hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nb_buf: (vdd - Vgs)/R into the contract device, independent of the trim (unchanged)

@@ -7,8 +7,9 @@ Prints one line per sized device, `INSTANCE key=value ...`, each token as writte
 - The resistor is eight slices of bank units (Cu = 2 fF/um^2 x (3.65 + 0.15)^2 um^2 ~ 28.9 fF),
   one packet a reference cycle, R_eq = 1/(f C_slice). A trim unit steps C by Cu - Coff; it may be
   at most 3.5 % of the slice at code 0, which sets the base count.
-- K = 4. M1's finger count follows from gm1 R_eq = GMR (tt run of benches/load_g.sp) at the
-  typical code 10: n1 = GMR / (gm/ID I_F R_eq).
+- K = 4. With the load at M1's density, G = 45 gm_finger / 2 and gm1 = 2(1 - 1/sqrt(K)) / R_eq, so
+  G goes as 1 / n1 at a given R_eq: n1 = N_CAL G_CAL / 1.95 mS from a tt run of
+  benches/load_g.sp at code 10 with N_CAL fingers.
 - nb_gm: 5 fingers (50 uA into the tail mirror's unit, nfet_01v8 w=4 l=0.5), one of them
   switched off by range_lo (4/5, with the load's 36 of 45 fingers).
 - nb_buf and vcmi are as before: (vdd - Vgs)/R into the contract device, and a plain 8-finger
@@ -36,7 +37,7 @@ CU_EFF = 29.6e-15                     # packet of an on unit with its junctions,
 COFF_N = 6.5e-15                      # off unit seen from the switched node (estimate)
 STEP_MAX = 0.035
 CODE_TYP = 10
-GMR = 1.06                            # gm1 R_eq at code 10, tt run of benches/load_g.sp
+N_CAL, G_CAL = 16, 1.651e-3            # M1 fingers and G at code 10 in that tt run
 RSH, RHEAD = 325.0, 345.8312
 
 
@@ -73,15 +74,17 @@ def main():
     print("XSB w=10 l=0.15")
     print("XSR w=10 l=0.15")
 
-    n1 = round(GMR / (GMID_LOAD * I_F * r_eq))
+    n1 = round(N_CAL * G_CAL / 1.95e-3)
     print(f"XM1 w={fmt(n1 * w_ref)} l=0.35 nf={n1}")
     print(f"XM2 w={fmt(K * n1 * w_ref)} l=0.35 nf={K * n1}")
-    print(f"XMK w={fmt(n1 * w_ref)} l=0.35 nf={n1}")
+    print(f"XMK w={fmt(3 * n1 * w_ref)} l=0.35 nf={3 * n1}")
     print(f"XMC2 w={fmt(n1 * w_ref)} l=0.35 nf={n1}")
     print("XM3 w=24 l=1 nf=12")
     print("XM4 w=24 l=1 nf=12")
     print(f"XMPG w={fmt(4 * w_ref)} l=0.35 nf=4")
+    print(f"XMCG w={fmt(2 * w_ref)} l=0.35 nf=2")
     print(f"XMPR w={fmt(w_ref)} l=0.35")
+    print(f"XMCR w={fmt(w_ref)} l=0.35")
     print(f"XMPV w={fmt(8 * w_ref)} l=0.35 nf=8")
     print("XNG w=4 l=0.5")
 
