@@ -7,12 +7,17 @@ reference clock through sclk.
 
 ## Core
 
-A PMOS beta multiplier with K = 4. M1 (16 fingers of 2.75 um, pfet_01v8_lvt L 0.35) is diode
-connected like the load and runs at the load's density, 10 uA a finger at tt. M2 (64 fingers)
-sits above the resistor, its drain held at pg by the cascode MC2, whose gate comes from the
-diode MK below M1, so Vsd2 = Vsg2 as Vsd1 = Vsg1. Every ratioed PMOS has its well on its source.
-The NMOS mirror M3/M4 closes the loop. With gm1 R_eq about 1.06, I_ref is about 160 uA at
-code 10 (tt), and the load gets G = 1.95 mS at 1.25 GHz.
+A PMOS beta multiplier with K = 4. M1 (14 fingers of 2.75 um, pfet_01v8_lvt L 0.35) is diode
+connected like the load and runs at the load's density, about 9 uA a finger at tt. M2 (56
+fingers) sits above the resistor, its drain held near pg by the cascode MC2, whose gate comes
+from the diode MK below M1. Every ratioed PMOS has its well on its source. The NMOS mirror
+M3/M4 closes the loop. At code 10 (tt) I_ref is about 130 uA and the tank sees 1.84 mS at
+1.25 GHz (load and gm drains), so the typical code sits near 12.
+
+MK runs at a third of M1's density, so pcas sits about 0.1 V higher than a copy of M1 would
+put it. The cascodes then hold M2's drain and the nb_gm copy's drain a little above pg. This
+costs a little of M2's and the copy's Vsd, and it is what leaves the nb_gm cascode any
+headroom at ss_cold, where nb_gm comes within 0.1 V of pg.
 
 The sampling capacitance acts as a capacitor across the resistor at high frequency, where M2
 without degeneration would give the loop a gain above one. A 1 pF MIM from pg to s2 makes s2
@@ -53,7 +58,7 @@ pcas go to vdd and the NMOS gates and outputs to vss.
 
 | pin | at tt, code 10 | note |
 |---|---|---|
-| nb_gm | 50 uA into nfet_01v8 w=4 l=0.5 (5 fingers) | range_lo = 1 opens the fifth finger's header: 4/5 |
+| nb_gm | 46 uA into nfet_01v8 w=4 l=0.5 (5 fingers) | range_lo = 1 opens the fifth finger's header: 4/5 |
 | nb_buf | 50 uA, (vdd - Vgs)/R | unchanged, independent of the trim |
 | vcmi | about 80 uA into a short diode | plain 8-finger copy |
 | nb_load | vss | unused |

@@ -47,3 +47,24 @@ header node, which shorted the outputs of the cross-coupled squaring pair.
 mirror's unit sets nb_gm.
 **Fix.** No cascode on the nb_gm copy; the range finger has its own header instead of a
 switched cascode.
+
+## No cascode on the nb_gm copy moved the tail by 20 %
+**What.** Without the cascode the nb_gm unit current rose from 51 to 61 uA at tt and the load's G
+from 1.95 to 2.17 mS, and this error grows with the supply.
+**Cause.** The copy's Vsd (vdd - nb_gm, about 1 V at tt) against M1's Vsd = Vsg1 (about 0.55 V);
+at L 0.35 the output conductance turns that into a current error that moves over the corners.
+**Fix.** The cascode is back, with MK at a third of M1's density so that the cascodes sit about
+0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 66 mV,
+and at ff_hot the copy itself and M2 sit in triode (-66 and -19 mV). Neither end meets the
+100 mV of R13, because nb_gm comes within 0.1 V of pg at ss_cold and lies far below it at ff_hot;
+a cascode bias that follows nb_gm is the next step.
+
+## Tail current rippling at f/8
+**What.** The per-cycle average of the nb_gm unit current repeats an 8-cycle pattern of
++-3.4 % at tt, so the start-up figure (within 2 % of final) never settles: 75 ns.
+**Cause.** The counter's taps are q outputs for slices 1 to 4 and their inverted copies for
+slices 5 to 8, one gate later, so the windows of the two halves open and close at different
+points of the carrier-rate ripple on s2. Delaying the window openings by about 150 ps behind the
+closings did not remove it.
+**Fix.** Not yet. Taps with equal delay (a second set of flip-flops taking the complement) or
+a mirror-gate pole on the nb_gm copy with its node held in power-down are the candidates.
