@@ -39,8 +39,10 @@ packet C_slice (v(h2) - v(s2)) starts every reference cycle and the ripple sits 
 The packet depends on nothing earlier than its own window.
 
 A slice holds 19 units always on and 15 trim units, bit k switching 2^k of them on or off. A
-trim step is Cu - Coff of one unit (about 23 fF against about 0.9 pF), at most 3.5 % at code 0.
-The trim is linear in C, so in G: codes 0 to 15 span x0.67 to x1.14 of code 10.
+trim step is Cu - Coff of one unit (about 23 fF against about 0.9 pF), at most 4.2 % of C at
+code 0. The slice's C goes 1.52 : 1 over the codes, but the load's G follows it only as about
+C^0.72, because the core's gm1 R_eq falls as its density rises: at tt the codes span x0.81 to
+x1.10 of code 10 in steps of 1.0 to 3.0 % (benches/bias_trim.sp).
 
 With the pull-downs on, an on unit's plates sit at vss and the slice's capacitance is mostly
 MIM. The bank's step Cu/2 - Coff moves more than the MIM over the corners, and a passive

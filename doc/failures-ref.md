@@ -68,3 +68,10 @@ points of the carrier-rate ripple on s2. Delaying the window openings by about 1
 closings did not remove it.
 **Fix.** Not yet. Taps with equal delay (a second set of flip-flops taking the complement) or
 a mirror-gate pole on the nb_gm copy with its node held in power-down are the candidates.
+
+## Trim span short of the need
+**What.** rtrim codes 0 to 15 move the load's G from x0.812 to x1.097 of code 10 at tt, 1.35 : 1,
+against the x0.80 to x1.15 the corners need with two codes to spare. Steps are 1.0 to 3.0 %.
+**Cause.** The slice's capacitance goes 1.52 : 1 over the codes, but the core's gm1 R_eq falls
+as its density rises (the same drift that costs 10 % at ss_cold), so G follows C only as C^0.72.
+**Fix.** Not yet. Fewer base units a slice widen the span at the cost of the step at code 0.
