@@ -1,6 +1,6 @@
 bias_trim: load conductance against the rtrim code with the clocked reference
 * The bias block clocked through sclk from the 50 ohm source feeds the real gm pair and load.
-* The code steps 0 to 15 in one transient (pin drivers, one code every 35 ns after 55 ns at
+* The code steps 0 to 15 in one transient (pin drivers, one code every 35 ns after 95 ns at
 * code 0); a 10 uA pk differential test current at the carrier reads G of the load and gm
 * drains by demodulation over the last 10 cycles of each code. Steps are in % of the lower
 * code's G; ratios are against code 10, the typical code.
@@ -9,7 +9,7 @@ bias_trim: load conductance against the rtrim code with the clocked reference
 .param range_lo=0
 .param fc={1.25e9 - range_lo*0.1875e9}
 .csparam fcv={fc}
-.param td=20n tseg=35n
+.param td=60n tseg=35n
 .csparam tdv={td}
 .csparam tsegv={tseg}
 Vdd vdd 0 {vdd}

@@ -91,13 +91,18 @@ XTB3 g3 t3 vdd vss bias_drv
 
 * nb_gm: cascoded copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo
 * opens the fifth finger's own header (4/5, with the load's 36 of 45 fingers)
+* gate pole of about 3 ns (3 kohm, 1 pF): it takes the slices' ripple at f/8 off the gm tail;
+* pgf is held at vdd in power-down with pg
+XRF pg pgf vss sky130_fd_pr__res_high_po w=1 l=9
+XCFG pgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XPU3 pgf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPG xg pg hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
+XMPG xg pgf hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
 * cascode at twice M1's density: at ss_cold nb_gm is within 0.1 V of pg
 XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
 * range header: 10 uA at a few mV, so the fifth finger keeps its share within 0.5 %
 XHR hr range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPR xr pg hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+XMPR xr pgf hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -48,11 +48,22 @@ With the pull-downs on, an on unit's plates sit at vss and the slice's capacitan
 MIM. The bank's step Cu/2 - Coff moves more than the MIM over the corners, and a passive
 switched capacitor cannot subtract Coff, so that part of the spread stays with the trim.
 
+## Ripple
+
+One packet starts every reference cycle, so most of the ripple sits on the carrier. The
+slices are not quite alike in time: the counter's taps for slices 5 to 8 are inverted copies,
+one gate later, so the tail current also carries a pattern at f/8 (+-3.4 % of the per-cycle
+average at tt before the gate pole). The nb_gm copy's gate sits behind a pole of about 3 ns
+(3 kohm, 1 pF MIM), held at vdd with pg in power-down.
+
 ## Bleed, start-up and power-down
 
-A res_high_po of about 26 R_eq across the resistor gives the core a defined current (about
-0.15 %) with the clock stopped, and the one-shot start-up (sx precharged in power-down, XMS
-pulling pcas until nr turns XMD on) lifts it out of the zero state. The bleed is 4 % of the
+A res_high_po of about 26 R_eq across the resistor keeps a DC path with the clock stopped, and
+the one-shot start-up (sx precharged in power-down, XMS pulling pcas until nr turns XMD on)
+lifts the core out of the zero state. Note that without a clock the core does not sit at the
+bleed's small current: three slices stay connected to s2, that capacitance removes M2's
+degeneration, and the core runs at 0.6 to 3.4 times its clocked current (tt, ff_hot) until the
+clock arrives. The bleed is 4 % of the
 conductance, so its poly corner moves G by about 1.6 %. In power-down the headers open, pg and
 pcas go to vdd and the NMOS gates and outputs to vss.
 

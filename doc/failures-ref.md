@@ -75,3 +75,11 @@ against the x0.80 to x1.15 the corners need with two codes to spare. Steps are 1
 **Cause.** The slice's capacitance goes 1.52 : 1 over the codes, but the core's gm1 R_eq falls
 as its density rises (the same drift that costs 10 % at ss_cold), so G follows C only as C^0.72.
 **Fix.** Not yet. Fewer base units a slice widen the span at the cost of the step at code 0.
+
+## No clock: a high current, not the bleed's
+**What.** With en high and no clock, the nb_gm unit current sat at 3.4 times (tt) and 0.6 times
+(ff_hot) its clocked value, not at the bleed's 0.15 %.
+**Cause.** The counter stops with three slices joined to s2. Their 2.7 pF with the 23 kohm bleed
+remove M2's degeneration below a few MHz, and the loop runs on its high-frequency gain.
+**Fix.** Not yet; the current is defined and non-zero, as R18 asks, and settles after the clock
+arrives. Parking every slice in reset while the clock is absent would need a clock detector.
