@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid size layout test pytest signoff rotate results crossings clean
+.PHONY: all gmid size layout test pytest signoff rotate results crossings clean startup-slow
 
 all: gmid size
 
@@ -51,3 +51,10 @@ results:
 # writes doc/crossings.md
 crossings: layout
 	$(PYTHON) -m novtank.crossings run
+
+# the reference through a 10 us supply ramp with the clock running (hours; not in CI); a missed
+# row still writes the record, a run without the figure does not
+startup-slow:
+	mkdir -p build
+	-signoff sim slow/startup.toml startup_slow --corner tt > build/startup-slow.log 2>&1
+	$(PYTHON) slow/record.py build/startup-slow.log doc/startup-slow.md
