@@ -1,6 +1,8 @@
 buf: AM-to-PM from 35 to 150 mV pk, output swing, edge asymmetry with a 5 mV stage-1 offset
 * figures and set-up: doc/benches.md
 .include benches/lib/sampler.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc} vsup={vdd}
 * enables
@@ -11,7 +13,7 @@ VR2 rt2 0 {vdd}
 VR1 rt1 0 {vdd}
 VR0 rt0 0 0
 VRL rl 0 0
-XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi bias
+XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi refbias f={fc}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0

@@ -1,6 +1,8 @@
 buf: input loading of the tank at the carrier (.ac): conductance and capacitance
 * figures and set-up: doc/benches.md
 .include benches/lib/sampler.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc}
 VDD vdd 0 {vdd}
@@ -11,7 +13,7 @@ VR2 rt2 0 {vdd}
 VR1 rt1 0 {vdd}
 VR0 rt0 0 0
 VRL rl 0 0
-XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi bias
+XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi refbias f={fc}
 VEN en 0 {vdd}
 VENB enb 0 0
 VP tp 0 dc {vcm} ac 0.5

@@ -8,6 +8,8 @@ gm_lin: gm pair + diode load + coil + a fixed MIM at the carrier: swing, 3rd har
 * value, from en rising).
 .include benches/lib/pindrv.spice
 .include benches/lib/coil.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 .param range_lo=0
 .param code=14
 .param fc={1.25e9 - range_lo*0.1875e9}
@@ -32,7 +34,7 @@ Xd4 l2 rt2 vdd 0 pindrv
 Xd5 l1 rt1 vdd 0 pindrv
 Xd6 l0 rt0 vdd 0 pindrv
 Xd7 lrl rl vdd 0 pindrv
-Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi bias
+Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi refbias f={fc}
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Vip sp 0 sin(0 {vin} {fc})
 Vin sn 0 sin(0 {-vin} {fc})

@@ -1,11 +1,13 @@
 gm_rout: differential output conductance of the gm pair on the tank, and its saturation margins
-* The gm cell at its operating point: real bias block at rtrim code 14 (range_lo from .param),
+* The gm cell at its operating point: bias from the real reference at rtrim code 14 (range_lo from .param),
 * gates at the mux's 0 V through 300 ohm, the real diode load on the tank. Two 0 V ammeters sit
 * between the tank nodes and the gm drains; a differential AC current across the tank at the
 * range's carrier gives the gm's own admittance Y = (i_p - i_n)/2 / (v_p - v_n).
 * Printed: g_out_us, c_out_ff (differential, as seen on the tank), v_cm, and the margins
 * Vds - Vdsat of the tail, pair and cascode (the cascode's less 50 mV for the tank swing).
 .include benches/lib/pindrv.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 .param range_lo=0
 .param code=14
 .param fc={1.25e9 - range_lo*0.1875e9}
@@ -27,7 +29,12 @@ Xd4 l2 rt2 vdd 0 pindrv
 Xd5 l1 rt1 vdd 0 pindrv
 Xd6 l0 rt0 vdd 0 pindrv
 Xd7 lrl rl vdd 0 pindrv
-Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbg nbl nbb vcmi bias
+* the real reference has no DC operating point with its clock (only the bleed runs there), so
+* its nb_gm and vcmi come from a transient of it and hold the gm's bias for the .op and .ac
+Xb vdd 0 en enb rt3 rt2 rt1 rt0 rl nbgr nblr nbb vcmir refbias f={fc}
+Cnbg nbgr 0 0.5p
+Vnbg nbg 0 dc 0
+Vcmi vcmi 0 dc 0
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Rmp mxp 0 300
 Rmn mxn 0 300
@@ -38,6 +45,13 @@ Xl vdd 0 tp tn nbl rl en enb load
 Iac tn tp dc 0 ac 1
 .control
 set noaskquit
+tran 5p 60n 0 5p
+meas tran vnbg avg v(nbgr) from=50n to=60n
+meas tran vcmv avg v(vcmir) from=50n to=60n
+set vnb = $&vnbg
+set vcm = $&vcmv
+alter vnbg dc = $vnb
+alter vcmi dc = $vcm
 op
 let vcm = v(tp)
 echo "v_cm = $&vcm"

@@ -26,19 +26,21 @@ Xd3 vdd rt3 vdd 0 pindrv
 Xd4 vdd rt2 vdd 0 pindrv
 Xd5 vdd rt1 vdd 0 pindrv
 Xd6 lo rt0 vdd 0 pindrv
-Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo nbg nbl nbb vcmi bias
+Xk vdd 0 clk_p clk_n pen enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
+Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
 Xl vddl 0 tp tn nbl plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
-.tran 1p {4n + 8/fclk + 20p}
+* measured from 34 ns: the reference biasing the gm load starts with en
+.tran 1p {34n + 8/fclk + 20p}
 .control
 run
 linearize v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
 let t = time
-let t1 = 4e-9
+let t1 = 34e-9
 let tw = 8/fclk
 let hw = (t ge t1) * (t le t1+tw) * (1 - cos(2*pi*(t-t1)/tw))
 let cw = cos(2*pi*fclk*t)*hw

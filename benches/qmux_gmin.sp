@@ -6,6 +6,8 @@ qmux load match: the real gm input on mx against the replica on the dummy output
 .csparam fclk={fclk}
 .include benches/lib/pindrv.spice
 .include benches/lib/coil.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
 Vl vddl vdd 0
@@ -25,15 +27,27 @@ Xd3 vdd rt3 vdd 0 pindrv
 Xd4 vdd rt2 vdd 0 pindrv
 Xd5 vdd rt1 vdd 0 pindrv
 Xd6 lo rt0 vdd 0 pindrv
-Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo nbg nbl nbb vcmi bias
+* the real reference has no DC operating point with its clock (only the bleed runs there), so
+* its nb_gm and vcmi come from a transient of it and hold the gm's bias for the .ac
+Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo nbgr nblr nbb vcmir refbias f={fclk}
+Cnbg nbgr 0 0.5p
+Vnbg nbg 0 dc 0
+Vcmi vcmi 0 dc 0
 XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
 Xl vddl 0 tp tn nbl plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w={cfix} l={cfix}
 .control
+tran 5p 60n 0 5p
+meas tran vnbg avg v(nbgr) from=50n to=60n
+meas tran vcmv avg v(vcmir) from=50n to=60n
+set vnb = $&vnbg
+set vcm = $&vcmv
 alterparam cfix = 15.5
 reset
+alter vnbg dc = $vnb
+alter vcmi dc = $vcm
 ac lin 1 $&fclk $&fclk
 let ym = -i(vip)
 let yd = -i(vqp)*exp(j(pi/2))
@@ -49,6 +63,8 @@ echo "dg_0_us = $&dg_0_us"
 echo "tank_ph_0_deg = $&tank_ph_0_deg"
 alterparam cfix = 20.7
 reset
+alter vnbg dc = $vnb
+alter vcmi dc = $vcm
 ac lin 1 $&fclk $&fclk
 let ym = -i(vip)
 let yd = -i(vqp)*exp(j(pi/2))
@@ -64,6 +80,8 @@ echo "dg_1_us = $&dg_1_us"
 echo "tank_ph_1_deg = $&tank_ph_1_deg"
 alterparam cfix = 24.9
 reset
+alter vnbg dc = $vnb
+alter vcmi dc = $vcm
 ac lin 1 $&fclk $&fclk
 let ym = -i(vip)
 let yd = -i(vqp)*exp(j(pi/2))

@@ -8,6 +8,14 @@ two kit inverters (benches/lib/pindrv.spice), the tank pins see the coil model
 prints its figures as `name = number`. This page gives what each bench asks and how its
 figures are defined.
 
+The reference's resistor is switched by the reference clock, so a block bench that needs the
+reference's currents runs the real bias and sclk, clocked by a 50 ohm source of their own
+(benches/lib/refbias.spice), and measures after they have started. A DC operating point of the
+reference holds only its bleed, so the .ac benches on a biased gm (gm_rout, qmux_gmin) run a
+60 ns transient of the reference first and hold the gm's nb_gm and vcmi at its mean over the
+last 10 ns for the .op and .ac. Those two nodes are then driven by plain sources: the figures
+are of the gm at the reference's operating point, not of the reference.
+
 ## Whole circuit
 
 **whole** (novtank/whole.py) runs the trim search and then judges the trimmed circuit. Every
@@ -51,8 +59,9 @@ the rising and the falling output edges taken apart.
 ## Front end
 
 **ppf_quad** drives the ppf from the reference source, loaded by the real mux (code 0 from the
-real ctl) and through it the real gm input. On the fundamentals (Hann-windowed DFT over 8 whole
-cycles after 4 ns) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reversed
+real ctl) and through it the real gm input, biased by the reference on the same clock pins. On
+the fundamentals (Hann-windowed DFT over 8 whole cycles after 34 ns, when the reference has
+started) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reversed
 rotation reads -180), imb_db = 20 log10 |q|/|i|, loss_db from the pins to i, amp_i_mv and
 vcm_mv.
 
@@ -67,8 +76,8 @@ loads mx_p with a 60 fF model of the gm input. A .dc with 100 uA drawn from mx_p
 at 0 V and ron_max_ohm over +-0.15 V; a .ac gives wrc = -Im(H)/Re(H) of H = v(mx_p)/v(i_p) at the
 carrier, and wrc_max scales it by ron_max_ohm/ron_ohm.
 
-**qmux_quad** steps q1 q0 through 00, 01, 10, 11 every 4 ns from the clock pins through ppf,
-ctl and qmux into the real gm, and prints the four delay steps at mx and qstep_err_deg, the
+**qmux_quad** steps q1 q0 through 00, 01, 10, 11 every 4 ns from 34 ns (after the reference
+has started) from the clock pins through ppf, ctl and qmux into the real gm, and prints the four delay steps at mx and qstep_err_deg, the
 largest |step - 90|.
 
 **qmux_gmin** compares, by .ac through the mux in code 0, the admittance that i_p sees (the real
