@@ -1,11 +1,5 @@
 jitter: added rms jitter from 10 kHz to 100 MHz, an ESTIMATE from .noise (not a periodic noise analysis)
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-* estimate: the whole circuit at its operating point (code 32, ctrim 7, rtrim 14: the typical
-* design point), .noise at the buffer's linear first stage output (tank, load, gm, bank, bias and
-* buffer input stage noise; later stages are divided by stage 1's gain), integrated over the
-* carrier +-100 MHz, over the carrier's slope there: sigma_t = v_n,rms / (2 pi f A). A is the
-* stage-1 output amplitude from a .ac at the carrier, scaled to the fundamental of the reference
-* source (0.8 V pp differential, 50 ps edges: 0.50 V pk).
+* figures and set-up: doc/benches.md
 .param range_lo=0
 .param fc={1.25e9 - range_lo*0.1875e9}
 .csparam fcs={fc}
@@ -13,6 +7,8 @@ jitter: added rms jitter from 10 kHz to 100 MHz, an ESTIMATE from .noise (not a 
 .include benches/lib/coil.spice
 .include benches/lib/sampler.spice
 .include benches/lib/pindrv.spice
+.include benches/lib/refclk.spice
+.include benches/lib/refbias.spice
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vrp ref_p 0 dc 0.9 ac 0.2
@@ -44,7 +40,27 @@ Xd15 hi rt2 vdrv 0 pindrv
 Xd16 hi rt1 vdrv 0 pindrv
 Xd17 0 rt0 vdrv 0 pindrv
 Xd18 hi en vdrv 0 pindrv
+* the reference has no DC operating point with its clock, so a copy of it runs a transient and
+* its nb_gm, vcmi and nb_buf then hold the IP's own for the .ac and .noise
+Xd19 0 enbr vdrv 0 pindrv
+Xrb vdd 0 hi enbr rt3 rt2 rt1 rt0 range_lo nbgr nblr nbbr vcmir refbias f={fc}
+Cr1 nbgr 0 0.5p
+Cr2 nbbr 0 0.5p
+Vfg xdut.nb_gm 0 dc 0
+Vfb xdut.nb_buf 0 dc 0
+Vfc xdut.vcmi 0 dc 0
 .control
+save v(nbgr) v(nbbr) v(vcmir)
+tran 5p 60n 0 5p
+meas tran vg avg v(nbgr) from=50n to=60n
+meas tran vb avg v(nbbr) from=50n to=60n
+meas tran vc avg v(vcmir) from=50n to=60n
+set vgs = $&vg
+set vbs = $&vb
+set vcs = $&vc
+alter vfg dc = $vgs
+alter vfb dc = $vbs
+alter vfc dc = $vcs
 let f = fcs
 let f1 = f - 100e6
 let f2 = f + 100e6
