@@ -127,8 +127,11 @@ XPD2 nb_gm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XPD3 nb_buf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD4 vcmi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up: sx precharged high in power-down; XMS pulls pcas down until nr turns XMD on
+* start-up: sx precharged high in power-down; XMS pulls pcas down until nr turns XMD on.
+* XPW keeps it armed: a 10 us ramp does not couple sx up through XCS (seen dead at ss_cold),
+* and the core re-kicks whenever its current falls to about 1 %
 XMPRE sx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPW sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCS sx vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMS pcas sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME se en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

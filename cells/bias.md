@@ -59,8 +59,9 @@ average at tt before the gate pole). The nb_gm copy's gate sits behind a pole of
 ## Bleed, start-up and power-down
 
 A res_high_po of about 26 R_eq across the resistor keeps a DC path with the clock stopped, and
-the one-shot start-up (sx precharged in power-down, XMS pulling pcas until nr turns XMD on)
-lifts the core out of the zero state. Note that without a clock the core does not sit at the
+the start-up (sx precharged in power-down and held up by a weak PMOS, XMS pulling pcas until
+nr turns XMD on) lifts the core out of the zero state, and stays armed while the current is
+near zero. Note that without a clock the core does not sit at the
 bleed's small current: three slices stay connected to s2, that capacitance removes M2's
 degeneration, and the core runs at 0.6 to 3.4 times its clocked current (tt, ff_hot) until the
 clock arrives. The bleed is 4 % of the

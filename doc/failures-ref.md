@@ -83,3 +83,11 @@ as its density rises (the same drift that costs 10 % at ss_cold), so G follows C
 remove M2's degeneration below a few MHz, and the loop runs on its high-frequency gain.
 **Fix.** Not yet; the current is defined and non-zero, as R18 asks, and settles after the clock
 arrives. Parking every slice in reset while the clock is absent would need a clock detector.
+
+## Dead after a 10 us ramp at ss_cold
+**What.** After the 10 us supply ramp (clock arriving 200 ns before its end) the reference
+stayed at zero current at ss_cold; the 10 ns ramp and en started it.
+**Cause.** The one-shot start-up relied on XCS coupling sx up with the supply; a 10 us ramp
+couples nothing and sx stayed low.
+**Fix.** A weak always-on pull-up on sx (pfet_01v8 0.42/8) keeps the start-up armed until the
+core's current lifts nr, so it kicks whenever the current is near zero.
