@@ -72,7 +72,7 @@ XS5 h2 s2 phb5 phb1 g3 g2 g1 g0 vdd vss bias_slice
 XS6 h2 s2 phb6 phb2 g3 g2 g1 g0 vdd vss bias_slice
 XS7 h2 s2 phb7 phb3 g3 g2 g1 g0 vdd vss bias_slice
 XS8 h2 s2 phb8 phb4 g3 g2 g1 g0 vdd vss bias_slice
-* bleed, about 10 R: about 1 % of the current with the clock stopped
+* bleed, about 26 R_eq: a DC path with the clock stopped, 4 % of the conductance
 XRBL h2 s2 vss sky130_fd_pr__res_high_po w=1 l=70
 * M2's gate-source capacitance padded: with the resistor shorted by its sampling capacitance the
 * loop gain would exceed one

@@ -66,8 +66,10 @@ a cascode bias that follows nb_gm is the next step.
 slices 5 to 8, one gate later, so the windows of the two halves open and close at different
 points of the carrier-rate ripple on s2. Delaying the window openings by about 150 ps behind the
 closings did not remove it.
-**Fix.** Not yet. Taps with equal delay (a second set of flip-flops taking the complement) or
-a mirror-gate pole on the nb_gm copy with its node held in power-down are the candidates.
+**Fix.** A 3 ns pole on the nb_gm copy's gate (3 kohm, 1 pF, held at vdd in power-down): the
+start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. The pattern
+itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
+remove it at the source.
 
 ## Trim span short of the need
 **What.** rtrim codes 0 to 15 move the load's G from x0.812 to x1.097 of code 10 at tt, 1.35 : 1,
