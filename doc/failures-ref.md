@@ -54,8 +54,8 @@ from 1.95 to 2.17 mS, and this error grows with the supply.
 **Cause.** The copy's Vsd (vdd - nb_gm, about 1 V at tt) against M1's Vsd = Vsg1 (about 0.55 V);
 at L 0.35 the output conductance turns that into a current error that moves over the corners.
 **Fix.** The cascode is back, with MK at a third of M1's density so that the cascodes sit about
-0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 66 mV,
-and at ff_hot the copy itself and M2 sit in triode (-66 and -19 mV). Neither end meets the
+0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 65 mV,
+and at ff_hot the copy itself and M2 sit in triode (-65 and -19 mV). Neither end meets the
 100 mV of R13, because nb_gm comes within 0.1 V of pg at ss_cold and lies far below it at ff_hot;
 a cascode bias that follows nb_gm is the next step.
 
