@@ -54,8 +54,8 @@ from 1.95 to 2.17 mS, and this error grows with the supply.
 **Cause.** The copy's Vsd (vdd - nb_gm, about 1 V at tt) against M1's Vsd = Vsg1 (about 0.55 V);
 at L 0.35 the output conductance turns that into a current error that moves over the corners.
 **Fix.** The cascode is back, with MK at a third of M1's density so that the cascodes sit about
-0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 66 mV,
-and at ff_hot the copy itself and M2 sit in triode (-66 and -19 mV). Neither end meets the
+0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 65 mV,
+and at ff_hot the copy itself and M2 sit in triode (-65 and -19 mV). Neither end meets the
 100 mV of R13, because nb_gm comes within 0.1 V of pg at ss_cold and lies far below it at ff_hot;
 a cascode bias that follows nb_gm is the next step.
 
@@ -66,8 +66,10 @@ a cascode bias that follows nb_gm is the next step.
 slices 5 to 8, one gate later, so the windows of the two halves open and close at different
 points of the carrier-rate ripple on s2. Delaying the window openings by about 150 ps behind the
 closings did not remove it.
-**Fix.** Not yet. Taps with equal delay (a second set of flip-flops taking the complement) or
-a mirror-gate pole on the nb_gm copy with its node held in power-down are the candidates.
+**Fix.** A 3 ns pole on the nb_gm copy's gate (3 kohm, 1 pF, held at vdd in power-down): the
+start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. The pattern
+itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
+remove it at the source.
 
 ## Trim span short of the need
 **What.** rtrim codes 0 to 15 move the load's G from x0.812 to x1.097 of code 10 at tt, 1.35 : 1,
@@ -83,3 +85,11 @@ as its density rises (the same drift that costs 10 % at ss_cold), so G follows C
 remove M2's degeneration below a few MHz, and the loop runs on its high-frequency gain.
 **Fix.** Not yet; the current is defined and non-zero, as R18 asks, and settles after the clock
 arrives. Parking every slice in reset while the clock is absent would need a clock detector.
+
+## Dead after a 10 us ramp at ss_cold
+**What.** After the 10 us supply ramp (clock arriving 200 ns before its end) the reference
+stayed at zero current at ss_cold; the 10 ns ramp and en started it.
+**Cause.** The one-shot start-up relied on XCS coupling sx up with the supply; a 10 us ramp
+couples nothing and sx stayed low.
+**Fix.** A weak always-on pull-up on sx (pfet_01v8 0.42/8) keeps the start-up armed until the
+core's current lifts nr, so it kicks whenever the current is near zero.
