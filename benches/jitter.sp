@@ -19,7 +19,7 @@ Xdut vdd 0 clk_p clk_n q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0 rt3 rt2 
 + tank_p tank_n out_p out_n novtank
 Xcoil tank_p tank_n 0 coil fc={fc}
 Xload out_p out_n 0 sampler
-* code 32 (q1 q0 = 0, b5 = 1), range_lo from the row, ctrim 7 (0111), rtrim 14 (1110), en = 1
+* code 32 (q1 q0 = 0, b5 = 1), range_lo from the row, ctrim 2 (0010), rtrim 10 (1010), the codes the trim search chose at tt, en = 1
 Vhi hi 0 {vdd}
 Vrl rl 0 {range_lo*vdd}
 Xd1 0 q1 vdrv 0 pindrv
@@ -32,11 +32,11 @@ Xd7 0 b1 vdrv 0 pindrv
 Xd8 0 b0 vdrv 0 pindrv
 Xd9 rl range_lo vdrv 0 pindrv
 Xd10 0 ct3 vdrv 0 pindrv
-Xd11 hi ct2 vdrv 0 pindrv
+Xd11 0 ct2 vdrv 0 pindrv
 Xd12 hi ct1 vdrv 0 pindrv
-Xd13 hi ct0 vdrv 0 pindrv
+Xd13 0 ct0 vdrv 0 pindrv
 Xd14 hi rt3 vdrv 0 pindrv
-Xd15 hi rt2 vdrv 0 pindrv
+Xd15 0 rt2 vdrv 0 pindrv
 Xd16 hi rt1 vdrv 0 pindrv
 Xd17 0 rt0 vdrv 0 pindrv
 Xd18 hi en vdrv 0 pindrv
@@ -61,6 +61,7 @@ set vcs = $&vc
 alter vfg dc = $vgs
 alter vfb dc = $vbs
 alter vfc dc = $vcs
+setplot const
 let f = fcs
 let f1 = f - 100e6
 let f2 = f + 100e6
@@ -69,7 +70,7 @@ let a1 = mag(v(xdut.xbuf.d1p) - v(xdut.xbuf.d1n)) / mag(v(ref_p) - v(ref_n)) * 0
 noise v(xdut.xbuf.d1p, xdut.xbuf.d1n) vrp lin 101 $&f1 $&f2
 setplot noise2
 let vn = onoise_total
-let sig = vn / (2 * 3.14159265 * ac1.f * ac1.a1)
+let sig = vn / (2 * 3.14159265 * f * ac1.a1)
 let rms_fs = sig * 1e15
 let a1_mv = ac1.a1 * 1e3
 let vn_uv = vn * 1e6
