@@ -7,7 +7,7 @@ from . import spice
 from .trim import transient_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
-CT_START, RT_START = 7, 8   # the trim's design centre, where the search starts
+CT_START, RT_START = 2, 10  # the codes the search chose at tt, where it starts
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it
 T_WAKE = 45 * NS            # first code held this long after en before its own cycles count

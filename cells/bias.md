@@ -21,7 +21,7 @@ headroom at ss_cold, where nb_gm comes within 0.1 V of pg.
 
 The sampling capacitance acts as a capacitor across the resistor at high frequency, where M2
 without degeneration would give the loop a gain above one. A 1 pF MIM from pg to s2 makes s2
-follow pg there (doc/failures-ref.md).
+follow pg there (doc/failures.md).
 
 ## The switched-capacitor resistor
 

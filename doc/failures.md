@@ -124,3 +124,243 @@ name the bench and corner that showed them; "schematic" throughout.
   started just before could still be reading it, so that run could start without one thread and
   the kit's HSPICE compatibility setting. Fix: the .spiceinit is written once, by an atomic
   rename (novtank.spice.write_spiceinit).
+
+## Reference, slice clock and load (switched-capacitor reference)
+
+### Capacitance across the reference's resistor
+**What.** The first switched-capacitor reference, with a 0.8 pF filter from the resistor node
+s2 to its top, ran into bursts of 3 mA load current and relaxed back, about every 24 ns (tt).
+**Cause.** A capacitor across the resistor removes M2's degeneration at high frequency, where
+the K-times mirror gives the positive loop a gain above one. The sampling capacitors of the
+slices act the same way while they are connected.
+**Fix.** No capacitor across the resistor. M2's gate-source capacitance is padded instead (1 pF
+MIM from pg to s2), so s2 follows pg at high frequency and M2's current does not.
+
+### Differential slices remembered the previous packet
+**What.** With slices that sample across h2-s2 and reset by shorting their two nodes, the loop
+rang for 60 to 80 ns with a period near 30 ns, although the same core on a 2 kohm resistor
+settled in 10 ns.
+**Cause.** The on units' plates are held at vss by their pull-downs, so each slice node is a
+capacitor to ground. The shorted nodes settle at the mean of the previous sample, so half of the
+packet depended on s2 eight cycles earlier: a delay inside the loop.
+**Fix.** Single-ended slices. The unit's tank_p side sits on the top node, the switched node is
+sampled onto s2 and reset to the top node, so every packet is C (v(h2) - v(s2)) of that cycle.
+This doubles the packet per unit, and the core runs at twice the current for the same density.
+
+### Coff cannot be subtracted by crossed dummies
+**What.** Off units connected with their plates crossed were meant to subtract Coff, so that
+the slice would transfer n (Cu/2 - Coff) like the bank's step. They added capacitance instead.
+**Cause.** A passive switched-capacitor network between two nodes only has positive
+conductance. Crossing a symmetric two-terminal capacitor changes nothing.
+**Fix.** None passive. The slice's capacitance is that of on units (MIM with its junctions);
+only the trim step is Cu - Coff. The Coff leverage on the bank's step is left to the trim.
+
+### Limiter without gain
+**What.** The first limiter stage swung 0.13 V pp for 0.39 V pp in at 1.25 GHz, and the counter
+never clocked.
+**Cause.** 20 kohm of feedback across long-channel (L 0.3) self-biased inverters: the feedback
+conductance was comparable to their gm.
+**Fix.** L 0.15 and 60 um of res_high_po (about 56 kohm); the stage swings 0.24 to 1.37 V.
+
+### Cross-coupled pair shorted in power-down
+**What.** sclk drew 24.6 uA with en low (tt) against its 1 uA share.
+**Cause.** With the limiter header off, both second-stage PMOS still conducted into the floating
+header node, which shorted the outputs of the cross-coupled squaring pair.
+**Fix.** The pair was removed; the second stage alone gives rail-to-rail edges.
+
+### nb_gm cascode in triode at ss_cold
+**What.** The cascode of the nb_gm copy sat 164 mV inside triode at ss_cold (R13's case again).
+**Cause.** pg - nb_gm is below 0.1 V at ss_cold: the load's density sets Vsg1 and the tail
+mirror's unit sets nb_gm.
+**Fix.** No cascode on the nb_gm copy; the range finger has its own header instead of a
+switched cascode.
+
+### No cascode on the nb_gm copy moved the tail by 20 %
+**What.** Without the cascode the nb_gm unit current rose from 51 to 61 uA at tt and the load's G
+from 1.95 to 2.17 mS, and this error grows with the supply.
+**Cause.** The copy's Vsd (vdd - nb_gm, about 1 V at tt) against M1's Vsd = Vsg1 (about 0.55 V);
+at L 0.35 the output conductance turns that into a current error that moves over the corners.
+**Fix.** The cascode is back, with MK at a third of M1's density so that the cascodes sit about
+0.1 V higher (cells/bias.md). This is a compromise: at ss_cold the nb_gm cascode keeps 65 mV,
+and at ff_hot the copy itself and M2 sit in triode (-65 and -19 mV). Neither end meets the
+100 mV of R13, because nb_gm comes within 0.1 V of pg at ss_cold and lies far below it at ff_hot;
+a cascode bias that follows nb_gm is the next step.
+
+### Tail current rippling at f/8
+**What.** The per-cycle average of the nb_gm unit current repeats an 8-cycle pattern of
++-3.4 % at tt, so the start-up figure (within 2 % of final) never settles: 75 ns.
+**Cause.** The counter's taps are q outputs for slices 1 to 4 and their inverted copies for
+slices 5 to 8, one gate later, so the windows of the two halves open and close at different
+points of the carrier-rate ripple on s2. Delaying the window openings by about 150 ps behind the
+closings did not remove it.
+**Fix.** A 3 ns pole on the nb_gm copy's gate (3 kohm, 1 pF, held at vdd in power-down): the
+start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. The pattern
+itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
+remove it at the source.
+
+### Trim span short of the need
+**What.** rtrim codes 0 to 15 move the load's G from x0.812 to x1.097 of code 10 at tt, 1.35 : 1,
+against the x0.80 to x1.15 the corners need with two codes to spare. Steps are 1.0 to 3.0 %.
+**Cause.** The slice's capacitance goes 1.52 : 1 over the codes, but the core's gm1 R_eq falls
+as its density rises (the same drift that costs 10 % at ss_cold), so G follows C only as C^0.72.
+**Fix.** Not yet. Fewer base units a slice widen the span at the cost of the step at code 0.
+
+### No clock: a high current, not the bleed's
+**What.** With en high and no clock, the nb_gm unit current sat at 3.4 times (tt) and 0.6 times
+(ff_hot) its clocked value, not at the bleed's 0.15 %.
+**Cause.** The counter stops with three slices joined to s2. Their 2.7 pF with the 23 kohm bleed
+remove M2's degeneration below a few MHz, and the loop runs on its high-frequency gain.
+**Fix.** Not yet; the current is defined and non-zero, as R18 asks, and settles after the clock
+arrives. Parking every slice in reset while the clock is absent would need a clock detector.
+
+### Dead after a 10 us ramp at ss_cold
+**What.** After the 10 us supply ramp (clock arriving 200 ns before its end) the reference
+stayed at zero current at ss_cold; the 10 ns ramp and en started it.
+**Cause.** The one-shot start-up relied on XCS coupling sx up with the supply; a 10 us ramp
+couples nothing and sx stayed low.
+**Fix.** A weak always-on pull-up on sx (pfet_01v8 0.42/8) keeps the start-up armed until the
+core's current lifts nr, so it kicks whenever the current is near zero.
+
+## Cascoded gm and the range switch
+
+### A wider pair gave less swing
+What: with the degeneration cut to 80 ohm, widening the pair from 42 to 64 um (gm/ID 14 to 17)
+lowered the tank swing at tt from 84 to 79 mV pk (gm_lin).
+Cause: the gate is fed through the coupling MIM, and the wider pair's gate capacitance took
+more of the mux's swing than its extra gm gave back.
+Fix: the pair stays at gm/ID 14 (42 um) and the coupling MIM goes from 150 to 200 fF. The swing
+at ss_cold rose from 60 to 66 mV pk with the larger MIM, and to 76 mV with the l = 0.25 cascode.
+
+### Cascode of minimum length
+What: a cascode of l = 0.15 left 45 uS of differential output conductance at ff_hot (gm_rout),
+against 20 uS.
+Cause: at ff_hot each side carries 0.7 mA and gm/gds of a 0.15 um device is below 8 there.
+Fix: cascodes of l = 0.25 at the same width: 9.9 uS at ff_hot.
+
+### Wide-swing cascode bias did not track
+What: vcas from a diode over a long triode device (l = 3 to 5) left the pair 34 mV from
+saturation at ss_cold with l = 3. With l = 5 the PMOS mirror left saturation at tt, so vcas sat
+near vdd and was still rising 27 ns after en.
+Cause: the triode device's Vds ran from 0.37 V (ss_cold) to 0.87 V (ff_hot), while the pair's
+source, which vcas must follow, only moves from 0.22 to 0.44 V.
+Fix: a one-ninth replica of the pair as a follower from vcmi copies the pair's source, and a
+5.6 kohm resistor plus a cascode replica diode sit above it. The pair's margin is now 100 mV at
+ss_cold and 180 to 240 mV at tt and ff_hot.
+
+### Scratch decks without the runner's ngspice settings
+What: an operating point run by hand gave 0.32 mA a side in the tail, where the benches gave
+0.45 mA.
+Cause: the deck ran outside the run folder, without `ngbehavior=hsa`, which the kit's models
+need.
+Fix: scratch decks run in a folder holding the runner's .spiceinit.
+
+### Range switch widened without resizing the MIM
+What: doubling the range switch's width halved its loss, but the range step fell from 389 to
+367 fF at tt (tankfix_c).
+Cause: the wider switch adds about 30 fF of off capacitance on each plate, and the step is
+Cu/2 - Coff.
+Fix: the range MIM grows from 20.34 to 21.14 um a side: 392 fF at tt.
+
+### Gate common mode slower with the larger coupling MIMs
+What: the gm gates took 20.0 ns to settle within 1 % at ss_cold (gm_lin), against 13.6 ns with
+the first circuit's gm.
+Cause: at en, vcmi charges both coupling MIMs and the pair's gates from 0 V, and the 200 fF MIMs
+and the wider pair doubled the charge that the vcmi branch's 80 uA had to supply.
+Fix: the vcmi branch of the bias block carries 160 uA (two fingers of the same diode, so vcmi
+stays where it was): 15.0 ns at ss_cold. At tt it stays at 20 ns, set by the reference's own
+settling.
+
+### Replica of the gm input in the quadrant mux
+What: after the cascode went in, the mux's replica load was 6.8 to 9.3 fF smaller than the real
+gm input (qmux_gmin), against 3 fF.
+Cause: the replica's width ratio (1.107 times the pair's width) had been fitted to a pair with
+296 ohm between its sources, whose sources follow the gates and hide part of the gate-source
+capacitance. With 80 ohm they follow less, so more of it is seen from the mux.
+Fix: the ratio is refitted to 1.44 on qmux_gmin: within 1.2 fF at tt, ss_cold and ff_hot.
+
+## Drawn bank
+
+The drawn bank is made by layout/bank.py and signed off by signoff/bank.toml. Each entry gives
+what failed, its cause and the fix.
+
+### Cut sizes off by one grid step
+KLayout flagged every via3 of the MIM arrays (via3.1_b, cuts must be exactly 0.2 um). The
+script snapped both corners of a cut to the 5 nm grid on their own, so a cut that started on a
+half step rounded one way at the bottom and the other way at the top (0.195 or 0.205 um). Fix:
+snap one corner and the size, then add them.
+
+### Via4 stacked on the MIM contacts
+Magic reported "MiM cap contact width < 0.32 um" on every unit MIM. Its MIM contact (via3 on
+capm) and via4 share the met4 plane and do not stack, so a via4 over the via3 array cuts the
+contacts into slivers. Fix: the via3 array stays in the lower part of the top plate and the via4
+sits above it.
+
+### Via1 enclosure
+KLayout flagged via.5a and m2.5 (0.085 um of met1 and met2 on two adjacent sides) where a via1
+landed on a 0.26 um gate track or spine. Fix: every via1 gets 0.32 um square pads on both metals.
+
+### Gate track against the rail of the row below
+The lowest gate track of a row and the top vss rail of the row below were 0.14 um apart, and the
+via1 pad on the track cut that to 0.11 um (m1.2). Fix: the row pitch went from 10.6 to 10.65 um.
+
+### Bit 0 twice
+LVS counted 2 MIMs and 3 NMOS more than the schematic. The ruler sequence gave the centre pair of
+cells bit 0 on both cells (64 units). Fix: the centre pair holds bit 0 and the spare dummy.
+
+### Unit bench on the extracted bank
+benches/bank_c.sp stopped with "unknown subckt bank_unit". Once the bank is extracted, its flat
+netlist replaces cells/bank.spice, which carried bank_unit as well. Fix: bank_unit is drawn as
+a cell of its own (the array's unit with its rails joined) and extracted, so the off
+capacitance is measured on the layout too.
+
+### Tank buses coupled to each other
+The first array had c0 = 509 fF at tt against 227 fF for the schematic. Interleaved met5 stripes
+3.1 um wide with 2.7 um gaps ran over all 20 columns, tank_p next to tank_n, and coupled them by
+113 fF, which adds straight to the differential code-0 capacitance. Fix: odd columns are mirrored
+so that neighbouring columns face tank_p to tank_p and tank_n to tank_n, the stripes are 1.6 um
+wide and cover the core only. The coupling fell to 27 fF and c0 to 376 fF.
+
+### Plate parasitics (open)
+On the extracted unit the off capacitance is 5.2 fF at tt (4.8 to 5.6 fF over the corners),
+against 3.6 fF for the schematic without wire loads. Per plate the layout adds 1.6 fF from pa to
+pb (mostly the 10 um contact strips on both sides of the switch gate, a met1 strip alone gave
+0.65 fF), 1.9 fF to vss (the met3 plate and the strips over the substrate) and 1.0 fF from the top
+plate to its own bottom plate. Moving the met1 strips 0.42 um off the gate, reaching the plates
+through small met3 tabs and shrinking the met4 top plates took the unit from 5.5 to 5.2 fF. Pb
+then still crossed the pa strip on met2. Taking pb up to met3 over its own strip, so that only
+its met3 tab crosses, cut pa to pb from 1.43 to 1.32 fF and the off capacitance to 4.99 fF at tt
+(4.55 to 5.39 fF over the corners), and code 0 by 2.7 fF. On the extraction, each further 0.1 um
+between the strips and the gate saves only 0.03 fF per plate, and a unit without its upper vss
+rail under the MIMs only 0.1 fF to vss, so neither was kept. What remains is the li fingers
+facing each other across the gate and the plates over the substrate. The top-plate fringe and the
+tank wiring over the bottom plates also raise the on-state loss at ss_cold to 3.03 % of G (limit
+3 %). Moving each top plate to 0.3 um from the capm edge on the side of its tank stripe, so that
+the met5 stub to its via4 crosses less of the bottom plate, cut the tank wiring onto the plates
+by 4 to 5 fF per tank node, the loss to 3.02 % of G and code 0 by a further 3 fF.
+
+### Gate lines heavier than estimated
+With the drawn bank, benches/ctl_edges.sp at tt read 8.4 uA of ctl supply current in its quiet
+window (limit 1 uA, 4.4 nA on the schematic). The current was ctl still charging bit 5's
+pull-down gates through the 50 kOhm gate-delay resistor: every core row carried all 12 gate
+tracks across the whole array, 0.2 um apart, and gd5 had 278 fF of wiring against the
+schematic's 5 fF estimate. Tracks now run only where a row holds the bit, and only as far as its
+last unit, are 0.17 um wide, and are ordered so that the bits present in every row sit next to
+rare ones. gd5 fell to 171 fF and the current to 4.4 to 4.8 uA over the corners, still over the
+limit, because the units of a bit spread over the whole array and the gd spines couple to each
+other. Fix: the gd wiring is now the gate-delay capacitor. Every bit has its own resistor
+(6.1 to 33.9 kOhm) for a time constant of 1.15 ns on its extracted gd node, the padding MIMs are
+gone, and the resistors end next to the gd spines so that gd carries no long met1 run. The
+current is 0.4 nA at tt and 124 nA at ff_hot (junction leakage, as on the schematic).
+
+## Measurements and the trim search
+- **Trim search wandered on a coupled surface.** The first search on transients moved ctrim and
+  rtrim together from its start and fitted both slopes from the same points; on the first
+  circuit at tt it went from rtrim 8 to 15 and back (four records, coverage 94.6, 87.5, 90.6,
+  85.2 deg). Cause: with both codes moving at once the off-centre loss and the rtrim slope
+  cannot be told apart. Fix: it centres ctrim at the starting rtrim first, then moves rtrim
+  alone, and only then fits the surface (tests/test_trim.py, eight tank cases, two starts).
+- **ctrim centre at code 2 with the drawn bank.** The extracted bank adds about 120 fF at code 0
+  (the units' off capacitance, 5.0 against 3.6 fF on the schematic) and the wider range switch
+  about 30 fF, so the tank centres at ctrim 2 at tt (whole bench, asymmetry -0.05 deg at ctrim
+  2) where the plan put it at 7. Open: the fixed capacitance has to come down by about 150 fF
+  (bank unit Coff, range switch, load diodes) before ctrim has two codes to spare at ss_cold.
