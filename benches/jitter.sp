@@ -61,6 +61,7 @@ set vcs = $&vc
 alter vfg dc = $vgs
 alter vfb dc = $vbs
 alter vfc dc = $vcs
+save all
 setplot const
 let f = fcs
 let f1 = f - 100e6
