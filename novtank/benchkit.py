@@ -14,6 +14,10 @@ T_WAKE = 45 * NS            # first code held this long after en before its own 
 # the main record: code 0 through the wake and 32 cycles of ripple, the step 0 -> 63 with
 # 26 cycles after it (settle needs 25), then code 32 for 16 cycles
 SCHEDULE = [(0, 32), (63, 26), (32, 16)]
+# the search's shorter records, at a coarser time step (a count of records bounds its cost)
+SEARCH = [(0, 4), (63, 12), (32, 12)]
+SEARCH_STEP = "10p"
+MAX_RECORDS = 4
 
 
 class Bench:
@@ -32,37 +36,41 @@ class Bench:
         self.runs = 0
 
     # ---- trim search on transients ----
-    def record(self, name, schedule, ct, rt):
+    def record(self, name, schedule, ct, rt, tstep="5p"):
         """Deck of a record: power-down until T_EN, en rises, then each (code, cycles) of the
         schedule in turn, the first held through the wake too. Returns (deck, segments)."""
         seg = segments(schedule, self.f)
         times = [(0.0 if k == 0 else seg[code][0], code) for k, (code, _) in enumerate(schedule)]
         t_stop = seg[schedule[-1][0]][1]
-        return self.tran_deck(name, times, t_stop, ct, rt, en_rise=T_EN), seg
+        return self.tran_deck(name, times, t_stop, ct, rt, en_rise=T_EN, tstep=tstep), seg
 
     def evaluate(self, ct, rt):
-        """The main record at (ct, rt): codes 0, 63 and 32 (see SCHEDULE); returns the
-        coverage and the asymmetry (upper half-range minus lower), and keeps the waveform."""
-        deck, seg = self.record(f"a_ct{ct}_rt{rt}", SCHEDULE, ct, rt)
+        """A short record at (ct, rt) for the search (see SEARCH): coverage and asymmetry
+        (upper half-range minus lower)."""
+        deck, seg = self.record(f"s_ct{ct}_rt{rt}", SEARCH, ct, rt, tstep=SEARCH_STEP)
         w = self.transients([deck])[deck[0]]
         d = {code: delay(w, self.f, seg[code][1]) for code in (0, 32, 63)}
-        self.main[(ct, rt)] = w
         upper, lower = ph.step_deg(d[32], d[63]), ph.step_deg(d[0], d[32])
         sys.stderr.write(f"trim: ctrim {ct} rtrim {rt}: coverage {upper + lower:.2f} deg, "
                          f"asymmetry {upper - lower:+.2f} deg\n")
         return upper + lower, upper - lower
 
-    def trim(self):
+    def trim(self, extra=()):
         """Joint search (design review findings R9, R22) on transients of the whole circuit:
-        the switched-capacitor reference has no .ac bias point. Returns (ct, rt, coverage,
-        centre); the main record of the chosen pair stays in self.main."""
-        self.main = {}
-        ct, rt, cov, centre, seen = transient_search(self.evaluate, CT_START, RT_START)
+        the switched-capacitor reference has no .ac bias point. The main record of the chosen
+        pair then runs side by side with the extra decks given (name, text) and stays in
+        self.main; returns (ct, rt, search coverage, centre, {name: waveform} of the extras)."""
+        ct, rt, cov, centre, seen = transient_search(self.evaluate, CT_START, RT_START,
+                                                     max_evals=MAX_RECORDS)
         sys.stderr.write(f"trim: chose ctrim {ct} rtrim {rt} ({cov:.2f} deg, centre "
                          f"{centre:.2f}) after {len(seen)} records\n")
-        return ct, rt, cov, centre
+        self.records = len(seen)
+        decks = [self.record("main", SCHEDULE, ct, rt)[0]]
+        decks += [f(ct, rt) for f in extra]
+        ws = self.transients(decks)
+        self.main = {(ct, rt): ws.pop("main")}
+        return ct, rt, cov, centre, ws
 
-    # ---- transients ----
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):
         """Deck of one transient of the trimmed IP. schedule: list of (time_s, code) in
         order, the first at 0; en is 0 until en_rise (None: high from the start). A 5 ps

@@ -1,7 +1,7 @@
 """Command bench `rotation`: the trimmed circuit through the four quadrants.
 
-Quadrant 0 comes from the main record of the trim search; quadrants 1 to 3 each get a record
-of their own (side by side), codes 64k, 64k + 32 and 64k + 63. Writes rotation.csv (code,
+Quadrant 0 comes from the main record of the chosen trim; quadrants 1 to 3 each get a record of
+their own beside it, codes 64k, 64k + 32 and 64k + 63. Writes rotation.csv (code,
 delay) in the run folder. The crossing error of each quadrant against quadrant 0 at codes 0
 and 63 (finding R5) and its part that alternates between I and Q quadrants are printed, and the
 boundary steps of the rising and falling output edges taken apart (second review, case 2)."""
@@ -19,16 +19,13 @@ BOUNDARIES = [(63, 64), (127, 128), (191, 192), (255, 0)]
 def main():
     b = Bench()
     f = b.f
-    ct, rt, _, _ = b.trim()
+    def quadrant(k):
+        return lambda c, r: b.record(f"q{k}", [(64 * k + x, n) for x, n in QUADRANT], c, r)[0]
+
+    ct, rt, _, _, ws = b.trim([quadrant(k) for k in (1, 2, 3)])
     records = {0: (b.main[(ct, rt)], segments(SCHEDULE, f))}
-    decks, segs = [], {}
     for k in (1, 2, 3):
-        sched = [(64 * k + c, n) for c, n in QUADRANT]
-        deck, segs[k] = b.record(f"q{k}", sched, ct, rt)
-        decks.append(deck)
-    ws = b.transients(decks)
-    for k in (1, 2, 3):
-        records[k] = (ws[f"q{k}"], segs[k])
+        records[k] = (ws[f"q{k}"], segments([(64 * k + x, n) for x, n in QUADRANT], f))
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
 

@@ -1,8 +1,8 @@
 """Command bench `whole`: the trim search, then the trimmed circuit's records.
 
-The main record of the chosen trim (power-down, en rising with code 0, the step 0 -> 63, code
-32) comes from the search; a separate record holds code 63 from en, the settled value that
-settle is judged against (design review finding R15). Exits non-zero when a simulation fails
+After the search, the main record of the chosen trim (power-down, en rising with code 0, the
+step 0 -> 63, code 32) runs beside a separate record that holds code 63 from en, the settled
+value that settle is judged against (design review finding R15). Exits non-zero when a simulation fails
 or its data cannot be read."""
 import sys
 
@@ -19,9 +19,9 @@ HOLD63 = [(63, 32)]
 def main():
     b = Bench()
     f = b.f
-    ct, rt, cov_search, centre = b.trim()
-    deck, seg_h = b.record("hold63", HOLD63, ct, rt)
-    wh = b.transients([deck])["hold63"]
+    ct, rt, cov_search, centre, extra = b.trim([lambda c, r: b.record("hold63", HOLD63, c, r)[0]])
+    seg_h = segments(HOLD63, f)
+    wh = extra["hold63"]
     w = b.main[(ct, rt)]
     seg = segments(SCHEDULE, f)
 
@@ -29,7 +29,8 @@ def main():
     emit("ctrim_code", ct)
     emit("rtrim_code", rt)
     emit("ctrim_centre", centre)
-    emit("trim_records", len(b.main))
+    emit("trim_records", b.records)
+    emit("cov_search_deg", cov_search)
 
     # held codes
     d = {code: delay(w, f, seg[code][1]) for code in (0, 32, 63)}

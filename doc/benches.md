@@ -22,8 +22,7 @@ are of the gm at the reference's operating point, not of the reference.
 record starts in power-down, and en rises at 2 ns with the code already set. The main record
 holds code 0 for 45 ns and 32 more cycles, steps all six bits to code 63 and holds it for 26
 cycles, and ends on code 32 for 16 cycles. A separate record holds code 63 from en for 45 ns
-and 32 cycles. The search keeps the main record of every pair it measures, so the chosen
-pair's record is used again here.
+and 32 cycles; the two run side by side once the search has chosen its pair.
 
 | figure | definition |
 |---|---|
@@ -42,15 +41,17 @@ pair's record is used again here.
 | settle_cycles | cycles from the 0 to 63 step until every later cycle is within 2 degrees of the separate hold's code-63 delay; at least 25 cycles must follow the step |
 
 The search (novtank/trim.py, transient_search) cannot use the .ac: the reference's resistor is
-switched by the reference clock, so a DC operating point holds only its bleed. It measures the
-main record at one pair, fits a local surface (asymmetry linear in ctrim, coverage linear in
+switched by the reference clock, so a DC operating point holds only its bleed. It measures a
+shorter record at one pair (code 0 for 45 ns and 4 cycles, then 63 and 32 for 12 cycles each,
+at a 10 ps time step against the main record's 5 ps), fits a local surface (asymmetry linear in ctrim, coverage linear in
 rtrim and quadratic off centre) and measures next the pair that the selection rule prefers on
-that surface. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
+that surface. It first centres ctrim at its starting rtrim and moves rtrim alone, so that both slopes are
+measured apart, and starts at the codes it chose at tt. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
 degrees (else 87.3 to 88.7), the least off-centre and then the nearest to 88.0. The search
-stops when its choice was measured already, or after six records.
+stops when its choice was measured already, or after four records.
 
-**rotation** (novtank/rotation.py) runs the same search, takes quadrant 0 from the chosen main
-record and runs one record for each other quadrant (codes 64k for 45 ns and 8 cycles, 64k + 32
+**rotation** (novtank/rotation.py) runs the same search, takes quadrant 0 from the main record
+of the chosen pair and runs beside it one record for each other quadrant (codes 64k for 45 ns and 8 cycles, 64k + 32
 for 14 cycles, 64k + 63 for 14 cycles). It prints the four boundary steps (63 to 64, 127 to
 128, 191 to 192, 255 to 0), the crossing error of each quadrant against quadrant 0 at codes 0
 and 63 with its alternating part, (x0 - x1 + x2 - x3)/4 (finding R5), and the boundary steps of
