@@ -1,12 +1,4 @@
-* novtank phase rotator: the top level (benches include this file; its leaves are the listed
-* cells). A differential reference clock in (clk_p/clk_n, AC-coupled inside the ppf), any of 256
-* phases out (out_p/out_n, rail to rail): code[7:6] = q1 q0 picks the quadrant, code[5:0] =
-* b5..b0 steps the tank's switched-MIM bank; range_lo = 1 for the 1.0625 GHz range; ct3..ct0
-* trims the tank's fixed capacitance, rt3..rt0 the bias resistor (load conductance); en = 0
-* powers it down. tank_p/tank_n go to the off-core 16 nH coil.
-*
-*   clk -> ppf -> qmux -> gm => tank (bank, tankfix, load, coil) -> buf -> out
-*                ctl: selects and drivers          bias: constant-gm reference, clocked by sclk
+* novtank: the phase rotator top level (README.md, block diagram)
 .subckt novtank vdd vss clk_p clk_n q1 q0 b5 b4 b3 b2 b1 b0 range_lo ct3 ct2 ct1 ct0
 + rt3 rt2 rt1 rt0 en tank_p tank_n out_p out_n
 Xppf clk_p clk_n vss i_p q_p i_n q_n vss ppf

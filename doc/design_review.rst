@@ -9,7 +9,9 @@ row or run that covers it with today's figure. Severity is *high* where a bindin
 specification fails without the fix, *medium* where a project row or a budget fails, and *low*
 where only a margin or a measurement is at stake.
 
-FIGURES_RUN
+Figures are ranges over the three locked corners and both ranges where the row has them,
+from .ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of
+commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
 
 .. list-table::
    :header-rows: 1
@@ -25,39 +27,39 @@ FIGURES_RUN
        about 11 fF and coverage fell below 10 degrees.
      - high
      - The pull-downs share the switch's gate, delayed, and the off plates float.
-     - FIG_R1
+     - bank_c on the extracted bank: step 8.21 to 12.08 fF a unit (bank_step); off-bank loss 0.04 to 0.07 % of G (bank_off_loss); Coff 4.54 to 5.38 fF against 3 (bank_coff, pending)
    * - R2
      - A 2 kohm switch lost 18 uS a unit, 41 % of G with all units on.
      - high
      - Ron <= 150 ohm at ss_cold; Coff re-budgeted to 2 to 3 fF.
-     - FIG_R2
+     - bank_c: all-on loss 1.82 to 3.02 % of G, over 3 at ss_cold (bank_on_loss, pending); Ron 70 to 79 ohm (bank_ron)
    * - R3
      - A 0.2 mA tail gave 33 mV pk at the quadrant ends.
      - high
      - Tail about 0.9 mA at tt through the diode load; the buffer limits from the tank floor.
-     - FIG_R3
+     - gm_lin: tail 0.51 to 0.88 mA (gm_tail); tank 75 to 91 mV pk at mid code (gm_swing); buf_ampm 4.96 to 6.73 deg (pending)
    * - R4
      - Polyphase quadrature error 3.0 to 3.8 degrees at RC x1.32 and x0.73 with tied inputs.
      - high
      - Stage 1 driven RC-CR, quadrature exact for any RC with a symmetric load.
-     - FIG_R4
+     - ppf_quad, 4 mismatch samples at every corner: quadrature -0.19 to +0.16 deg (ppf_quadrature); balance -0.39 to +0.06 dB; qmux_gmin replica within 0.62 fF
    * - R5
      - The clock's 3rd harmonic alternates the crossing error between I and Q quadrants, -3.9
        and +5.2 degrees unfiltered.
      - high
      - Shared RC prefilter, linear gm pair, the tank. Three passive filters that did more were
        each over the 10 dB loss budget (doc/failures.md).
-     - FIG_R5
+     - rotation at tt: alternating part 0.25 to 0.54 deg at code 0 and 0.36 to 0.75 deg at code 63 against 0.4 (harmonic_crossing_c0, _c63, pending)
    * - R6
      - At 0.9 V common mode neither half of a mux switch conducts at ss_cold.
      - high
      - The ppf and qmux sit at a 0 V common mode, where the NMOS half has 0.45 V of overdrive.
-     - FIG_R6
+     - qmux_ron at ss_cold: w Ron C 0.089 (qmux_wrc); whole at ss_cold swing 100 %
    * - R7
      - A DC-coupled buffer input has no tail headroom at ss_cold's 0.53 V tank common mode.
      - high
      - The buffer input is AC-coupled.
-     - FIG_R7
+     - buf_zin: 0.60 to 0.64 % of G (buf_coupling_loss); buf_wake 6.5 to 9.1 ns; wake 19.2 to 32.9 ns
    * - R8
      - A model without the phase between the ppf and the tank misses agreement by 2.3 to 3.5
        degrees.
@@ -68,88 +70,88 @@ FIGURES_RUN
      - A sequential trim search jumps over the 2 degree window off centre.
      - medium
      - Joint search over both codes, nearest 88.0 and least off-centre.
-     - tests/test_trim.py on the tank's own equation (six cases, two starting points); FIG_R9
+     - tests/test_trim.py on the tank's own equation (eight cases, two starting points); whole: the transient search chose ctrim 2 to 8 and rtrim 0 to 15 in 1 to 4 records
    * - R10
      - ctrim had no margin at ff_hot in the low range.
      - medium
      - ctrim steps about 30 fF, span about 450 fF.
-     - FIG_R10
+     - tankfix_c: step 25.5 to 34.9 fF, span 383 to 524 fF; chosen ctrim 2 to 8 (ctrim_margin met)
    * - S1
      - Off bank units keep a charge after wake, 4 to 6 degrees 40 ns later.
      - high
      - ctl holds every unit on through power-down and about 18 ns after en.
-     - FIG_S1
+     - bank_wake on the extracted bank: 0.18 to 0.19 deg after the release (bank_wake_drift); plates 2 to 13 mV; hold 14.4 to 27.4 ns
    * - S2
      - A buffer offset moves the rising and falling edges apart at a quadrant boundary.
      - medium
      - A linear first stage and a second AC coupling remove stage 1's offset; the limiting
        stages' mismatch is open.
-     - FIG_S2
+     - buf_ampm with 4 samples at ss_cold: edges apart up to 5.06 deg against 0.5 (buf_edge_offset, pending); rotation at tt: edge boundary steps 1.16 to 3.24 deg
    * - R11
      - A poly-referenced load needs 3 : 1 of trim over the RC corners against 1.675 : 1, so
        coverage missed at ff_hot (85.8 and 81.0 degrees).
      - high
      - The reference's resistor is switched-capacitor, clocked by the reference, its slices
        replicas of the bank unit.
-     - FIG_R11
+     - whole: coverage 87.80 to 88.46 deg at tt and at two of the four other corner-ranges, 85.51 (ss_cold, 1.25 GHz) and 84.13 deg (ff_hot, 1.0625 GHz) with rtrim at an end (coverage, rtrim_margin, pending)
    * - R12
      - Six slow CML stages give 6 to 8 degrees of AM-to-PM.
      - medium
      - Large, fast gain ahead of limiting. Open after three attempts until the specification is
        built.
-     - FIG_R12
+     - buf_ampm: 4.96 to 6.73 deg from 35 to 150 mV pk (pending, three attempts in doc/failures.md)
    * - R13
      - The bias core's cascode had 4 mV of headroom at ss_cold and the core mirror was 11 % off.
      - medium
      - Wells tied to sources where body effect eats headroom; 100 mV from saturation.
-     - FIG_R13
+     - load_g at ss_cold: least Vds - Vdsat of the core 65.4 mV against 100 (bias_headroom, pending)
    * - R14
      - range_lo scaled the load by 0.75, not 0.711: another width was another model bin.
      - medium
      - Unit fingers of one width in every ratioed pair.
-     - FIG_R14
+     - load_g: range ratio -2.10 to -0.10 % from the needs (load_range_ratio)
    * - R15
      - settle took its final value from the cycles it judged, and swing counted overshoot.
      - medium
      - settle against a separate hold of code 63, at least 25 cycles after the step; swing from
        the lowest high and highest low level, clipped.
      - tests/test_phase.py (a first-order step of 4 cycles reads 15 to 17 cycles; an output
-       14 % short reads 86 %); FIG_R15
+       14 % short reads 86 %); whole: settle 6 to 9 cycles against a separate 32-cycle hold of code 63; swing 100 %
    * - R16
      - Sparse switched-capacitor packets need 10 ns of filtering, which wake cannot afford.
      - high
      - Interleaved slices put one packet on every carrier cycle; ripple judged at codes 0 and 63.
-     - FIG_R16
+     - whole: phase ripple 0.29 to 0.86 deg at codes 0 and 63 against 0.2 (phase_ripple, pending: a pattern at f/8); wake 19.2 to 32.9 ns
    * - R17
      - MIM-only slices leave the Coff part of the bank step to the trim.
      - medium
      - Slices are replicas of the bank unit with its switch.
-     - FIG_R17
+     - the slices are bank-unit replicas, but their on units are mostly MIM, so they follow the MIM and not Cu/2 - Coff: coverage misses at ss_cold and ff_hot (pending)
    * - R18
      - With no clock the switched-capacitor reference has zero current as its only state.
      - high
      - A res_high_po bleed of about 10 R; the start-up stays armed below it.
-     - FIG_R18
+     - startup: the clock arriving 100 ns after en, worst of four events 31.1 to 49.9 ns against 40, over at ss_cold (startup, pending)
    * - R19
      - The tank's smallest amplitude lay below the buffer's floor.
      - medium
      - The gm pair's swing restored; the buffer's AM-to-PM row spans from the tank row's floor.
-     - FIG_R19
+     - whole: smallest tank amplitude 29.0 to 47.2 mV pk against 35, under at ss_cold (tank_amp_min, pending); buf_ampm spans 35 to 150 mV pk
    * - R20
      - A 10 us ramp through a clocked reference is 12,500 cycles per run.
      - low
      - In CI the slow ramp runs on the bleed until its last 200 ns; the clocked ramp is a make
        target.
-     - FIG_R20
+     - startup in CI runs the 10 us ramp on the bleed until its last 200 ns; make startup-slow was not run (pending)
    * - R21
      - The losses that do not follow the bank's step leave 1.75 to 2.4 : 1 of trim need.
      - high
      - A faithful core, a cascoded gm pair, a smaller range-switch loss, the range ratio set to
        the need.
-     - FIG_R21
+     - gm_rout: 4.0 to 6.1 uS (gm_output_g); tankfix_c: range switch 26 to 38 uS against 45 (range_switch_loss); load_g: G x R_eq -9.8 % at ss_cold against 3 (load_tracks_req, pending); trim span about 1.35 : 1 (rtrim rows, pending)
    * - R22
      - Swing, cascode and a faithful core compete for the same headroom.
      - high
      - Degeneration about 100 ohm, density limited by the cascode, coverage landed at
        88.0 +- 0.5.
-     - FIG_R22
+     - gm_lin: HD3 -58 to -46 dBc; gm_rout: margins 129, 84 and 344 mV or more; load_g: tank CM 0.95 to 1.64 V (load_cm); coverage_centred met at tt only (pending)
