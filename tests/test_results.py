@@ -11,10 +11,22 @@ def test_table_marks_met_and_missed(tmp_path):
     out = tmp_path / "r.md"
     assert results.main(["x", os.path.join(CASES, "values_good.csv"), str(out), "a test"]) == 0
     text = out.read_text()
-    assert "| rotation_min | locked | tt range_lo=0 | 0.074 deg | >= 0.01 | schematic | yes |" \
-        in text
-    assert "| swing | locked | ss_cold range_lo=0 | 12 % of vdd | >= 90 | schematic | no |" \
-        in text
+    assert "| rotation_min | locked | tt range_lo=0 | 0.074 deg | >= 0.01 | schematic, extracted " \
+        "bank | yes |" in text
+    assert "| swing | locked | ss_cold range_lo=0 | 12 % of vdd | >= 90 | schematic, " \
+        "extracted bank | no |" in text
+
+
+def test_netlist_kinds(tmp_path):
+    # signoff's 'configured' is the extracted layout; a deck without the bank stays schematic
+    csv = tmp_path / "v.csv"
+    csv.write_text("row,where,value,unit,netlist\nbank_step,tt,10,fF,configured\n"
+                   "gm_tail,tt,0.9,mA,schematic\n")
+    out = tmp_path / "r.md"
+    assert results.main(["x", str(csv), str(out), "t"]) == 0
+    text = out.read_text()
+    assert "| bank_step | project | tt | 10 fF | >= 8 and <= 14 | extracted | yes |" in text
+    assert "| gm_tail | project | tt | 0.9 mA | >= 0.5 | schematic | yes |" in text
 
 
 def test_garbled_or_empty_fails(tmp_path):

@@ -364,3 +364,13 @@ current is 0.4 nA at tt and 124 nA at ff_hot (junction leakage, as on the schema
   about 30 fF, so the tank centres at ctrim 2 at tt (whole bench, asymmetry -0.05 deg at ctrim
   2) where the plan put it at 7. Open: the fixed capacitance has to come down by about 150 fF
   (bank unit Coff, range switch, load diodes) before ctrim has two codes to spare at ss_cold.
+- **Coverage still misses at ss_cold and ff_hot with the switched-capacitor reference.** CI run
+  of 2cb2b0d: 85.51 deg (ss_cold, 1.25 GHz, rtrim 14) and 84.13 deg (ff_hot, 1.0625 GHz,
+  rtrim 0). Cause: the slices' on units are mostly MIM, so R_eq follows the MIM corner (x1.115)
+  while the bank's step moves x1.2 (design review finding R17 foresaw it); the core's G R_eq
+  falls 9.8 % at ss_cold as its inversion level moves; the trim is linear in C while G follows
+  C^0.72, a span of about 1.35 : 1. Open: slices whose step carries the unit's Coff as the
+  bank's does, a core whose gm R stays put, and fewer base units a slice.
+- **Block benches measured the gm load before the reference had started.** ppf_quad and
+  qmux_quad took their windows from 4 ns, when the clocked reference was still starting, so the
+  gm input they load the mux with was not yet biased. Fix: their windows start at 34 ns.

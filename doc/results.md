@@ -4,36 +4,36 @@ project's own rows for the design review's findings.
 
 | row | kind | corner and range | figure | limit | netlist | meets |
 |---|---|---|---|---|---|---|
-| coverage | locked | ff_hot range_lo=0 | 87.9 deg | >= 87 and <= 89 | schematic | yes |
-| coverage | locked | ff_hot range_lo=1 | 84.13 deg | >= 87 and <= 89 | schematic | no |
-| coverage | locked | ss_cold range_lo=0 | 85.51 deg | >= 87 and <= 89 | schematic | no |
-| coverage | locked | ss_cold range_lo=1 | 87.81 deg | >= 87 and <= 89 | schematic | yes |
-| coverage | locked | tt range_lo=0 | 88.46 deg | >= 87 and <= 89 | schematic | yes |
-| coverage | locked | tt range_lo=1 | 87.84 deg | >= 87 and <= 89 | schematic | yes |
-| settle | locked | ff_hot range_lo=0 | 7 carrier cycles | <= 10 | schematic | yes |
-| settle | locked | ff_hot range_lo=1 | 8 carrier cycles | <= 10 | schematic | yes |
-| settle | locked | ss_cold range_lo=0 | 8 carrier cycles | <= 10 | schematic | yes |
-| settle | locked | ss_cold range_lo=1 | 9 carrier cycles | <= 10 | schematic | yes |
-| settle | locked | tt range_lo=0 | 6 carrier cycles | <= 10 | schematic | yes |
-| settle | locked | tt range_lo=1 | 8 carrier cycles | <= 10 | schematic | yes |
-| wake | locked | ff_hot range_lo=0 | 19.2 ns | <= 40 | schematic | yes |
-| wake | locked | ff_hot range_lo=1 | 19.76 ns | <= 40 | schematic | yes |
-| wake | locked | ss_cold range_lo=0 | 32 ns | <= 40 | schematic | yes |
-| wake | locked | ss_cold range_lo=1 | 32.94 ns | <= 40 | schematic | yes |
-| wake | locked | tt range_lo=0 | 22.4 ns | <= 40 | schematic | yes |
-| wake | locked | tt range_lo=1 | 23.53 ns | <= 40 | schematic | yes |
-| power | locked | tt range_lo=0 | 6.68 mW | <= 14 | schematic | yes |
-| powerdown | locked | ff_hot range_lo=0 | 3.669 uA | <= 10 | schematic | yes |
-| swing | locked | ff_hot range_lo=0 | 100 % of vdd | >= 90 | schematic | yes |
-| swing | locked | ff_hot range_lo=1 | 100 % of vdd | >= 90 | schematic | yes |
-| swing | locked | ss_cold range_lo=0 | 100 % of vdd | >= 90 | schematic | yes |
-| swing | locked | ss_cold range_lo=1 | 100 % of vdd | >= 90 | schematic | yes |
-| swing | locked | tt range_lo=0 | 100 % of vdd | >= 90 | schematic | yes |
-| swing | locked | tt range_lo=1 | 100 % of vdd | >= 90 | schematic | yes |
-| rotation_min | locked | tt range_lo=0 | 1.197 deg | >= 0.01 | schematic | yes |
-| rotation_min | locked | tt range_lo=1 | 1.329 deg | >= 0.01 | schematic | yes |
-| rotation_max | locked | tt range_lo=0 | 3.219 deg | <= 3.5 | schematic | yes |
-| rotation_max | locked | tt range_lo=1 | 3.14 deg | <= 3.5 | schematic | yes |
+| coverage | locked | ff_hot range_lo=0 | 87.9 deg | >= 87 and <= 89 | schematic, extracted bank | yes |
+| coverage | locked | ff_hot range_lo=1 | 84.13 deg | >= 87 and <= 89 | schematic, extracted bank | no |
+| coverage | locked | ss_cold range_lo=0 | 85.51 deg | >= 87 and <= 89 | schematic, extracted bank | no |
+| coverage | locked | ss_cold range_lo=1 | 87.81 deg | >= 87 and <= 89 | schematic, extracted bank | yes |
+| coverage | locked | tt range_lo=0 | 88.46 deg | >= 87 and <= 89 | schematic, extracted bank | yes |
+| coverage | locked | tt range_lo=1 | 87.84 deg | >= 87 and <= 89 | schematic, extracted bank | yes |
+| settle | locked | ff_hot range_lo=0 | 7 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| settle | locked | ff_hot range_lo=1 | 8 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| settle | locked | ss_cold range_lo=0 | 8 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| settle | locked | ss_cold range_lo=1 | 9 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| settle | locked | tt range_lo=0 | 6 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| settle | locked | tt range_lo=1 | 8 carrier cycles | <= 10 | schematic, extracted bank | yes |
+| wake | locked | ff_hot range_lo=0 | 19.2 ns | <= 40 | schematic, extracted bank | yes |
+| wake | locked | ff_hot range_lo=1 | 19.76 ns | <= 40 | schematic, extracted bank | yes |
+| wake | locked | ss_cold range_lo=0 | 32 ns | <= 40 | schematic, extracted bank | yes |
+| wake | locked | ss_cold range_lo=1 | 32.94 ns | <= 40 | schematic, extracted bank | yes |
+| wake | locked | tt range_lo=0 | 22.4 ns | <= 40 | schematic, extracted bank | yes |
+| wake | locked | tt range_lo=1 | 23.53 ns | <= 40 | schematic, extracted bank | yes |
+| power | locked | tt range_lo=0 | 6.68 mW | <= 14 | schematic, extracted bank | yes |
+| powerdown | locked | ff_hot range_lo=0 | 3.669 uA | <= 10 | schematic, extracted bank | yes |
+| swing | locked | ff_hot range_lo=0 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| swing | locked | ff_hot range_lo=1 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| swing | locked | ss_cold range_lo=0 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| swing | locked | ss_cold range_lo=1 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| swing | locked | tt range_lo=0 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| swing | locked | tt range_lo=1 | 100 % of vdd | >= 90 | schematic, extracted bank | yes |
+| rotation_min | locked | tt range_lo=0 | 1.197 deg | >= 0.01 | schematic, extracted bank | yes |
+| rotation_min | locked | tt range_lo=1 | 1.329 deg | >= 0.01 | schematic, extracted bank | yes |
+| rotation_max | locked | tt range_lo=0 | 3.219 deg | <= 3.5 | schematic, extracted bank | yes |
+| rotation_max | locked | tt range_lo=1 | 3.14 deg | <= 3.5 | schematic, extracted bank | yes |
 | startup | locked | ff_hot range_lo=0 | 31.2 ns | <= 40 | schematic | yes |
 | startup | locked | ff_hot range_lo=1 | 31.06 ns | <= 40 | schematic | yes |
 | startup | locked | ss_cold range_lo=0 | 49.6 ns | <= 40 | schematic | no |
@@ -46,72 +46,72 @@ project's own rows for the design review's findings.
 | jitter | locked, stretch | ss_cold range_lo=1 | 256.9 fs | <= 300 | schematic | yes |
 | jitter | locked, stretch | tt range_lo=0 | 193.2 fs | <= 300 | schematic | yes |
 | jitter | locked, stretch | tt range_lo=1 | 238.7 fs | <= 300 | schematic | yes |
-| coverage_centred | project | ff_hot range_lo=0 | 87.9 deg | >= 87.5 and <= 88.5 | schematic | yes |
-| coverage_centred | project | ff_hot range_lo=1 | 84.13 deg | >= 87.5 and <= 88.5 | schematic | no |
-| coverage_centred | project | ss_cold range_lo=0 | 85.51 deg | >= 87.5 and <= 88.5 | schematic | no |
-| coverage_centred | project | ss_cold range_lo=1 | 87.81 deg | >= 87.5 and <= 88.5 | schematic | yes |
-| coverage_centred | project | tt range_lo=0 | 88.46 deg | >= 87.5 and <= 88.5 | schematic | yes |
-| coverage_centred | project | tt range_lo=1 | 87.84 deg | >= 87.5 and <= 88.5 | schematic | yes |
-| ctrim_margin | project | ff_hot range_lo=0 | 6  | >= 2 and <= 13 | schematic | yes |
-| ctrim_margin | project | ff_hot range_lo=1 | 8  | >= 2 and <= 13 | schematic | yes |
-| ctrim_margin | project | ss_cold range_lo=0 | 6  | >= 2 and <= 13 | schematic | yes |
-| ctrim_margin | project | ss_cold range_lo=1 | 3  | >= 2 and <= 13 | schematic | yes |
-| ctrim_margin | project | tt range_lo=0 | 2  | >= 2 and <= 13 | schematic | yes |
-| ctrim_margin | project | tt range_lo=1 | 2  | >= 2 and <= 13 | schematic | yes |
-| rtrim_margin | project | ff_hot range_lo=0 | 1  | >= 2 and <= 13 | schematic | no |
-| rtrim_margin | project | ff_hot range_lo=1 | 0  | >= 2 and <= 13 | schematic | no |
-| rtrim_margin | project | ss_cold range_lo=0 | 14  | >= 2 and <= 13 | schematic | no |
-| rtrim_margin | project | ss_cold range_lo=1 | 15  | >= 2 and <= 13 | schematic | no |
-| rtrim_margin | project | tt range_lo=0 | 10  | >= 2 and <= 13 | schematic | yes |
-| rtrim_margin | project | tt range_lo=1 | 8  | >= 2 and <= 13 | schematic | yes |
-| phase_ripple | project | ff_hot range_lo=0 | 0.2973 deg | <= 0.2 | schematic | no |
-| phase_ripple | project | ff_hot range_lo=1 | 0.2939 deg | <= 0.2 | schematic | no |
-| phase_ripple | project | ss_cold range_lo=0 | 0.6552 deg | <= 0.2 | schematic | no |
-| phase_ripple | project | ss_cold range_lo=1 | 0.8615 deg | <= 0.2 | schematic | no |
-| phase_ripple | project | tt range_lo=0 | 0.3056 deg | <= 0.2 | schematic | no |
-| phase_ripple | project | tt range_lo=1 | 0.453 deg | <= 0.2 | schematic | no |
-| tank_amp_min | project | ff_hot range_lo=0 | 40.03 mV pk | >= 35 | schematic | yes |
-| tank_amp_min | project | ff_hot range_lo=1 | 35.81 mV pk | >= 35 | schematic | yes |
-| tank_amp_min | project | ss_cold range_lo=0 | 29.05 mV pk | >= 35 | schematic | no |
-| tank_amp_min | project | ss_cold range_lo=1 | 29.98 mV pk | >= 35 | schematic | no |
-| tank_amp_min | project | tt range_lo=0 | 47.18 mV pk | >= 35 | schematic | yes |
-| tank_amp_min | project | tt range_lo=1 | 43.42 mV pk | >= 35 | schematic | yes |
-| bank_step | project | ff_hot | 8.213 fF | >= 8 and <= 14 | configured | yes |
-| bank_step | project | ss_cold | 12.08 fF | >= 8 and <= 14 | configured | yes |
-| bank_step | project | tt | 10 fF | >= 8 and <= 14 | configured | yes |
-| bank_coff | project | ff_hot | 4.543 fF | <= 3 | configured | no |
-| bank_coff | project | ss_cold | 5.381 fF | <= 3 | configured | no |
-| bank_coff | project | tt | 4.981 fF | <= 3 | configured | no |
-| bank_on_loss | project | ff_hot | 1.816 % of G | <= 3 | configured | yes |
-| bank_on_loss | project | ss_cold | 3.017 % of G | <= 3 | configured | no |
-| bank_on_loss | project | tt | 2.261 % of G | <= 3 | configured | yes |
-| bank_off_loss | project | ff_hot | 0.04216 % of G | <= 1 | configured | yes |
-| bank_off_loss | project | ss_cold | 0.07322 % of G | <= 1 | configured | yes |
-| bank_off_loss | project | tt | 0.05756 % of G | <= 1 | configured | yes |
-| bank_msb_dnl | project | ff_hot sample 1 | -0.004551 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ff_hot sample 2 | -0.006571 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ff_hot sample 3 | -0.005755 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ff_hot sample 4 | 0.001364 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ss_cold sample 1 | -0.00113 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ss_cold sample 2 | -0.006296 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ss_cold sample 3 | -0.003047 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | ss_cold sample 4 | 0.00469 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | tt sample 1 | -0.00103 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | tt sample 2 | -0.006802 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | tt sample 3 | -0.003614 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_msb_dnl | project | tt sample 4 | 0.00464 LSB | >= -0.5 and <= 0.5 | configured | yes |
-| bank_ron | project | ff_hot | 78.99 ohm | <= 150 | configured | yes |
-| bank_ron | project | ss_cold | 70.04 ohm | <= 150 | configured | yes |
-| bank_ron | project | tt | 71.27 ohm | <= 150 | configured | yes |
-| bank_wake_drift | project | ff_hot | 0.1755 deg | >= -0.5 and <= 0.5 | schematic | yes |
-| bank_wake_drift | project | ss_cold | 0.189 deg | >= -0.5 and <= 0.5 | schematic | yes |
-| bank_wake_drift | project | tt | 0.1755 deg | >= -0.5 and <= 0.5 | schematic | yes |
-| bank_wake_plate | project | ff_hot | 2.225 mV | >= -30 and <= 30 | schematic | yes |
-| bank_wake_plate | project | ss_cold | 13.31 mV | >= -30 and <= 30 | schematic | yes |
-| bank_wake_plate | project | tt | 11.15 mV | >= -30 and <= 30 | schematic | yes |
-| bank_wake_hold | project | ff_hot | 14.43 ns | <= 30 | schematic | yes |
-| bank_wake_hold | project | ss_cold | 27.39 ns | <= 30 | schematic | yes |
-| bank_wake_hold | project | tt | 18.44 ns | <= 30 | schematic | yes |
+| coverage_centred | project | ff_hot range_lo=0 | 87.9 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | yes |
+| coverage_centred | project | ff_hot range_lo=1 | 84.13 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | no |
+| coverage_centred | project | ss_cold range_lo=0 | 85.51 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | no |
+| coverage_centred | project | ss_cold range_lo=1 | 87.81 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | yes |
+| coverage_centred | project | tt range_lo=0 | 88.46 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | yes |
+| coverage_centred | project | tt range_lo=1 | 87.84 deg | >= 87.5 and <= 88.5 | schematic, extracted bank | yes |
+| ctrim_margin | project | ff_hot range_lo=0 | 6  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| ctrim_margin | project | ff_hot range_lo=1 | 8  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| ctrim_margin | project | ss_cold range_lo=0 | 6  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| ctrim_margin | project | ss_cold range_lo=1 | 3  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| ctrim_margin | project | tt range_lo=0 | 2  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| ctrim_margin | project | tt range_lo=1 | 2  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| rtrim_margin | project | ff_hot range_lo=0 | 1  | >= 2 and <= 13 | schematic, extracted bank | no |
+| rtrim_margin | project | ff_hot range_lo=1 | 0  | >= 2 and <= 13 | schematic, extracted bank | no |
+| rtrim_margin | project | ss_cold range_lo=0 | 14  | >= 2 and <= 13 | schematic, extracted bank | no |
+| rtrim_margin | project | ss_cold range_lo=1 | 15  | >= 2 and <= 13 | schematic, extracted bank | no |
+| rtrim_margin | project | tt range_lo=0 | 10  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| rtrim_margin | project | tt range_lo=1 | 8  | >= 2 and <= 13 | schematic, extracted bank | yes |
+| phase_ripple | project | ff_hot range_lo=0 | 0.2973 deg | <= 0.2 | schematic, extracted bank | no |
+| phase_ripple | project | ff_hot range_lo=1 | 0.2939 deg | <= 0.2 | schematic, extracted bank | no |
+| phase_ripple | project | ss_cold range_lo=0 | 0.6552 deg | <= 0.2 | schematic, extracted bank | no |
+| phase_ripple | project | ss_cold range_lo=1 | 0.8615 deg | <= 0.2 | schematic, extracted bank | no |
+| phase_ripple | project | tt range_lo=0 | 0.3056 deg | <= 0.2 | schematic, extracted bank | no |
+| phase_ripple | project | tt range_lo=1 | 0.453 deg | <= 0.2 | schematic, extracted bank | no |
+| tank_amp_min | project | ff_hot range_lo=0 | 40.03 mV pk | >= 35 | schematic, extracted bank | yes |
+| tank_amp_min | project | ff_hot range_lo=1 | 35.81 mV pk | >= 35 | schematic, extracted bank | yes |
+| tank_amp_min | project | ss_cold range_lo=0 | 29.05 mV pk | >= 35 | schematic, extracted bank | no |
+| tank_amp_min | project | ss_cold range_lo=1 | 29.98 mV pk | >= 35 | schematic, extracted bank | no |
+| tank_amp_min | project | tt range_lo=0 | 47.18 mV pk | >= 35 | schematic, extracted bank | yes |
+| tank_amp_min | project | tt range_lo=1 | 43.42 mV pk | >= 35 | schematic, extracted bank | yes |
+| bank_step | project | ff_hot | 8.213 fF | >= 8 and <= 14 | extracted | yes |
+| bank_step | project | ss_cold | 12.08 fF | >= 8 and <= 14 | extracted | yes |
+| bank_step | project | tt | 10 fF | >= 8 and <= 14 | extracted | yes |
+| bank_coff | project | ff_hot | 4.543 fF | <= 3 | extracted | no |
+| bank_coff | project | ss_cold | 5.381 fF | <= 3 | extracted | no |
+| bank_coff | project | tt | 4.981 fF | <= 3 | extracted | no |
+| bank_on_loss | project | ff_hot | 1.816 % of G | <= 3 | extracted | yes |
+| bank_on_loss | project | ss_cold | 3.017 % of G | <= 3 | extracted | no |
+| bank_on_loss | project | tt | 2.261 % of G | <= 3 | extracted | yes |
+| bank_off_loss | project | ff_hot | 0.04216 % of G | <= 1 | extracted | yes |
+| bank_off_loss | project | ss_cold | 0.07322 % of G | <= 1 | extracted | yes |
+| bank_off_loss | project | tt | 0.05756 % of G | <= 1 | extracted | yes |
+| bank_msb_dnl | project | ff_hot sample 1 | -0.004551 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ff_hot sample 2 | -0.006571 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ff_hot sample 3 | -0.005755 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ff_hot sample 4 | 0.001364 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ss_cold sample 1 | -0.00113 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ss_cold sample 2 | -0.006296 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ss_cold sample 3 | -0.003047 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | ss_cold sample 4 | 0.00469 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | tt sample 1 | -0.00103 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | tt sample 2 | -0.006802 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | tt sample 3 | -0.003614 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_msb_dnl | project | tt sample 4 | 0.00464 LSB | >= -0.5 and <= 0.5 | extracted | yes |
+| bank_ron | project | ff_hot | 78.99 ohm | <= 150 | extracted | yes |
+| bank_ron | project | ss_cold | 70.04 ohm | <= 150 | extracted | yes |
+| bank_ron | project | tt | 71.27 ohm | <= 150 | extracted | yes |
+| bank_wake_drift | project | ff_hot | 0.1755 deg | >= -0.5 and <= 0.5 | schematic, extracted bank | yes |
+| bank_wake_drift | project | ss_cold | 0.189 deg | >= -0.5 and <= 0.5 | schematic, extracted bank | yes |
+| bank_wake_drift | project | tt | 0.1755 deg | >= -0.5 and <= 0.5 | schematic, extracted bank | yes |
+| bank_wake_plate | project | ff_hot | 2.225 mV | >= -30 and <= 30 | schematic, extracted bank | yes |
+| bank_wake_plate | project | ss_cold | 13.31 mV | >= -30 and <= 30 | schematic, extracted bank | yes |
+| bank_wake_plate | project | tt | 11.15 mV | >= -30 and <= 30 | schematic, extracted bank | yes |
+| bank_wake_hold | project | ff_hot | 14.43 ns | <= 30 | schematic, extracted bank | yes |
+| bank_wake_hold | project | ss_cold | 27.39 ns | <= 30 | schematic, extracted bank | yes |
+| bank_wake_hold | project | tt | 18.44 ns | <= 30 | schematic, extracted bank | yes |
 | ctrim_step | project | ff_hot | 25.53 fF | >= 20 and <= 40 | schematic | yes |
 | ctrim_step | project | ss_cold | 34.92 fF | >= 20 and <= 40 | schematic | yes |
 | ctrim_step | project | tt | 29.96 fF | >= 20 and <= 40 | schematic | yes |
@@ -259,20 +259,20 @@ project's own rows for the design review's findings.
 | sclk_powerdown | project | ff_hot | 0.8419 uA | <= 1 | schematic | yes |
 | sclk_powerdown | project | ss_cold | 0.01146 uA | <= 1 | schematic | yes |
 | sclk_powerdown | project | tt | 0.01306 uA | <= 1 | schematic | yes |
-| bank_gate_edge | project | ff_hot | 61.98 ps | <= 100 | schematic | yes |
-| bank_gate_edge | project | ss_cold | 76.46 ps | <= 100 | schematic | yes |
-| bank_gate_edge | project | tt | 64.12 ps | <= 100 | schematic | yes |
-| ctl_static | project | ff_hot | 123.5 nA | <= 1000 | schematic | yes |
-| ctl_static | project | ss_cold | 0.4086 nA | <= 1000 | schematic | yes |
-| ctl_static | project | tt | 0.4483 nA | <= 1000 | schematic | yes |
-| harmonic_crossing_c0 | project | tt range_lo=0 | 0.2466 deg | >= -0.4 and <= 0.4 | schematic | yes |
-| harmonic_crossing_c0 | project | tt range_lo=1 | 0.5419 deg | >= -0.4 and <= 0.4 | schematic | no |
-| harmonic_crossing_c63 | project | tt range_lo=0 | 0.7475 deg | >= -0.4 and <= 0.4 | schematic | no |
-| harmonic_crossing_c63 | project | tt range_lo=1 | 0.3568 deg | >= -0.4 and <= 0.4 | schematic | yes |
-| edge_boundary_min | project | tt range_lo=0 | 1.155 deg | >= 0.01 | schematic | yes |
-| edge_boundary_min | project | tt range_lo=1 | 1.305 deg | >= 0.01 | schematic | yes |
-| edge_boundary_max | project | tt range_lo=0 | 3.235 deg | <= 3.5 | schematic | yes |
-| edge_boundary_max | project | tt range_lo=1 | 3.13 deg | <= 3.5 | schematic | yes |
+| bank_gate_edge | project | ff_hot | 61.98 ps | <= 100 | schematic, extracted bank | yes |
+| bank_gate_edge | project | ss_cold | 76.46 ps | <= 100 | schematic, extracted bank | yes |
+| bank_gate_edge | project | tt | 64.12 ps | <= 100 | schematic, extracted bank | yes |
+| ctl_static | project | ff_hot | 123.5 nA | <= 1000 | schematic, extracted bank | yes |
+| ctl_static | project | ss_cold | 0.4086 nA | <= 1000 | schematic, extracted bank | yes |
+| ctl_static | project | tt | 0.4483 nA | <= 1000 | schematic, extracted bank | yes |
+| harmonic_crossing_c0 | project | tt range_lo=0 | 0.2466 deg | >= -0.4 and <= 0.4 | schematic, extracted bank | yes |
+| harmonic_crossing_c0 | project | tt range_lo=1 | 0.5419 deg | >= -0.4 and <= 0.4 | schematic, extracted bank | no |
+| harmonic_crossing_c63 | project | tt range_lo=0 | 0.7475 deg | >= -0.4 and <= 0.4 | schematic, extracted bank | no |
+| harmonic_crossing_c63 | project | tt range_lo=1 | 0.3568 deg | >= -0.4 and <= 0.4 | schematic, extracted bank | yes |
+| edge_boundary_min | project | tt range_lo=0 | 1.155 deg | >= 0.01 | schematic, extracted bank | yes |
+| edge_boundary_min | project | tt range_lo=1 | 1.305 deg | >= 0.01 | schematic, extracted bank | yes |
+| edge_boundary_max | project | tt range_lo=0 | 3.235 deg | <= 3.5 | schematic, extracted bank | yes |
+| edge_boundary_max | project | tt range_lo=1 | 3.13 deg | <= 3.5 | schematic, extracted bank | yes |
 | qmux_replica_c | project | ff_hot | -0.02163 fF | >= -3 and <= 3 | schematic | yes |
 | qmux_replica_c | project | ss_cold | 0.6156 fF | >= -3 and <= 3 | schematic | yes |
 | qmux_replica_c | project | tt | 0.04621 fF | >= -3 and <= 3 | schematic | yes |
