@@ -24,7 +24,6 @@ class Bench:
     """One run of a command bench: corner, range and folder from signoff's environment."""
 
     def __init__(self):
-        self.main = {}
         self.paths = spice.env_paths()
         self.folder = self.paths["SIGNOFF_DIR"]
         self.vdd = spice.env_float("SIGNOFF_VDD")
@@ -33,7 +32,6 @@ class Bench:
             raise spice.SimError(f"SIGNOFF_RANGE_LO={rl} is neither 0 nor 1")
         self.range_lo = int(rl)
         self.f = CARRIER[self.range_lo]
-        self.runs = 0
 
     # ---- trim search on transients ----
     def record(self, name, schedule, ct, rt, tstep="5p"):
@@ -58,8 +56,9 @@ class Bench:
     def trim(self, extra=()):
         """Joint search (design review findings R9, R22) on transients of the whole circuit:
         the switched-capacitor reference has no .ac bias point. The main record of the chosen
-        pair then runs side by side with the extra decks given (name, text) and stays in
-        self.main; returns (ct, rt, search coverage, centre, {name: waveform} of the extras)."""
+        pair then runs side by side with the extra decks made by each of extra(ct, rt).
+        Returns (ct, rt, search coverage, centre, the main record's waveform, {name: waveform}
+        of the extras)."""
         ct, rt, cov, centre, seen = transient_search(self.evaluate, CT_START, RT_START,
                                                      max_evals=MAX_RECORDS)
         sys.stderr.write(f"trim: chose ctrim {ct} rtrim {rt} ({cov:.2f} deg, centre "
@@ -68,8 +67,7 @@ class Bench:
         decks = [self.record("main", SCHEDULE, ct, rt)[0]]
         decks += [f(ct, rt) for f in extra]
         ws = self.transients(decks)
-        self.main = {(ct, rt): ws.pop("main")}
-        return ct, rt, cov, centre, ws
+        return ct, rt, cov, centre, ws.pop("main"), ws
 
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):
         """Deck of one transient of the trimmed IP. schedule: list of (time_s, code) in
@@ -108,7 +106,6 @@ class Bench:
     def transients(self, decks):
         """Run the decks side by side; return their waveforms by name."""
         spice.run_all(decks, self.folder)
-        self.runs += len(decks)
         return {name: spice.read_wrdata(os.path.join(self.folder, f"{name}.dat"), VECS)
                 for name, _ in decks}
 

@@ -22,8 +22,8 @@ def main():
     def quadrant(k):
         return lambda c, r: b.record(f"q{k}", [(64 * k + x, n) for x, n in QUADRANT], c, r)[0]
 
-    ct, rt, _, _, ws = b.trim([quadrant(k) for k in (1, 2, 3)])
-    records = {0: (b.main[(ct, rt)], segments(SCHEDULE, f))}
+    ct, rt, _, _, w0, ws = b.trim([quadrant(k) for k in (1, 2, 3)])
+    records = {0: (w0, segments(SCHEDULE, f))}
     for k in (1, 2, 3):
         records[k] = (ws[f"q{k}"], segments([(64 * k + x, n) for x, n in QUADRANT], f))
     emit("ctrim_code", ct)

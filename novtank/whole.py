@@ -19,10 +19,10 @@ HOLD63 = [(63, 32)]
 def main():
     b = Bench()
     f = b.f
-    ct, rt, cov_search, centre, extra = b.trim([lambda c, r: b.record("hold63", HOLD63, c, r)[0]])
+    ct, rt, cov_search, centre, w, extra = b.trim(
+        [lambda c, r: b.record("hold63", HOLD63, c, r)[0]])
     seg_h = segments(HOLD63, f)
     wh = extra["hold63"]
-    w = b.main[(ct, rt)]
     seg = segments(SCHEDULE, f)
 
     # trim
