@@ -35,7 +35,7 @@ Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
 * measured from 34 ns: the reference biasing the gm load starts with en
-.tran 1p {34n + 8/fclk + 20p}
+.tran 5p {34n + 8/fclk + 20p}
 .control
 run
 linearize v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)

@@ -34,7 +34,7 @@ Xl vddl 0 tp tn nbl plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(ref_p) v(ref_n) v(mx_p) v(mx_n)
-.tran 1p {46.8n + 4/fclk + 20p}
+.tran 5p {46.8n + 4/fclk + 20p}
 .control
 run
 linearize v(ref_p) v(ref_n) v(mx_p) v(mx_n)

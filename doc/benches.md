@@ -66,6 +66,10 @@ started) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reve
 rotation reads -180), imb_db = 20 log10 |q|/|i|, loss_db from the pins to i, amp_i_mv and
 vcm_mv.
 
+ppf_quad and qmux_quad run at a 5 ps largest time step. At tt, range 0, nominal, the 1 ps step
+gave quad_err_deg 0.0284 and qstep_err_deg 0.0241 where 5 ps gives 0.0288 and 0.0238, in a
+quarter of the time (`signoff sim` of both benches at commit ab0e794).
+
 **ppf_harm** prints the 3rd harmonic against the fundamental at i_p and q_p (h3_ip_db,
 h3_qp_db), the crossing delay that it would give after an ideal limiter placed there
 (xdly_i_deg, xdly_q_deg, from (A3/A1) sin(phi3 - 3 phi1)) and its alternating part xalt_deg, and
