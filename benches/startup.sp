@@ -55,7 +55,7 @@ set worst = 0
 set run = 1
 while $run < 4
   if $run = 1
-    tran 10p 230n 0 10p
+    tran 20p 230n 0 20p
     set tev = 10e-9
     set tfin = 90e-9
     set tev2 = 150e-9
@@ -78,7 +78,7 @@ while $run < 4
     alterparam toff = 1
     alterparam ton = 2
     reset
-    tran 10p 200n 0 10p
+    tran 20p 200n 0 20p
     set tev = 120e-9
     set tfin = 200e-9
     set tev2 = 0

@@ -120,6 +120,10 @@ slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (a plate o
 after the release) and the tank phase of A minus R 5, 10 and 15 ns after the release
 (drift_5_deg, drift_10_deg, drift_15_deg).
 
+**startup** (the deck's title line and comments give its three runs) takes its short runs at a
+20 ps largest step. At ss_cold, range 0, 10 ps and 20 ps gave the same settle_ns (49.6) and
+ioff_ua (0.9865 and 0.9864), in 16.5 and 14.5 minutes (`signoff sim` at commit c953c14).
+
 ## Not covered by these runs
 
 - The crossings of the corners (slow and cold at high supply, fast and hot at low supply, the
