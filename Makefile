@@ -48,9 +48,10 @@ results:
 	$(PYTHON) -m novtank.results build/signoff/novtank/spec/values.csv doc/results.md "$(RUN)"
 
 # each block's shortest bench and the whole bench at the crossings of the corners, outside CI;
-# writes doc/crossings.md
+# writes doc/crossings.md; JOBS simulator runs at once (default 2)
+JOBS ?= 2
 crossings: layout
-	$(PYTHON) -m novtank.crossings run
+	$(PYTHON) -m novtank.crossings run $(JOBS)
 
 # the reference through a 10 us supply ramp with the clock running (hours; not in CI); a missed
 # row still writes the record, a run without the figure does not
