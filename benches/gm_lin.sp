@@ -1,11 +1,5 @@
 gm_lin: gm pair + diode load + coil + a fixed MIM at the carrier: swing, 3rd harmonic, tail, wake
-* The bias block (real) feeds nb_gm and vcmi; the mux outputs are 75 mV pk a side around 0 V
-* (the mux's common mode) through 300 ohm (the mux's on-resistance estimate). The tank is the
-* bench coil (16 nH, Q 10 at fc) with a fixed MIM of cfix um a side across it, tuned to fc at tt
-* (the bank, tankfix and buffer are not in this bench). en rises at 2 ns with the supply up.
-* Printed: amp_mv (fundamental of v(tank_p)-v(tank_n), mV pk, 26.4 to 30 ns), hd3_dbc,
-* i_tail_ma, v_cm (tank common mode), gcm_settle_ns (gate common mode within 1 % of its final
-* value, from en rising).
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/coil.spice
 .include benches/lib/refclk.spice

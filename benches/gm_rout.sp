@@ -1,10 +1,5 @@
 gm_rout: differential output conductance of the gm pair on the tank, and its saturation margins
-* The gm cell at its operating point: bias from the real reference at rtrim code 14 (range_lo from .param),
-* gates at the mux's 0 V through 300 ohm, the real diode load on the tank. Two 0 V ammeters sit
-* between the tank nodes and the gm drains; a differential AC current across the tank at the
-* range's carrier gives the gm's own admittance Y = (i_p - i_n)/2 / (v_p - v_n).
-* Printed: g_out_us, c_out_ff (differential, as seen on the tank), v_cm, and the margins
-* Vds - Vdsat of the tail, pair and cascode (the cascode's less 50 mV for the tank swing).
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .include benches/lib/refbias.spice

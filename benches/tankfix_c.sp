@@ -1,7 +1,5 @@
 tankfix: ctrim step and span, range capacitor, losses (.ac at 1.0625 and 1.25 GHz)
-* Four copies, each driven differentially by its own AC probe at the tank common mode vcm:
-* ctrim 0 range off, ctrim 1, ctrim 15, ctrim 0 range on. Y = (i_p - i_n)/2 per volt
-* differential; C = Im(Y)/w, G = Re(Y). Range at 1.0625 GHz, ctrim at 1.25 GHz. Static gates.
+* figures and set-up: doc/benches.md
 .param vcm=0.9
 VH h 0 {vdd}
 VZ z 0 0

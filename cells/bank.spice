@@ -1,29 +1,4 @@
-* bank: 6-bit binary switched-MIM bank across the tank (drawn core of novtank).
-* Ports (in order): tank_p tank_n vss g5 g4 g3 g2 g1 g0
-*   g5..g0 high = unit on = more differential capacitance = more delay. The control block also
-*   holds every gate high while en is low and for about 18 ns after en rises (all plates held at
-*   vss while the tank common mode falls to its running value at wake).
-* Budget (architecture sections 3 and 5, findings R1, R2): differential step per unit
-*   dC = Cu/2 - Coff ~ 10.7 fF (span 63 dC ~ 0.675 pF), switch Ron sized so that all 63 units
-*   on add <= 3 % of G = 2.75 mS at 1.25 GHz at ss_cold, off bank loss <= 1 % of G.
-* Unit (bank_unit): one MIM from each tank node (top plate at the tank node), bottom plates
-*   joined by one NMOS switch (gate g); two small NMOS pull the bottom plates to vss (gate gd),
-*   so they conduct only while the unit is on. Off, the plates float (R1).
-* Bit k is 2^k separate bank_unit instances (63 in all, each with its own mismatch draw).
-* Pull-down gates: gd of bit k is the bit's gate g through a res_high_po (XRGk) into the
-*   pull-downs' gates and the drawn gd line (33 to 165 fF of wiring): tau about 1.15 ns. The
-*   pull-downs turn off about 1 ns after the switch, so the switch's channel charge at turn-off
-*   (about 16 fC, -0.24 V on each plate if left there) drains to vss instead of staying on the
-*   floating plates; at turn-on they join about 1 ns late (harmless: the switch already ties
-*   the plates together).
-* Wake: with every unit held on through power-down and the common-mode fall, the plates sit at
-*   vss when released, which is their resting level (junction and pull-down leakage to vss).
-*   Without the hold (first cut), a 0.5 V fall of the tank common mode left the floating plates
-*   near -0.38 V for microseconds, the code-0 phase 15.7 deg (1.25 GHz) from its recovered value
-*   45 ns after en rose (whole bench, tt); a 500 kOhm bleed per plate cost 0.8 % of G and 2 fF of
-*   Coff and was not kept. benches/bank_wake.sp shows the hold with the real ctl.
-* Sizes come from sizing/size_bank.py. MOSFET junctions, one finger: ad = as = 0.29*W um^2,
-*   pd = ps = 2*(W + 0.29) um.
+* bank: 6-bit binary switched-MIM bank across the tank (cells/bank.md)
 
 .subckt bank_unit tank_p tank_n vss g gd
 * unit MIMs, top plate at the tank node: Cu = 2 fF/um^2 x (w+0.15)^2 = 28.88 fF at tt, chosen so

@@ -76,6 +76,26 @@ h3_qp_db), the crossing delay that it would give after an ideal limiter placed t
 the harmonic split into the sequence that rotates like the fundamental and the opposite one
 (h3_pos_db, h3_neg_db). It is informative and gates nothing.
 
+**gm_lin** drives the gm pair and its diode load from the real reference (nb_gm, vcmi) with the
+mux outputs at 75 mV pk a side around 0 V through 300 ohm, the mux's on-resistance estimate. The
+tank is the bench coil (16 nH, Q 10 at the carrier) with a fixed MIM across it, tuned to the
+carrier at tt. The bank, tankfix and buffer are not in this bench. en rises at 2 ns with the
+supply up. It prints amp_mv (fundamental of the differential tank voltage, mV pk, 26.4 to 30 ns),
+hd3_dbc, i_tail_ma, v_cm (tank common mode) and gcm_settle_ns (the gate common mode within 1 % of
+its final value, from en rising).
+
+**gm_rout** holds the gm cell at its operating point (bias from the real reference at rtrim code
+14, gates at the mux's 0 V through 300 ohm, the real diode load on the tank). Two 0 V ammeters
+sit between the tank nodes and the gm drains, and a differential AC current across the tank at
+the range's carrier gives the gm's own admittance Y = (i_p - i_n)/2 / (v_p - v_n). It prints
+g_out_us and c_out_ff (differential, as the tank sees them), v_cm, and the margins Vds - Vdsat
+of the tail, the pair and the cascode (the cascode's less 50 mV for the tank swing).
+
+**tankfix_c** drives four copies of tankfix, each by its own AC probe at the tank common mode:
+ctrim 0 with the range off, ctrim 1, ctrim 15, and ctrim 0 with the range on. Y = (i_p - i_n)/2
+per volt differential, C = Im(Y)/w and G = Re(Y). The range capacitor is read at 1.0625 GHz and
+ctrim at 1.25 GHz, with static gates.
+
 **qmux_ron** forces i_p with a plain source (a source impedance would add to the figure) and
 loads mx_p with a 60 fF model of the gm input. A .dc with 100 uA drawn from mx_p gives ron_ohm
 at 0 V and ron_max_ohm over +-0.15 V; a .ac gives wrc = -Im(H)/Re(H) of H = v(mx_p)/v(i_p) at the
