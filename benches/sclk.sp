@@ -1,10 +1,15 @@
-sclk: slice clock from an illegal counter state, its power and its power-down current
+sclk: slice clock from an illegal counter state, the slice phases' timing, power and power-down current
 * sclk on the 50 ohm reference with its real load, the bias block (rtrim code 0). The counter
 * starts in 1010, the worst of the illegal states (one slice sampling where three should).
 * Printed: clock edges until the counter is legal for good (legal_cycles; the slice phases are a
 * static decode of the state, three neighbouring slices sampling in every legal state, and lag
-* it by up to a cycle at ss_cold), power over 16 cycles at the end of the running part, and the
-* supply current with en low and the clock still at the pins.
+* it by up to a cycle at ss_cold); the delay from the reference edge to each slice phase's
+* falling (window opens) and rising (window closes) edge, its mean over the eight phases, its
+* spread (max - min) and the larger spread (phase_skew_ps); the least time from a window closing
+* to the next one opening at the same edge (nonoverlap_ps); power over 16 cycles at the end of
+* the running part (50 ns); and the supply current with en low and the clock still at the pins.
+* The slices' packets reach the gm tail through nb_gm: its per-cycle mean over eight cycles
+* after 40 ns, pk-pk of the f/8 pattern (tail_gate_pp_uv), stands for the packet pattern.
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -13,8 +18,8 @@ sclk: slice clock from an illegal counter state, its power and its power-down cu
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
 Vk vddk vdd 0
-Ven len 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
-Venb lenb 0 pwl(0 0 30n 0 30.05n {vdd})
+Ven len 0 pwl(0 {vdd} 50n {vdd} 50.05n 0)
+Venb lenb 0 pwl(0 0 50n 0 50.05n {vdd})
 Xd1 len en vdd 0 pindrv
 Xd2 lenb enb vdd 0 pindrv
 Xref clk_p clk_n ref_p ref_n 0 refclk f={fc}
@@ -24,12 +29,13 @@ Xk vddk 0 clk_p clk_n en enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
 Xb vdd 0 en enb 0 0 0 0 0 p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
 .ic v(xk.q0)={vdd} v(xk.q1)=0 v(xk.q2)={vdd} v(xk.q3)=0
 + v(xk.qb0)=0 v(xk.qb1)={vdd} v(xk.qb2)=0 v(xk.qb3)={vdd}
-+ v(xk.xf0.s)=0 v(xk.xf1.s)={vdd} v(xk.xf2.s)=0 v(xk.xf3.s)={vdd}
 + v(xk.xf0.mb)=0 v(xk.xf1.mb)={vdd} v(xk.xf2.mb)=0 v(xk.xf3.mb)={vdd}
++ v(xk.xf0.mf)={vdd} v(xk.xf1.mf)=0 v(xk.xf2.mf)={vdd} v(xk.xf3.mf)=0
 .control
 set noaskquit
-save v(xk.ck) v(xk.q0) v(xk.q1) v(xk.q2) v(xk.q3) i(vk)
-tran 5p 60n 0 5p
+save v(xk.ck) v(xk.q0) v(xk.q1) v(xk.q2) v(xk.q3) i(vk) v(nbg)
+save v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
+tran 5p 75n 0 5p
 * counter state read 40 ps before each rising clock edge
 let tq = 0.05/fcv
 let last_bad = -1
@@ -60,11 +66,68 @@ while k < 25
 end
 let lc = last_bad + 1
 echo "legal_cycles = $&lc"
-let tp1 = 28e-9 - 16/fcv
-meas tran irun avg i(vk) from=$&tp1 to=28e-9
+
+* phase edges against the reference edge before each (ref_p rises at k/f), folded into the
+* cycle around phase 1. The reference, not the counter clock, is what the packets follow, and
+* the counter clock's own edges move by a few ps with the counter state.
+let tcyc = 1/fcv
+let dfall = vector(8)
+let drise = vector(8)
+let k = 0
+while k < 8
+  let kk = k + 1
+  meas tran tf when v(p$&kk)=$&hv fall=1 td=15n
+  meas tran tr when v(p$&kk)=$&hv rise=1 td=$&tf
+  let dfall[k] = tf - floor(tf*fcv)*tcyc
+  let drise[k] = tr - floor(tr*fcv)*tcyc
+  let k = k + 1
+end
+let fref = dfall[0]
+let rref = drise[0]
+let dfall = dfall - floor((dfall - fref)/tcyc + 0.5)*tcyc
+let drise = drise - floor((drise - rref)/tcyc + 0.5)*tcyc
+let fall_spread = (vecmax(dfall) - vecmin(dfall))*1e12
+let rise_spread = (vecmax(drise) - vecmin(drise))*1e12
+let fall_mean = mean(dfall)*1e12
+let rise_mean = mean(drise)*1e12
+echo "fall_delay_ps = $&fall_mean"
+echo "rise_delay_ps = $&rise_mean"
+echo "fall_spread_ps = $&fall_spread"
+echo "rise_spread_ps = $&rise_spread"
+let skew = fall_spread
+if rise_spread > skew
+  let skew = rise_spread
+end
+echo "phase_skew_ps = $&skew"
+let gap = (vecmin(dfall) - vecmax(drise))*1e12
+echo "nonoverlap_ps = $&gap"
+
+* the f/8 pattern on the tail gate: per-cycle mean of nb_gm over nine cycles from 40 ns, the
+* remaining drift taken out
+let qcyc = vector(9)
+let k = 0
+while k < 9
+  let ta = (floor(40e-9*fcv) + k)*tcyc
+  let tb = ta + tcyc
+  meas tran vcyc avg v(nbg) from=$&ta to=$&tb
+  let qcyc[k] = vcyc
+  let k = k + 1
+end
+let drift = (qcyc[8] - qcyc[0])/8
+let pattern = vector(8)
+let k = 0
+while k < 8
+  let pattern[k] = qcyc[k] - k*drift
+  let k = k + 1
+end
+let tail_pp = (vecmax(pattern) - vecmin(pattern))*1e6
+echo "tail_gate_pp_uv = $&tail_pp"
+
+let tp1 = 48e-9 - 16/fcv
+meas tran irun avg i(vk) from=$&tp1 to=48e-9
 let pmw = -irun*vddv*1e3
 echo "p_mw = $&pmw"
-meas tran ipd avg i(vk) from=45n to=60n
+meas tran ipd avg i(vk) from=60n to=75n
 let ipdu = abs(ipd)*1e6
 echo "ipd_ua = $&ipdu"
 .endc

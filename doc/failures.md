@@ -198,6 +198,32 @@ start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. 
 itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
 remove it at the source.
 
+### Slice phases of two kinds
+**What.** On the sclk bench the eight slice phases did not open and close at the same delay
+from the reference edge: at tt the openings spread over 162 ps and the closings over 47 ps
+(phases 4 to 7 late), and the windows of two slices overlapped by 17 ps at one edge. This is the
+f/8 pattern of the entry above: phase_ripple 0.29 to 0.86 deg against 0.2 deg on the whole
+bench.
+**Cause.** Slices 1 to 4 were decoded from the flip-flops' q outputs and slices 5 to 8 from qb,
+an inverter after q, and the q output (a NOR with the reset) rose through two series PMOS.
+**Fix.** A slave whose q and qb are mirror images (an equal pull-down stack on each side of the
+latch, see the next entry), the counter's own logic on dummies that give every tap the same load,
+and the mf inverter of the master twice as wide so that the qb side's stack gate has settled at
+ss_cold. The spread is now a row of its own on the sclk bench (sclk_phase_skew).
+
+### Symmetric slave: three attempts
+**What.** (1) A ratioed latch written by pull-down stacks and read through eight tap inverters
+met the spread at tt (3.9 ps) but not at ss_cold (12.4 ps), at 0.413 mW against 0.4. (2) Clocked
+inverters driving both outputs (pull-up stacks on ckb) gave 8 ps at ss_cold but 0.431 mW.
+(3) The clocked inverters' clock devices shared by the four flip-flops drew 111 uA in power-down.
+**Cause.** (1) The latch's PMOS raises the output about 190 ps after the stack pulls the other
+side down (ss_cold), so the next flip-flop's master settled only 80 ps before the edge, and mf
+(two gates after the data) later than mb, so the qb side was written later. (2) Three more clock
+gates a flip-flop on ckb and a bigger ckb inverter. (3) With the shared clock devices off, the
+stacks of two flip-flops join a high and a low output.
+**Fix.** The ratioed latch kept, the tap inverters replaced by dummy loads (one data input and
+one logic input on every tap), the mf inverter doubled and the ck inverter cut to 0.63/1.26 um.
+
 ### Trim span short of the need
 **What.** rtrim codes 0 to 15 move the load's G from x0.812 to x1.097 of code 10 at tt, 1.35 : 1,
 against the x0.80 to x1.15 the corners need with two codes to spare. Steps are 1.0 to 3.0 %.
