@@ -4,8 +4,8 @@ sclk: slice clock from an illegal counter state, the slice phases' timing, power
 * Printed: clock edges until the counter is legal for good (legal_cycles; the slice phases are a
 * static decode of the state, three neighbouring slices sampling in every legal state, and lag
 * it by up to a cycle at ss_cold); the delay from the reference edge to each slice phase's
-* falling (window opens) and rising (window closes) edge, its mean over the eight phases, its
-* spread (max - min) and the larger spread (phase_skew_ps); the least time from a window closing
+* falling (window opens) and rising (window closes) edge, its mean over the eight phases (within
+* a cycle), its spread (max - min) and the larger spread (phase_skew_ps); the least time from a window closing
 * to the next one opening at the same edge (nonoverlap_ps); power over 16 cycles at the end of
 * the running part (50 ns); and the supply current with en low and the clock still at the pins.
 * The slices' packets reach the gm tail through nb_gm: its per-cycle mean over eight cycles
@@ -99,7 +99,8 @@ if rise_spread > skew
   let skew = rise_spread
 end
 echo "phase_skew_ps = $&skew"
-let gap = (vecmin(dfall) - vecmax(drise))*1e12
+let gap = vecmin(dfall) - vecmax(drise)
+let gap = (gap - floor(gap/tcyc + 0.5)*tcyc)*1e12
 echo "nonoverlap_ps = $&gap"
 
 * the f/8 pattern on the tail gate: per-cycle mean of nb_gm over nine cycles from 40 ns, the

@@ -196,20 +196,23 @@ closings did not remove it.
 **Fix.** A 3 ns pole on the nb_gm copy's gate (3 kohm, 1 pF, held at vdd in power-down): the
 start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. The pattern
 itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
-remove it at the source.
+remove it at the source. The counter's taps have since been made alike (next entries but one).
 
 ### Slice phases of two kinds
-**What.** On the sclk bench the eight slice phases did not open and close at the same delay
-from the reference edge: at tt the openings spread over 162 ps and the closings over 47 ps
-(phases 4 to 7 late), and the windows of two slices overlapped by 17 ps at one edge. This is the
-f/8 pattern of the entry above: phase_ripple 0.29 to 0.86 deg against 0.2 deg on the whole
-bench.
+**What.** The eight slice phases did not open and close at the same delay from the reference
+edge. On the sclk bench with the earlier counter, the openings spread over 162 ps at tt, 231 ps
+at ss_cold and 114 ps at ff_hot (phases 4 to 7 late), the closings over 47, 107 and 30 ps, and
+two slices' windows overlapped at one edge (17 ps at tt, 58 ps at ss_cold). The per-cycle mean
+of nb_gm carried a 1.69 mV pk-pk pattern at f/8 at tt, and the whole bench showed phase_ripple
+of 0.29 to 0.86 deg against 0.2 deg.
 **Cause.** Slices 1 to 4 were decoded from the flip-flops' q outputs and slices 5 to 8 from qb,
 an inverter after q, and the q output (a NOR with the reset) rose through two series PMOS.
 **Fix.** A slave whose q and qb are mirror images (an equal pull-down stack on each side of the
-latch, see the next entry), the counter's own logic on dummies that give every tap the same load,
-and the mf inverter of the master twice as wide so that the qb side's stack gate has settled at
-ss_cold. The spread is now a row of its own on the sclk bench (sclk_phase_skew).
+latch), the counter's own logic on the taps with dummies that give every tap the same load, and
+the master's mf inverter twice as wide so that the qb side's stack gate has settled at ss_cold.
+sclk bench: spread 4.4 ps at tt, 7.8 ps at ss_cold, 4.2 ps at ff_hot; windows 136 to 235 ps
+apart; nb_gm pattern 0.13 mV pk-pk at tt; 0.393 mW at tt. The spread is now a row of its own
+(sclk_phase_skew).
 
 ### Symmetric slave: three attempts
 **What.** (1) A ratioed latch written by pull-down stacks and read through eight tap inverters
