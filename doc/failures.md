@@ -196,15 +196,15 @@ closings did not remove it.
 **Fix.** A 3 ns pole on the nb_gm copy's gate (3 kohm, 1 pF, held at vdd in power-down): the
 start-up figure fell to 36 ns at tt and 31 ns at ff_hot; ss_cold is at 49.6 ns. The pattern
 itself remains; taps of equal delay (a second set of flip-flops taking the complement) would
-remove it at the source. The counter's taps have since been made alike (next entries but one).
+remove it at the source. The counter's taps have since been made alike (next entry).
 
 ### Slice phases of two kinds
 **What.** The eight slice phases did not open and close at the same delay from the reference
 edge. On the sclk bench with the earlier counter, the openings spread over 162 ps at tt, 231 ps
 at ss_cold and 114 ps at ff_hot (phases 4 to 7 late), the closings over 47, 107 and 30 ps, and
 two slices' windows overlapped at one edge (17 ps at tt, 58 ps at ss_cold). The per-cycle mean
-of nb_gm carried a 1.69 mV pk-pk pattern at f/8 at tt, and the whole bench showed phase_ripple
-of 0.29 to 0.86 deg against 0.2 deg.
+of nb_gm carried a 1.69 mV pk-pk pattern at f/8 at tt, and the CI run of commit 2cb2b0d showed
+phase_ripple of 0.29 to 0.86 deg against 0.2 deg.
 **Cause.** Slices 1 to 4 were decoded from the flip-flops' q outputs and slices 5 to 8 from qb,
 an inverter after q, and the q output (a NOR with the reset) rose through two series PMOS.
 **Fix.** A slave whose q and qb are mirror images (an equal pull-down stack on each side of the
@@ -221,8 +221,8 @@ inverters driving both outputs (pull-up stacks on ckb) gave 8 ps at ss_cold but 
 (3) The clocked inverters' clock devices shared by the four flip-flops drew 111 uA in power-down.
 **Cause.** (1) The latch's PMOS raises the output about 190 ps after the stack pulls the other
 side down (ss_cold), so the next flip-flop's master settled only 80 ps before the edge, and mf
-(two gates after the data) later than mb, so the qb side was written later. (2) Three more clock
-gates a flip-flop on ckb and a bigger ckb inverter. (3) With the shared clock devices off, the
+(two gates after the data) later than mb, so the qb side was written later. (2) A PMOS clock
+device on ckb in every flip-flop and a bigger ckb inverter. (3) With the shared clock devices off, the
 stacks of two flip-flops join a high and a low output.
 **Fix.** The ratioed latch kept, the tap inverters replaced by dummy loads (one data input and
 one logic input on every tap), the mf inverter doubled and the ck inverter cut to 0.63/1.26 um.
