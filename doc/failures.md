@@ -212,7 +212,9 @@ latch), the counter's own logic on the taps with dummies that give every tap the
 the master's mf inverter twice as wide so that the qb side's stack gate has settled at ss_cold.
 sclk bench: spread 4.4 ps at tt, 7.8 ps at ss_cold, 4.2 ps at ff_hot; windows 136 to 235 ps
 apart; nb_gm pattern 0.13 mV pk-pk at tt; 0.393 mW at tt. The spread is now a row of its own
-(sclk_phase_skew).
+(sclk_phase_skew). The whole bench at ss_cold, 1.25 GHz (ctrim 6, rtrim 14) then gave
+phase_ripple 0.050 deg at code 0 and 0.298 deg at code 63, against 0.655 deg in the CI run, so
+code 63 still misses for another reason; the other corners and ranges were not rerun.
 
 ### Symmetric slave: three attempts
 **What.** (1) A ratioed latch written by pull-down stacks and read through eight tap inverters
