@@ -1,9 +1,5 @@
 bias_trim: load conductance against the rtrim code with the clocked reference
-* The bias block clocked through sclk from the 50 ohm source feeds the real gm pair and load.
-* The code steps 0 to 15 in one transient (pin drivers, one code every 35 ns after 95 ns at
-* code 0); a 10 uA pk differential test current at the carrier reads G of the load and gm
-* drains by demodulation over the last 10 cycles of each code. Steps are in % of the lower
-* code's G; ratios are against code 10, the typical code.
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -44,7 +40,7 @@ set noaskquit
 save v(tp) v(tn) i(vl)
 let tend = tdv + 16*tsegv
 set tendv = "$&tend"
-tran 5p $tendv 0 5p
+tran 10p $tendv 0 10p
 let ilc = vector(16)
 let k = 0
 while k < 16

@@ -1,16 +1,5 @@
 sclk: slice clock from an illegal counter state, the slice phases' timing, power and power-down current
-* sclk on the 50 ohm reference with its real load, the bias block (rtrim code 0). The counter
-* starts in 1010, the worst of the illegal states (one slice sampling where three should).
-* Printed: clock edges until the counter is legal for good (legal_cycles; the slice phases are a
-* static decode of the state, three neighbouring slices sampling in every legal state, and lag
-* it by up to a cycle at ss_cold); the delay from the reference edge to each slice phase's
-* falling (window opens) and rising (window closes) edge, as its mean over the eight phases
-* within a cycle, its spread (max - min) and the larger of the two spreads (phase_skew_ps); the
-* least time from a window closing to the next one opening at the same edge (nonoverlap_ps);
-* power over 16 cycles at the end of the running part (50 ns); and the supply current with en
-* low and the clock still at the pins.
-* The slices' packets reach the gm tail through nb_gm: the pk-pk of its per-cycle mean over
-* eight cycles after 40 ns (tail_gate_pp_uv) stands for the per-cycle packet pattern.
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0

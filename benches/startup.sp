@@ -1,11 +1,5 @@
 startup: clocked constant-gm reference after supply ramps, en and a late clock
-* The bias block with sclk on the 50 ohm reference, its real loads (gm pair, diode load, a
-* buffer mirror stand-in on nb_buf) and one nb_gm unit device whose drain current is measured.
-* Run 1: vdd ramps in 10 ns with the clock running, en follows vdd; en falls 80 ns after the
-* ramp and rises again 60 ns later. Run 2: a 10 us ramp on the bleed alone, the clock starting
-* 200 ns before its end. Run 3: vdd up, en rises at 20 ns with no clock, which starts 100 ns
-* later. Settling is judged on the per-cycle average of the unit current, from the end of the
-* ramp, en rising or the clock's arrival (the later), to the last cycle outside 2 % of final.
+* figures and set-up: doc/benches.md
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0

@@ -140,9 +140,38 @@ slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (a plate o
 after the release) and the tank phase of A minus R 5, 10 and 15 ns after the release
 (drift_5_deg, drift_10_deg, drift_15_deg).
 
-**startup** (the deck's title line and comments give its three runs) takes its short runs at a
-20 ps largest step. At ss_cold, range 0, 10 ps and 20 ps gave the same settle_ns (49.6) and
-ioff_ua (0.9865 and 0.9864), in 16.5 and 14.5 minutes (`signoff sim` at commit c953c14).
+**startup** runs the bias block with sclk on the 50 ohm reference, its real loads (the gm
+pair, the diode load, a buffer mirror stand-in on nb_buf) and one nb_gm unit device whose drain
+current is measured. Run 1 ramps vdd in 10 ns with the clock running and en following vdd; en
+falls 80 ns after the ramp and rises again 60 ns later. Run 2 is a 10 us ramp on the bleed alone,
+with the clock starting 200 ns before its end. In run 3 vdd is up, en rises at 20 ns with no
+clock, and the clock starts 100 ns later. Settling is judged on the per-cycle average of the
+unit current, from the end of the ramp, en rising or the clock's arrival (the later), to the
+last cycle outside 2 % of final. ioff_ua is the bias block's supply current 30 to 59 ns after en
+falls in run 1. The short runs take a 20 ps largest step. At ss_cold, range 0, 10 ps and 20 ps
+gave the same settle_ns (49.6) and ioff_ua (0.9865 and 0.9864), in 16.5 and 14.5 minutes
+(`signoff sim` at commit c953c14).
+
+**bias_trim** clocks the bias block through sclk from the 50 ohm source and feeds the real gm
+pair and load. The code steps from 0 to 15 in one transient (pin drivers, one code every 35 ns
+after 95 ns at code 0). A 10 uA pk differential test current at the carrier reads G of the load
+and the gm drains by demodulation over the last 10 cycles of each code. Steps are in % of the
+lower code's G, and ratios are against code 10. It runs at a 10 ps largest step. At tt, 5 ps and
+10 ps gave the same ratios to four places and step_max_pct 2.6636 and 2.6639 (`signoff sim` at
+commit c953c14), in about three quarters of the time.
+
+**sclk** runs sclk on the 50 ohm reference with its real load, the bias block at rtrim code 0.
+The counter starts in 1010, the worst of the illegal states (one slice sampling where three
+should). legal_cycles counts the clock edges until the counter is legal for good. The slice
+phases are a static decode of the state, with three neighbouring slices sampling in every legal
+state, and they lag it by up to a cycle at ss_cold. For the delay from the reference edge to each
+phase's falling edge (window opens) and rising edge (window closes) it prints the mean over the
+eight phases within a cycle, the spread (max - min), and phase_skew_ps, the larger of the two
+spreads. nonoverlap_ps is the least time from a window closing to the next one opening at the
+same edge. p_mw is the power over 16 cycles at the end of the running part (50 ns), and ipd_ua
+the supply current with en low and the clock still at the pins. The slices' packets reach the
+gm tail through nb_gm, so the pk-pk of its per-cycle mean over eight cycles after 40 ns
+(tail_gate_pp_uv) stands for the per-cycle packet pattern.
 
 ## Not covered by these runs
 
