@@ -50,11 +50,13 @@ switched capacitor cannot subtract Coff, so that part of the spread stays with t
 
 ## Ripple
 
-One packet starts every reference cycle, so most of the ripple sits on the carrier. The
-slices are not quite alike in time: the counter's taps for slices 5 to 8 are inverted copies,
-one gate later, so the tail current also carries a pattern at f/8 (+-3.4 % of the per-cycle
-average at tt before the gate pole). The nb_gm copy's gate sits behind a pole of about 3 ns
-(3 kohm, 1 pF MIM), held at vdd with pg in power-down.
+One packet starts every reference cycle, so most of the ripple sits on the carrier. sclk's
+flip-flops give q and qb as mirror images and every tap carries the same load, so the eight
+slice phases open and close within a few ps of the same delay from the reference edge
+(sclk_phase_skew, sclk bench: 4.4 ps at tt, 7.8 ps at ss_cold, 4.2 ps at ff_hot). The tail
+current then carries almost no pattern at f/8: the per-cycle mean of nb_gm varies by 0.13 mV
+pk-pk at tt, against 1.69 mV with the earlier taps (sclk bench, 40 ns). The nb_gm copy's gate
+sits behind a pole of about 3 ns (3 kohm, 1 pF MIM), held at vdd with pg in power-down.
 
 ## Bleed, start-up and power-down
 

@@ -252,6 +252,24 @@ couples nothing and sx stayed low.
 **Fix.** A weak always-on pull-up on sx (pfet_01v8 0.42/8) keeps the start-up armed until the
 core's current lifts nr, so it kicks whenever the current is near zero.
 
+### Core tracking by its mirrors (not kept)
+**What.** The load's G R_eq fell 9.8 % from tt to ss_cold (load_tracks_req, CI run of 2cb2b0d)
+and the nb_gm cascode had 65 mV of headroom there.
+**Cause.** Not the constant-gm law: in a DC deck with an ideal resistor of each corner's R_eq,
+M2's Vds forced equal to M1's and an exact NMOS mirror, G R_eq held within 0.3 % over the three
+corners. The error came from the mirrors. M3's drain sat at pcas (0.34 V at ss_cold) against
+M4's 0.82 V, which put I1/I2 at 0.94. M2 sat in triode at ff_hot, and the nb_gm copy from pg had
+to match M1's Vsd with no room for its cascode at ss_cold.
+**Tried.** M3 sinking at pg on a long lvt NMOS mirror (L 2), MK on a current of its own, and
+nb_gm taken from the NMOS side through a 1:1 PMOS mirror. On load_g this gave -3.6 % at ss_cold
+and 166 mV of headroom, but the ss_cold start-up went from 49.6 to 55 to 57 ns (about 2 pF of
+mirror gate on nr against 0.45 pF), the off current rose to 1.2 to 1.3 uA, and the core sat at
+almost no current with the clock absent. The whole bench at ff_hot, 1.0625 GHz then read 51.5
+deg of coverage at the search's first point (ctrim 2, rtrim 10), so the change moves the trim's
+centre at ff_hot, which load_g at tt and ss_cold had not shown. It was not kept.
+**Next.** Keep the measured error budget (the mirrors' drain matching) and re-centre the trim
+with the whole bench at every corner before a change to the core is taken.
+
 ## Cascoded gm and the range switch
 
 ### A wider pair gave less swing
