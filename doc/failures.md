@@ -264,9 +264,11 @@ to match M1's Vsd with no room for its cascode at ss_cold.
 nb_gm taken from the NMOS side through a 1:1 PMOS mirror. On load_g this gave -3.6 % at ss_cold
 and 166 mV of headroom, but the ss_cold start-up went from 49.6 to 55 to 57 ns (about 2 pF of
 mirror gate on nr against 0.45 pF), the off current rose to 1.2 to 1.3 uA, and the core sat at
-almost no current with the clock absent. The whole bench at ff_hot, 1.0625 GHz then read 51.5
-deg of coverage at the search's first point (ctrim 2, rtrim 10), so the change moves the trim's
-centre at ff_hot, which load_g at tt and ss_cold had not shown. It was not kept.
+almost no current with the clock absent. The whole bench (search records only, stopped after
+two) then read 51.5 and 52.5 deg of coverage at ss_cold, 1.25 GHz (ctrim 2 and 1, rtrim 10, near
+the ctrim centre), where the kept core needs rtrim 14 for 85.5 deg, and 69.8 and 75.8 deg at
+ff_hot, 1.0625 GHz (ctrim 2 and 6). Something outside the load_g bench moved the tank's loss
+that much; it was not traced, and the change was not kept.
 **Next.** Keep the measured error budget (the mirrors' drain matching) and re-centre the trim
 with the whole bench at every corner before a change to the core is taken.
 
