@@ -57,5 +57,6 @@ crossings: layout
 # row still writes the record, a run without the figure does not
 startup-slow:
 	mkdir -p build
+	git describe --always --dirty > build/startup-slow.commit
 	-signoff sim slow/startup.toml startup_slow --corner tt > build/startup-slow.log 2>&1
-	$(PYTHON) slow/record.py build/startup-slow.log doc/startup-slow.md
+	$(PYTHON) slow/record.py build/startup-slow.log doc/startup-slow.md "$$(cat build/startup-slow.commit)"

@@ -179,4 +179,5 @@ gm tail through nb_gm, so the pk-pk of its per-cycle mean over eight cycles afte
   passives against the transistors) are run by `make crossings` outside CI (doc/crossings.md).
 - Phase noise is not simulated: ngspice has no periodic noise analysis, and the jitter row is an
   estimate from .noise.
-- The 10 us supply ramp with the clock running throughout is a make target (startup-slow).
+- The 10 us supply ramp with the clock running throughout is a make target (startup-slow); its
+  one run, at tt on an earlier slice clock, is in doc/startup-slow.md.
