@@ -7,6 +7,7 @@ ppf quadrature, amplitude balance and loss at the carrier (reference source, qmu
 .include benches/lib/refclk.spice
 .include benches/lib/pindrv.spice
 .include benches/lib/coil.spice
+.include benches/lib/gmbias.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
 Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080={tedge} t0=0
@@ -19,28 +20,25 @@ Xdlo lo plo vdd 0 pindrv
 Xdhi vdd pen vdd 0 pindrv
 Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
-* the mux's real load: the gm cell with its bias at rtrim 14, the load and the coil, the tank
-* tuned near the carrier by a fixed MIM (the dummy mux inside qmux carries a replica of it)
+* the mux's real load: the gm cell, biased from tt currents (the reference's start-up is not
+* this bench's question), its load and the coil, the tank tuned near the carrier by a fixed MIM
+* (the dummy mux inside qmux carries a replica of it); sclk loads the clock pins as in the IP
 Vl vddl vdd 0
-Xd3 vdd rt3 vdd 0 pindrv
-Xd4 vdd rt2 vdd 0 pindrv
-Xd5 vdd rt1 vdd 0 pindrv
-Xd6 lo rt0 vdd 0 pindrv
 Xk vdd 0 clk_p clk_n pen enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
-Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
-XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xgb vdd 0 nbg vcmi gmbias range_lo={range_lo}
 Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
-Xl vddl 0 tp tn nbl plo pen enb load
+* nb_load, unused by the load, at vss as the bias block holds it
+Xl vddl 0 tp tn 0 plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
-* measured from 34 ns: the reference biasing the gm load starts with en
-.tran 5p {34n + 8/fclk + 20p}
+* measured from 12 ns, after the gm's input coupling has settled
+.tran 5p {12n + 8/fclk + 20p}
 .control
 run
 linearize v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
 let t = time
-let t1 = 34e-9
+let t1 = 12e-9
 let tw = 8/fclk
 let hw = (t ge t1) * (t le t1+tw) * (1 - cos(2*pi*(t-t1)/tw))
 let cw = cos(2*pi*fclk*t)*hw

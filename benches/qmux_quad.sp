@@ -6,11 +6,12 @@ qmux quadrant steps: ppf, ctl and qmux from the clock pins to mx, code stepped 0
 .include benches/lib/refclk.spice
 .include benches/lib/pindrv.spice
 .include benches/lib/coil.spice
+.include benches/lib/gmbias.spice
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
-* quadrants from 34 ns: the reference biasing the gm load starts with en
-Vq0 lq0 0 pwl(0 0 38n 0 38.05n {vdd} 42n {vdd} 42.05n 0 46n 0 46.05n {vdd})
-Vq1 lq1 0 pwl(0 0 42n 0 42.05n {vdd})
+* quadrants from 14 ns, after the gm's input coupling has settled
+Vq0 lq0 0 pwl(0 0 18n 0 18.05n {vdd} 22n {vdd} 22.05n 0 26n 0 26.05n {vdd})
+Vq1 lq1 0 pwl(0 0 22n 0 22.05n {vdd})
 Xs clk_p clk_n ref_p ref_n 0 refclk f={1.25e9-range_lo*0.1875e9} tr2080=50p t0=0
 Xppf clk_p clk_n 0 i_p q_p i_n q_n 0 ppf
 Xmux vdd 0 i_p q_p i_n q_n s0 s1 s2 s3 s0b s1b s2b s3b mx_p mx_n qmux
@@ -20,21 +21,18 @@ Xdlo lo plo vdd 0 pindrv
 Xdhi vdd pen vdd 0 pindrv
 Xctl vdd 0 pq1 pq0 plo plo plo plo plo plo plo plo plo plo plo pen
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
-* the gm and its tank: rtrim code 14 (1110), range 0
+* the gm and its tank, the gm biased from tt currents (the reference's start-up is not this
+* bench's question); sclk loads the clock pins as in the IP
 Vl vddl vdd 0
-Xd3 vdd rt3 vdd 0 pindrv
-Xd4 vdd rt2 vdd 0 pindrv
-Xd5 vdd rt1 vdd 0 pindrv
-Xd6 lo rt0 vdd 0 pindrv
 Xk vdd 0 clk_p clk_n pen enb p1 p2 p3 p4 p5 p6 p7 p8 sclk
-Xb vdd 0 pen enb rt3 rt2 rt1 rt0 plo p1 p2 p3 p4 p5 p6 p7 p8 nbg nbl nbb vcmi bias
-XMB vdd nbb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xgb vdd 0 nbg vcmi gmbias range_lo={range_lo}
 Xg vdd 0 mx_p mx_n vcmi nbg pen enb tp tn gm
-Xl vddl 0 tp tn nbl plo pen enb load
+* nb_load, unused by the load, at vss as the bias block holds it
+Xl vddl 0 tp tn 0 plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .save v(ref_p) v(ref_n) v(mx_p) v(mx_n)
-.tran 5p {46.8n + 4/fclk + 20p}
+.tran 5p {26.8n + 4/fclk + 20p}
 .control
 run
 linearize v(ref_p) v(ref_n) v(mx_p) v(mx_n)
@@ -45,7 +43,7 @@ let tw = 4/fclk
 let d = vector(4)
 let k = 0
 while k < 4
-  let t1 = 34.8e-9 + 4e-9*k
+  let t1 = 14.8e-9 + 4e-9*k
   let hw = (t ge t1) * (t le t1+tw) * (1 - cos(2*pi*(t-t1)/tw))
   let cw = cos(2*pi*fclk*t)*hw
   let sw = sin(2*pi*fclk*t)*hw

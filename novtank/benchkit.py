@@ -7,7 +7,11 @@ from . import spice
 from .trim import transient_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
-CT_START, RT_START = 2, 10  # the codes the search chose at tt, where it starts
+# where the search starts: the codes it chose at each corner and range in the (stopped) CI run of
+# 1ec0deb, from its command logs; a corner not listed starts where that run started
+START = {("tt", 0): (4, 10), ("tt", 1): (2, 8), ("ss_cold", 0): (6, 14),
+         ("ss_cold", 1): (3, 15), ("ff_hot", 0): (6, 1), ("ff_hot", 1): (8, 0)}
+START_OTHER = (2, 10)
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it
 T_WAKE = 45 * NS            # first code held this long after en before its own cycles count
@@ -17,6 +21,10 @@ SCHEDULE = [(0, 32), (63, 26), (32, 16)]
 # the search's shorter records, at a coarser time step (a count of records bounds its cost)
 SEARCH = [(0, 4), (63, 12), (32, 12)]
 SEARCH_STEP = "10p"
+# the judged records' largest step: at tt, ctrim 2, rtrim 10, range 0, 10 ps against 5 ps moved
+# the coverage step 0.04 deg, the tank amplitudes 0.1 mV and neither ripple, wake, settle nor
+# swing, in 0.6 of the time (doc/benches.md, simulator settings)
+RECORD_STEP = "10p"
 MAX_RECORDS = 4
 
 
@@ -32,9 +40,11 @@ class Bench:
             raise spice.SimError(f"SIGNOFF_RANGE_LO={rl} is neither 0 nor 1")
         self.range_lo = int(rl)
         self.f = CARRIER[self.range_lo]
+        self.start = START.get((os.environ.get("SIGNOFF_CORNER", ""), self.range_lo),
+                               START_OTHER)
 
     # ---- trim search on transients ----
-    def record(self, name, schedule, ct, rt, tstep="5p"):
+    def record(self, name, schedule, ct, rt, tstep=RECORD_STEP):
         """Deck of a record: power-down until T_EN, en rises, then each (code, cycles) of the
         schedule in turn, the first held through the wake too. Returns (deck, segments)."""
         seg = segments(schedule, self.f)
@@ -59,7 +69,7 @@ class Bench:
         pair then runs side by side with the extra decks made by each of extra(ct, rt).
         Returns (ct, rt, search coverage, centre, the main record's waveform, {name: waveform}
         of the extras)."""
-        ct, rt, cov, centre, seen = transient_search(self.evaluate, CT_START, RT_START,
+        ct, rt, cov, centre, seen = transient_search(self.evaluate, *self.start,
                                                      max_evals=MAX_RECORDS)
         sys.stderr.write(f"trim: chose ctrim {ct} rtrim {rt} ({cov:.2f} deg, centre "
                          f"{centre:.2f}) after {len(seen)} records\n")
@@ -69,10 +79,9 @@ class Bench:
         ws = self.transients(decks)
         return ct, rt, cov, centre, ws.pop("main"), ws
 
-    def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep="5p"):
+    def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep=RECORD_STEP):
         """Deck of one transient of the trimmed IP. schedule: list of (time_s, code) in
-        order, the first at 0; en is 0 until en_rise (None: high from the start). A 5 ps
-        step moved the measured delay by 0.08 deg against 2 ps (tt, code 0)."""
+        order, the first at 0; en is 0 until en_rise (None: high from the start)."""
         pwl = {p: [] for p in spice.STATIC_PINS}
         edge = 50e-12
         prev = None

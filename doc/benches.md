@@ -8,8 +8,11 @@ two kit inverters (benches/lib/pindrv.spice), the tank pins see the coil model
 prints its figures as `name = number`. This page gives what each bench asks and how its
 figures are defined.
 
-The reference's resistor is switched by the reference clock, so a block bench that needs the
-reference's currents runs the real bias and sclk, clocked by a 50 ohm source of their own
+The front-end benches ppf_quad and qmux_quad need the gm only as the mux's load: they bias it
+from tt currents into copies of the bias block's output diodes (benches/lib/gmbias.spice) and
+keep sclk on the clock pins, so they measure from 12 to 14 ns on, with no reference start-up
+in the run. The reference's resistor is switched by the reference clock, so a block bench that
+needs the reference's currents runs the real bias and sclk, clocked by a 50 ohm source of their own
 (benches/lib/refbias.spice), and measures after they have started. A DC operating point of the
 reference holds only its bleed, so the .ac benches on a biased gm (gm_rout, qmux_gmin) run a
 60 ns transient of the reference first and hold the gm's nb_gm and vcmi at its mean over the
@@ -43,10 +46,12 @@ and 32 cycles; the two run side by side once the search has chosen its pair.
 The search (novtank/trim.py, transient_search) cannot use the .ac: the reference's resistor is
 switched by the reference clock, so a DC operating point holds only its bleed. It measures a
 shorter record at one pair (code 0 for 45 ns and 4 cycles, then 63 and 32 for 12 cycles each,
-at a 10 ps time step against the main record's 5 ps), fits a local surface (asymmetry linear in ctrim, coverage linear in
+at a 10 ps time step like the judged records), fits a local surface (asymmetry linear in ctrim, coverage linear in
 rtrim and quadratic off centre) and measures next the pair that the selection rule prefers on
 that surface. It first centres ctrim at its starting rtrim and moves rtrim alone, so that both slopes are
-measured apart, and starts at the codes it chose at tt. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
+measured apart. It starts at the pair it chose at the same corner and range in the CI run of
+1ec0deb (novtank/benchkit.py, START), so that a search whose answer has not moved ends after
+one or two records. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
 degrees (else 87.3 to 88.7), the least off-centre and then the nearest to 88.0. The search
 stops when its choice was measured already, or after four records.
 
@@ -60,11 +65,16 @@ the rising and the falling output edges taken apart.
 ## Front end
 
 **ppf_quad** drives the ppf from the reference source, loaded by the real mux (code 0 from the
-real ctl) and through it the real gm input, biased by the reference on the same clock pins. On
-the fundamentals (Hann-windowed DFT over 8 whole cycles after 34 ns, when the reference has
-started) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reversed
+real ctl) and through it the real gm input (biased from gmbias), with sclk on the same clock
+pins. On the fundamentals (Hann-windowed DFT over 8 whole cycles after 12 ns) it prints quad_err_deg, the phase of i minus that of q minus 90 (a reversed
 rotation reads -180), imb_db = 20 log10 |q|/|i|, loss_db from the pins to i, amp_i_mv and
 vcm_mv.
+
+With the gm biased from gmbias, the window at 12 ns and the simulator settings below,
+`signoff sim` at tt, range 0, nominal, gave quad_err_deg 0.0225 and qstep_err_deg 0.0226 in 30
+and 45 s; biased by the reference and measured after 34 ns, with reltol 1e-4 (commit ab0e794),
+they gave 0.0288 and 0.0238 in 168 and 219 s. ppf_quad with its window moved to 30 ns read
+0.0153.
 
 ppf_quad and qmux_quad run at a 5 ps largest time step. At tt, range 0, nominal, the 1 ps step
 gave quad_err_deg 0.0284 and qstep_err_deg 0.0241 where 5 ps gives 0.0288 and 0.0238, in a
@@ -101,8 +111,7 @@ loads mx_p with a 60 fF model of the gm input. A .dc with 100 uA drawn from mx_p
 at 0 V and ron_max_ohm over +-0.15 V; a .ac gives wrc = -Im(H)/Re(H) of H = v(mx_p)/v(i_p) at the
 carrier, and wrc_max scales it by ron_max_ohm/ron_ohm.
 
-**qmux_quad** steps q1 q0 through 00, 01, 10, 11 every 4 ns from 34 ns (after the reference
-has started) from the clock pins through ppf, ctl and qmux into the real gm, and prints the four delay steps at mx and qstep_err_deg, the
+**qmux_quad** steps q1 q0 through 00, 01, 10, 11 every 4 ns from 14 ns from the clock pins through ppf, ctl and qmux into the real gm, and prints the four delay steps at mx and qstep_err_deg, the
 largest |step - 90|.
 
 **qmux_gmin** compares, by .ac through the mux in code 0, the admittance that i_p sees (the real
@@ -172,6 +181,18 @@ same edge. p_mw is the power over 16 cycles at the end of the running part (50 n
 the supply current with en low and the clock still at the pins. The slices' packets reach the
 gm tail through nb_gm, so the pk-pk of its per-cycle mean over eight cycles after 40 ns
 (tail_gate_pp_uv) stands for the per-cycle packet pattern.
+
+## Simulator settings
+
+Every run uses ngspice's own reltol (1e-3) and the KLU solver (signoff/novtank.toml, [spice]).
+A search record of the whole bench at tt, range 0, ctrim 2, rtrim 10 (69 ns at a 10 ps step)
+read coverage 88.702 and asymmetry -0.186 deg with reltol 1e-4 and the Sparse solver in 5.0
+min, and 88.695 and -0.178 deg with these settings in 3.0 min (KLU alone gave the same
+figures as Sparse, a fifth faster). The judged records of whole and rotation run at a 10 ps
+largest step: the main record at the same pair gave at 5 and 10 ps a coverage step of 88.664
+and 88.704 deg, ripple 0.0164 deg, wake 22.4 ns, settle 6 cycles and swing 100 % at both,
+tank amplitudes within 0.1 mV, in 7.8 and 4.6 min. A 20 ps search record moved the asymmetry
+by 0.38 deg and was not kept.
 
 ## Not covered by these runs
 
