@@ -2,18 +2,19 @@ buf: AM-to-PM from 35 to 150 mV pk, output swing, edge asymmetry with a 5 mV sta
 * figures and set-up: doc/benches.md
 .include benches/lib/sampler.spice
 .include benches/lib/refclk.spice
-.include benches/lib/refbias.spice
 .param fc=1.25e9 vcm=0.9
 .csparam fc={fc} vsup={vdd}
 * enables
-* nb_buf from the bias block itself (rtrim code 14, range_lo = 0), on its own supply
+* nb_buf from the bias block itself (rtrim code 14, range_lo = 0), on its own supply; nb_buf is
+* set by its own resistor, apart from the switched reference, so the slices stay idle (no sclk)
 VDDR vddr 0 {vdd}
 VR3 rt3 0 {vdd}
 VR2 rt2 0 {vdd}
 VR1 rt1 0 {vdd}
 VR0 rt0 0 0
 VRL rl 0 0
-XB vddr 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nbb vcmi refbias f={fc}
+XB vddr 0 en enb rt3 rt2 rt1 rt0 rl vddr vddr vddr vddr vddr vddr vddr vddr nb_gm nb_load nbb vcmi
++ bias
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0

@@ -68,6 +68,8 @@ let f1 = f - 100e6
 let f2 = f + 100e6
 ac lin 1 $&f $&f
 let a1 = mag(v(xdut.xbuf.d1p) - v(xdut.xbuf.d1n)) / mag(v(ref_p) - v(ref_n)) * 0.50
+* ngspice has no .noise on the KLU solver that the configuration selects
+option sparse
 noise v(xdut.xbuf.d1p, xdut.xbuf.d1n) vrp lin 101 $&f1 $&f2
 setplot noise2
 let vn = onoise_total

@@ -125,7 +125,9 @@ degrees: dc_k_ff is the capacitance difference and dg_k_us the conductance diffe
 5 mV offset added to one stage-1 input device. ampm_deg is the spread of the output crossing
 phase of the first four against the source's own zero crossings, over 4 cycles after the
 couplings settle; offs_deg is the rising against the falling edge shift of the fifth; swing_pct
-and p_mw are the output swing and one buffer's power.
+and p_mw are the output swing and one buffer's power. nb_buf comes from the bias block with
+its slices idle: it is set by its own resistor, so the bench runs no sclk (at tt, ampm_deg 6.1621
+against 6.1598 with the clocked reference, in 2.0 against 3.1 min).
 
 **buf_wake** steps en at 3 ns. The tank is a 1.25 GHz sine present from 6 ns whose common mode
 falls from vdd to its running value between 6 and 15 ns, as in the whole circuit. wake_ns is the
