@@ -3,7 +3,6 @@ buf: wake of the buffer with the real bias: output phase against its recovered v
 .include benches/lib/pindrv.spice
 .include benches/lib/sampler.spice
 .include benches/lib/refclk.spice
-.include benches/lib/refbias.spice
 .param fc=1.25e9 amp=0.035 cmd=0.55 vcm={vdd-cmd}
 .csparam fc={fc} vsup={vdd}
 VDD vdd 0 {vdd}
@@ -18,7 +17,9 @@ VR2 rt2 0 {vdd}
 VR1 rt1 0 {vdd}
 VR0 rt0 0 0
 VRL rl 0 0
-XB vdd 0 en enb rt3 rt2 rt1 rt0 rl nb_gm nb_load nb_buf vcmi refbias f={fc}
+* nb_buf from the bias block; it is set by its own resistor, apart from the switched reference,
+* so the slices stay idle (no sclk)
+XB vdd 0 en enb rt3 rt2 rt1 rt0 rl vdd vdd vdd vdd vdd vdd vdd vdd nb_gm nb_load nb_buf vcmi bias
 * tank: common mode from vdd to vcm, signal from 6 ns
 VCM cm 0 pwl(0 {vdd} 6n {vdd} 9n {vcm+0.15} 15n {vcm})
 VSP sp cm sin(0 {amp/2} {fc} 6n)

@@ -40,7 +40,7 @@ Xl vdd 0 tp tn nbl rl en enb load
 Iac tn tp dc 0 ac 1
 .control
 set noaskquit
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 meas tran vnbg avg v(nbgr) from=50n to=60n
 meas tran vcmv avg v(vcmir) from=50n to=60n
 set vnb = $&vnbg

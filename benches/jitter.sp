@@ -51,7 +51,7 @@ Vfb xdut.nb_buf 0 dc 0
 Vfc xdut.vcmi 0 dc 0
 .control
 save v(nbgr) v(nbbr) v(vcmir)
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 meas tran vg avg v(nbgr) from=50n to=60n
 meas tran vb avg v(nbbr) from=50n to=60n
 meas tran vc avg v(vcmir) from=50n to=60n

@@ -69,7 +69,7 @@ while $rng < 2
     reset
   end
   save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds]
-  tran 5p 72n 0 5p
+  tran 10p 72n 0 10p
   let fq = 1.25e9 - $rng*0.1875e9
   let tb = 72e-9
   let ta = tb - 10/fq

@@ -39,7 +39,7 @@ Xl vddl 0 tp tn nbl plo pen enb load
 Xc tp tn 0 coil fc={fclk}
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w={cfix} l={cfix}
 .control
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 meas tran vnbg avg v(nbgr) from=50n to=60n
 meas tran vcmv avg v(vcmir) from=50n to=60n
 set vnb = $&vnbg

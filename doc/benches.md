@@ -132,7 +132,9 @@ against 6.1598 with the clocked reference, in 2.0 against 3.1 min).
 **buf_wake** steps en at 3 ns. The tank is a 1.25 GHz sine present from 6 ns whose common mode
 falls from vdd to its running value between 6 and 15 ns, as in the whole circuit. wake_ns is the
 time from en after which every rising output crossing is within 1 degree of the last one (38 to
-40 ns); a gap of more than 1.5 periods between crossings counts as a bad cycle.
+40 ns); a gap of more than 1.5 periods between crossings counts as a bad cycle. nb_buf comes
+from the bias block with its slices idle, as in buf_ampm (at tt wake_ns 7.370 against 7.37 in
+the CI run of 2cb2b0d, in 126 s).
 
 **buf_pd** holds en low and prints the buffer's own supply current (ipd_ua, last 5 ns of 20).
 **buf_zin** drives the inputs with an AC probe at the tank common mode and prints the input
@@ -195,6 +197,14 @@ largest step: the main record at the same pair gave at 5 and 10 ps a coverage st
 and 88.704 deg, ripple 0.0164 deg, wake 22.4 ns, settle 6 cycles and swing 100 % at both,
 tank amplitudes within 0.1 mV, in 7.8 and 4.6 min. A 20 ps search record moved the asymmetry
 by 0.38 deg and was not kept.
+
+The transients that only bias a block from the real reference before a .ac or .noise
+(gm_rout, qmux_gmin, jitter) and load_g run at a 10 ps largest step, against 5 ps before. At
+tt, range 0: jitter's rms_fs 193.637 at 10 ps and 193.634 at 5 ps (4.3 against 8.1 min; at 20
+ps it read 210.6, not kept); load_g's g_r_dev_pct -0.757 against -0.767, g_ratio_err_pct
+-2.264 against -2.229, headroom_mv 110.5 at both (337 against 505 s); gm_rout's g_out_us
+6.0421 against 6.0428 (183 against 226 s). .noise does not run on
+KLU, so jitter selects the Sparse solver for it.
 
 ## Not covered by these runs
 
