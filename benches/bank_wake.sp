@@ -39,7 +39,7 @@ IDR tnr tpr sin(0 0.275m {fc})
 .control
 set num_threads=1
 save tpa tna tpr tnr ga5 xba.xu5_00.pa
-tran 4p 48n
+tran 8p 48n
 let per = 1/fc
 let dva = v(tpa)-v(tna)
 let dvr = v(tpr)-v(tnr)

@@ -151,7 +151,8 @@ prints the 20 to 80 % edges of g5 (g5_edge_ps, the worse), the charge into g5 ov
 the tank common mode falls by 0.55 V, then releases them) with an identical pair that never
 slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (a plate of copy A 10 ns
 after the release) and the tank phase of A minus R 5, 10 and 15 ns after the release
-(drift_5_deg, drift_10_deg, drift_15_deg).
+(drift_5_deg, drift_10_deg, drift_15_deg). It runs at an 8 ps step: at tt drift_15_deg read
+0.1800 against 0.1755 at 4 ps and plate_mv 11.159 against 11.171, in 151 against 287 s.
 
 **startup** runs the bias block with sclk on the 50 ohm reference, its real loads (the gm
 pair, the diode load, a buffer mirror stand-in on nb_buf) and one nb_gm unit device whose drain
