@@ -424,4 +424,17 @@ current is 0.4 nA at tt and 124 nA at ff_hot (junction leakage, as on the schema
   bank's does, a core whose gm R stays put, and fewer base units a slice.
 - **Block benches measured the gm load before the reference had started.** ppf_quad and
   qmux_quad took their windows from 4 ns, when the clocked reference was still starting, so the
-  gm input they load the mux with was not yet biased. Fix: their windows start at 34 ns.
+  gm input they load the mux with was not yet biased. Fix: their windows start at 34 ns. Since
+  then the gm there is biased from tt currents into copies of the bias block's output diodes
+  (benches/lib/gmbias.spice), biased from the operating point on, and the windows start at 12
+  and 14 ns.
+- **CI over its time.** The CI of 539f33d did not finish within 120 minutes. A whole-bench
+  search record that took about 2 minutes in earlier runs took 5.0 minutes on the same machine
+  later, idle, and the whole and rotation benches ran into their 60-minute time-outs. Cause:
+  each run repeated work that set no figure, at the machine's speed of the day: the front-end
+  benches ran the clocked reference for 34 ns only to bias the gm, buf_ampm and buf_wake ran
+  sclk and the slices for a resistor-set nb_buf, the searches started at tt's pair at every
+  corner, and the simulator ran at reltol 1e-4 on the Sparse solver. Fix: KLU and ngspice's own
+  reltol, 10 ps judged records, starts at each corner's last pair, gmbias in the front-end
+  benches, idle slices where only nb_buf is needed, 8 to 10 ps steps where a comparison showed
+  the same figures (doc/benches.md, simulator settings).
