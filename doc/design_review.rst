@@ -11,7 +11,9 @@ where only a margin or a measurement is at stake.
 
 Figures are ranges over the three locked corners and both ranges where the row has them,
 from .ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of
-commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
+commit f21fa10, 2026-12-22, transistors with the extracted bank. startup has no figure at ff_hot
+in that run (its 10 us ramp ran into the bench's time-out there); the text says where a figure
+of that bench comes from the runs' own logs.
 
 .. list-table::
    :header-rows: 1
@@ -42,14 +44,14 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - Polyphase quadrature error 3.0 to 3.8 degrees at RC x1.32 and x0.73 with tied inputs.
      - high
      - Stage 1 driven RC-CR, quadrature exact for any RC with a symmetric load.
-     - ppf_quad, 4 mismatch samples at every corner: quadrature -0.19 to +0.16 deg (ppf_quadrature); balance -0.39 to +0.06 dB; qmux_gmin replica within 0.62 fF
+     - ppf_quad, 4 mismatch samples at every corner: quadrature -0.13 to +0.14 deg (ppf_quadrature); balance -0.39 to +0.06 dB; qmux_gmin replica within 0.66 fF
    * - R5
      - The clock's 3rd harmonic alternates the crossing error between I and Q quadrants, -3.9
        and +5.2 degrees unfiltered.
      - high
      - Shared RC prefilter, linear gm pair, the tank. Three passive filters that did more were
        each over the 10 dB loss budget (doc/failures.md).
-     - rotation at tt: alternating part 0.25 to 0.54 deg at code 0 and 0.36 to 0.75 deg at code 63 against 0.4 (harmonic_crossing_c0, _c63, pending)
+     - rotation at tt: alternating part -0.08 to 0.54 deg at code 0 and 0.33 to 0.78 deg at code 63 against 0.4 (harmonic_crossing_c0, _c63, pending)
    * - R6
      - At 0.9 V common mode neither half of a mux switch conducts at ss_cold.
      - high
@@ -70,7 +72,7 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - A sequential trim search jumps over the 2 degree window off centre.
      - medium
      - Joint search over both codes, nearest 88.0 and least off-centre.
-     - tests/test_trim.py on the tank's own equation (eight cases, two starting points); whole: the transient search chose ctrim 2 to 8 and rtrim 0 to 15 in 1 to 4 records
+     - tests/test_trim.py on the tank's own equation (eight cases, two starting points); whole: the transient search chose ctrim 2 to 8 and rtrim 0 to 15 in 1 to 2 records, starting at each corner's pair of the run before
    * - R10
      - ctrim had no margin at ff_hot in the low range.
      - medium
@@ -86,14 +88,14 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - medium
      - A linear first stage and a second AC coupling remove stage 1's offset; the limiting
        stages' mismatch is open.
-     - buf_ampm with 4 samples at ss_cold: edges apart up to 5.06 deg against 0.5 (buf_edge_offset, pending); rotation at tt: edge boundary steps 1.16 to 3.24 deg
+     - buf_ampm with 4 samples at ss_cold: edges apart 0.74 to 2.60 deg against 0.5 (buf_edge_offset, pending); rotation at tt: edge boundary steps 0.92 to 3.45 deg
    * - R11
      - A poly-referenced load needs 3 : 1 of trim over the RC corners against 1.675 : 1, so
        coverage missed at ff_hot (85.8 and 81.0 degrees).
      - high
      - The reference's resistor is switched-capacitor, clocked by the reference, its slices
        replicas of the bank unit.
-     - whole: coverage 87.80 to 88.46 deg at tt and at two of the four other corner-ranges, 85.51 (ss_cold, 1.25 GHz) and 84.13 deg (ff_hot, 1.0625 GHz) with rtrim at an end (coverage, rtrim_margin, pending)
+     - whole: coverage 87.94 to 88.76 deg at five corner-ranges, 84.35 deg at ff_hot, 1.0625 GHz, with rtrim at an end at ss_cold and ff_hot (coverage, rtrim_margin, pending)
    * - R12
      - Six slow CML stages give 6 to 8 degrees of AM-to-PM.
      - medium
@@ -104,12 +106,12 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - The bias core's cascode had 4 mV of headroom at ss_cold and the core mirror was 11 % off.
      - medium
      - Wells tied to sources where body effect eats headroom; 100 mV from saturation.
-     - load_g at ss_cold: least Vds - Vdsat of the core 65.4 mV against 100 (bias_headroom, pending)
+     - load_g at ss_cold: least Vds - Vdsat of the core 69.4 mV against 100 (bias_headroom, pending)
    * - R14
      - range_lo scaled the load by 0.75, not 0.711: another width was another model bin.
      - medium
      - Unit fingers of one width in every ratioed pair.
-     - load_g: range ratio -2.10 to -0.10 % from the needs (load_range_ratio)
+     - load_g: range ratio -2.26 to -0.21 % from the needs (load_range_ratio)
    * - R15
      - settle took its final value from the cycles it judged, and swing counted overshoot.
      - medium
@@ -121,7 +123,7 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - Sparse switched-capacitor packets need 10 ns of filtering, which wake cannot afford.
      - high
      - Interleaved slices put one packet on every carrier cycle; ripple judged at codes 0 and 63.
-     - whole: phase ripple 0.29 to 0.86 deg at codes 0 and 63 against 0.2 (phase_ripple, pending: a pattern at f/8); wake 19.2 to 32.9 ns
+     - whole: phase ripple 0.03 to 0.06 deg at tt and ff_hot, 0.30 and 0.44 deg at ss_cold against 0.2 at codes 0 and 63 (phase_ripple, pending: there the trim runs out, and the quadrant ends sit far off resonance); wake 19.2 to 32.9 ns
    * - R17
      - MIM-only slices leave the Coff part of the bank step to the trim.
      - medium
@@ -131,27 +133,27 @@ commit 2cb2b0d, 2026-12-22, transistors with the extracted bank.
      - With no clock the switched-capacitor reference has zero current as its only state.
      - high
      - A res_high_po bleed of about 10 R; the start-up stays armed below it.
-     - startup: the clock arriving 100 ns after en, worst of four events 31.1 to 49.9 ns against 40, over at ss_cold (startup, pending)
+     - startup: the clock arriving 100 ns after en, worst of four events 35.2 to 48.9 ns at tt and ss_cold against 40, over at ss_cold; at ff_hot the 10 us ramp ran into the bench's time-out (startup, pending)
    * - R19
      - The tank's smallest amplitude lay below the buffer's floor.
      - medium
      - The gm pair's swing restored; the buffer's AM-to-PM row spans from the tank row's floor.
-     - whole: smallest tank amplitude 29.0 to 47.2 mV pk against 35, under at ss_cold (tank_amp_min, pending); buf_ampm spans 35 to 150 mV pk
+     - whole: smallest tank amplitude 29.7 to 42.9 mV pk against 35, under at ss_cold (tank_amp_min, pending); buf_ampm spans 35 to 150 mV pk
    * - R20
      - A 10 us ramp through a clocked reference is 12,500 cycles per run.
      - low
      - In CI the slow ramp runs on the bleed until its last 200 ns; the clocked ramp is a make
        target.
-     - startup in CI runs the 10 us ramp on the bleed until its last 200 ns; make startup-slow was not run (pending)
+     - startup in CI runs the 10 us ramp on the bleed until its last 200 ns; make startup-slow ran once, at tt on commit ab0e794 before the matched slice phases, and settled 0.0 ns after the ramp (doc/startup-slow.md; pending: not rerun since)
    * - R21
      - The losses that do not follow the bank's step leave 1.75 to 2.4 : 1 of trim need.
      - high
      - A faithful core, a cascoded gm pair, a smaller range-switch loss, the range ratio set to
        the need.
-     - gm_rout: 4.0 to 6.1 uS (gm_output_g); tankfix_c: range switch 26 to 38 uS against 45 (range_switch_loss); load_g: G x R_eq -9.8 % at ss_cold against 3 (load_tracks_req, pending); trim span about 1.35 : 1 (rtrim rows, pending)
+     - gm_rout: 4.0 to 6.1 uS (gm_output_g); tankfix_c: range switch 26 to 38 uS against 45 (range_switch_loss); load_g: G x R_eq -10.1 % at ss_cold against 3 (load_tracks_req, pending); trim span about 1.35 : 1 (rtrim rows, pending)
    * - R22
      - Swing, cascode and a faithful core compete for the same headroom.
      - high
      - Degeneration about 100 ohm, density limited by the cascode, coverage landed at
        88.0 +- 0.5.
-     - gm_lin: HD3 -58 to -46 dBc; gm_rout: margins 129, 84 and 344 mV or more; load_g: tank CM 0.95 to 1.64 V (load_cm); coverage_centred met at tt only (pending)
+     - gm_lin: HD3 -58 to -46 dBc; gm_rout: margins 128, 83 and 350 mV or more; load_g: tank CM 0.95 to 1.64 V (load_cm); coverage_centred met at tt only (pending)
