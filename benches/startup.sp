@@ -45,10 +45,13 @@ XUG dg nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .control
 set noaskquit
 save i(vsg) i(vbs) i(vks)
+* each run selects the Sparse solver after its reset (which reads the options anew): on KLU the
+* 10 us ramp at ff_hot ran past the bench's 30-minute time-out (doc/failures.md)
 set worst = 0
 set run = 1
 while $run < 4
   if $run = 1
+    option sparse
     tran 20p 230n 0 20p
     set tev = 10e-9
     set tfin = 90e-9
@@ -59,6 +62,7 @@ while $run < 4
     alterparam tr = 10u
     alterparam tclk = 9.8u
     reset
+    option sparse
     tran 1n 10.08u 0 1n
     set tev = 10e-6
     set tfin = 10.08e-6
@@ -72,6 +76,7 @@ while $run < 4
     alterparam toff = 1
     alterparam ton = 2
     reset
+    option sparse
     tran 20p 200n 0 20p
     set tev = 120e-9
     set tfin = 200e-9

@@ -205,7 +205,9 @@ tt, range 0: jitter's rms_fs 193.637 at 10 ps and 193.634 at 5 ps (4.3 against 8
 ps it read 210.6, not kept); load_g's g_r_dev_pct -0.757 against -0.767, g_ratio_err_pct
 -2.264 against -2.229, headroom_mv 110.5 at both (337 against 505 s); gm_rout's g_out_us
 6.0421 against 6.0428 (183 against 226 s). .noise does not run on
-KLU, so jitter selects the Sparse solver for it.
+KLU, so jitter selects the Sparse solver for it. startup selects Sparse too, in each of its three runs
+after the run's reset: on KLU its 10 us ramp at ff_hot ran past the bench's 30-minute time-out
+(doc/failures.md).
 
 ## Not covered by these runs
 

@@ -438,3 +438,12 @@ current is 0.4 nA at tt and 124 nA at ff_hot (junction leakage, as on the schema
   reltol, 10 ps judged records, starts at each corner's last pair, gmbias in the front-end
   benches, idle slices where only nb_buf is needed, 8 to 10 ps steps where a comparison showed
   the same figures (doc/benches.md, simulator settings).
+- **Start-up at ff_hot ran past its time-out on KLU.** In the CI run of f21fa10 the startup
+  bench's 10 us ramp (its second run) had not finished after 30 minutes at ff_hot in either
+  range, so the bench gave no figure there. The same run alone to the ramp's end took 7.5 min
+  on Sparse at reltol 1e-4 and 3.3 min on Sparse at reltol 1e-3; on KLU at either reltol it had
+  not finished after 15 min. Cause: the KLU solver on this slow ramp at ff_hot (not traced
+  further). A first fix selected Sparse once at the deck's start, and the ramp was still slow:
+  each run's reset reads the configuration's options anew, KLU among them. Fix: each of the
+  deck's three runs selects Sparse after its reset. At ff_hot, range 0, the bench then took 6.0
+  min and gave settle_ns 29.6 (`signoff sim` after the CI run).
