@@ -133,7 +133,7 @@ of that bench comes from the runs' own logs.
      - With no clock the switched-capacitor reference has zero current as its only state.
      - high
      - A res_high_po bleed of about 10 R; the start-up stays armed below it.
-     - startup: the clock arriving 100 ns after en, worst of four events 35.2 to 48.9 ns at tt and ss_cold against 40, over at ss_cold; at ff_hot the 10 us ramp ran into the bench's time-out (startup, pending)
+     - startup: the clock arriving 100 ns after en, worst of four events 35.2 to 48.9 ns at tt and ss_cold against 40, over at ss_cold; at ff_hot the 10 us ramp ran into the bench's time-out on KLU; with each run on Sparse, signoff sim after that run gave 29.6 and 31.1 ns there (startup, pending)
    * - R19
      - The tank's smallest amplitude lay below the buffer's floor.
      - medium
