@@ -14,7 +14,7 @@ XM1N d1p g1n s1 vss sky130_fd_pr__nfet_01v8 w=7.28 l=0.15 nf=1 ad=2.1112 as=2.11
 XT1 s1 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL1P vdd d1p vss sky130_fd_pr__res_high_po w=1 l=3.44
 XRL1N vdd d1n vss sky130_fd_pr__res_high_po w=1 l=3.44
-* vcmb: stage 1's output common mode, input and second-coupling bias
+* vcmb: stage 1's output common mode, bias of the input and of the stage couplings
 XRA1 d1p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XRA2 d1n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 * second coupling: 100 fF, 20 kOhm to vcmb; removes stage 1's offset
@@ -22,24 +22,38 @@ XC2P d1p g2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XC2N d1n g2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XRB2P g2p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XRB2N g2n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
-* stages 2 to 7, CML limiting: gm/ID = 12 at 75 uA a side, tail 3 x 50 uA, load 3 kOhm
+* stages 2 to 7, CML limiting: gm/ID = 12 at 75 uA a side, tail 3 x 50 uA, load 3 kOhm. Stages
+* 3, 4 and 5 are AC-coupled like stage 2, so that of the stages' offsets only those from stage 5
+* on shift the limited edges
 XM2P d2n g2p s2 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 XM2N d2p g2n s2 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 XT2 s2 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRL2P vdd d2p vss sky130_fd_pr__res_high_po w=1 l=8.05
 XRL2N vdd d2n vss sky130_fd_pr__res_high_po w=1 l=8.05
-XM3P d3n d2p s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-XM3N d3p d2n s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XC23P d2p g3p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC23N d2n g3n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRB23P g3p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRB23N g3n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XM3P d3n g3p s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM3N d3p g3n s3 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 XT3 s3 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRL3P vdd d3p vss sky130_fd_pr__res_high_po w=1 l=8.05
 XRL3N vdd d3n vss sky130_fd_pr__res_high_po w=1 l=8.05
-XM4P d4n d3p s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-XM4N d4p d3n s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XC34P d3p g4p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC34N d3n g4n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRB34P g4p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRB34N g4n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XM4P d4n g4p s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM4N d4p g4n s4 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 XT4 s4 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRL4P vdd d4p vss sky130_fd_pr__res_high_po w=1 l=8.05
 XRL4N vdd d4n vss sky130_fd_pr__res_high_po w=1 l=8.05
-XM5P d5n d4p s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-XM5N d5p d4n s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XC45P d4p g5p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC45N d4n g5n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRB45P g5p vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XRB45N g5n vcmb vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XM5P d5n g5p s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+XM5N d5p g5n s5 vss sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 nf=1 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 XT5 s5 nb_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRL5P vdd d5p vss sky130_fd_pr__res_high_po w=1 l=8.05
 XRL5N vdd d5n vss sky130_fd_pr__res_high_po w=1 l=8.05
@@ -69,9 +83,17 @@ XRFP o1p i1p vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XZP i1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQP o1p enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * side p: taper, fan-out 3, into the sampler; the second inverter in low-Vt devices as well, as
-* its input (the first inverter's output) is not rail to rail at ss_cold
-XI2NP o2p o1p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XI2PP o2p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* its input (the first inverter's output) is not rail to rail at ss_cold. It is AC-coupled
+* (100 fF) and self-biased by 20 kOhm from its own output: DC-coupled, its switching point
+* against the first inverter's was the largest share of the edge offset. Footer XF2P (gate en)
+* and pull-ups XU2P, XV2P (gate en) leave the loop with no current in power-down, o2p high
+XC12P o1p i2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRF2P o2p i2p vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XI2NP o2p i2p f2p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI2PP o2p i2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XF2P f2p en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2P i2p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV2P o2p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3NP out_p o2p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XI3PP out_p o2p vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * side n: the same
@@ -81,8 +103,13 @@ XH1N h1n enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 XRFN o1n i1n vss sky130_fd_pr__res_high_po w=0.35 l=20.49
 XZN i1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQN o1n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2NN o2n o1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XI2PN o2n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XC12N o1n i2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XRF2N o2n i2n vss sky130_fd_pr__res_high_po w=0.35 l=20.49
+XI2NN o2n i2n f2n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XI2PN o2n i2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XF2N f2n en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2N i2n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV2N o2n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3NN out_n o2n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XI3PN out_n o2n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * estimated wire load: tank taps, bias and enable lines, outputs to the sampler

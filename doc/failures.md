@@ -98,6 +98,36 @@ name the bench and corner that showed them; "schematic" throughout.
   Fix: inverters self-biased by 20 kOhm feedback; buf_wake tt: 8 ns.
 - **Buffer tail current followed the rtrim code.** nb_buf was a copy of the constant-gm current
   (x0.49 at rtrim 0). Fix: (vdd - Vgs)/R in res_high_po, the same at every rtrim code.
+- **Buffer edge offset with mismatch (second review, case 2).** buf_edge_offset read 0.74 to
+  2.60 deg over the 4 ss_cold samples against 0.5, and 0.11 deg at the corner itself (`signoff
+  sim` of buf_ampm at ss_cold on commit 5483254, the same as the CI run). Cause: the CMOS
+  inverters, not the limiting stages. On a one-buffer copy of buf_ampm at ss_cold with mismatch
+  off, 5 mV on a single device moved the edge offset by 0.42 deg (first inverter's NMOS), 0.15
+  (its PMOS), 0.24 and 0.31 (second inverter's NMOS and PMOS), 0.08 (third inverter's NMOS), and
+  by 0.22, 0.09 and 0.04 deg for one device of the stage 2, 3 and 4 pairs. The threshold spread
+  at ss_cold (40 instances each) is 13.2 mV for the first inverter's NMOS, 10.0 mV for its PMOS
+  and 4.8 mV for a limiting-stage device, so the inverters of the two sides gave about 97 % of a
+  1.8 deg sigma. The second inverter was DC-coupled to the self-biased first one and compared
+  its own switching point with the first one's on an output that swings only 0.5 to 1.2 V.
+  Fix: the second inverter AC-coupled (100 fF) and self-biased by 20 kOhm from its own output,
+  with a footer and pull-ups for power-down, and stages 3, 4 and 5 AC-coupled like stage 2.
+  Coupling the second inverter alone removed the first inverter's share (0.005 deg for 5 mV) but
+  raised stage 2's to 0.70 deg, so the chain's couplings are needed as well. `signoff sim` of
+  buf_ampm at ss_cold with the 4 samples: offs_deg 0.34, 0.001, 0.13 and 0.17 deg (0.05 at the
+  corner). The other buffer rows still hold at tt, ss_cold and ff_hot (figures in the buffer's
+  cell document), and one buffer takes 0.11 mW more at tt (3.66 against 3.54 mW).
+- **Edge offset: duty-cycle loop not kept.** RC averages of out_p and out_n drove an NMOS pair
+  whose drains sank current from the first inverters' inputs (2.45 deg of edge offset per uA at
+  ss_cold). Four problems, all on the one-buffer copy at ss_cold: the pair's common-mode current
+  raised both first-inverter outputs and moved each output's duty cycle to 65 %, and that
+  common-mode path is positive feedback (with a resistor returning the current, the averages
+  fell to 0.42 V and the pair stayed off). Sensing through a divider to the header node gave a
+  loop gain of only 1.3 to 3, and a 60 kOhm self-bias for more gain made the loop ring at an
+  8 ns period. With mismatch the averages differ in the no-signal operating point, so the loop
+  starts saturated and recovers with a 5 ns time constant: seeds 1 to 4 read 1.5 to 5.9 deg in
+  the 7 to 11 ns window, against 0.06 to 2.2 deg without the loop. A working
+  loop needs sensing without a divider (its mismatch is outside the loop), no correction while
+  the signal is absent and a gain near 10 with a sense pole near 15 ns.
 
 ## Integration
 - **Whole-circuit transient too slow.** 108 ns at a 2 ps step took about 20 minutes (about 20 ms
