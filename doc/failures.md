@@ -115,7 +115,11 @@ name the bench and corner that showed them; "schematic" throughout.
   raised stage 2's to 0.70 deg, so the chain's couplings are needed as well. `signoff sim` of
   buf_ampm at ss_cold with the 4 samples: offs_deg 0.34, 0.001, 0.13 and 0.17 deg (0.05 at the
   corner). The other buffer rows still hold at tt, ss_cold and ff_hot (figures in the buffer's
-  cell document), and one buffer takes 0.11 mW more at tt (3.66 against 3.54 mW).
+  cell document), and one buffer takes 0.11 mW more at tt (3.66 against 3.54 mW). The margin is
+  thin: another draw (`--seed 100`) read 0.42, 0.60, 0.58 and 0.56 deg, so the sigma is near 0.4
+  deg. Open: by the same single-device shifts, the second inverters (about 0.27 deg), the third
+  inverters (about 0.17) and stage 5's pair (about 0.11) now lead. A wider second inverter only
+  moved the share to stage 5 (stage 5's pair rose from 0.08 to 0.18 deg for 5 mV).
 - **Edge offset: duty-cycle loop not kept.** RC averages of out_p and out_n drove an NMOS pair
   whose drains sank current from the first inverters' inputs (2.45 deg of edge offset per uA at
   ss_cold). Four problems, all on the one-buffer copy at ss_cold: the pair's common-mode current
