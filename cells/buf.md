@@ -37,8 +37,8 @@ capacitors and buffer).
 The figures below are from `signoff sim` of this circuit on the buffer benches (buf_ampm with its
 4 mismatch samples at ss_cold, the others at the corners only). p_mw is one buffer's power in
 buf_ampm. Before the couplings (`signoff sim` on commit 5483254) it was 3.54 mW at tt, 2.36 mW
-at ss_cold and 5.34 mW at ff_hot, so the buffer now takes 0.11 mW more at tt, mostly in the second
-inverters' feedback resistors.
+at ss_cold and 5.34 mW at ff_hot, so the buffer now takes 0.11 mW more at tt, with the second
+inverters self-biased.
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|

@@ -122,16 +122,16 @@ name the bench and corner that showed them; "schematic" throughout.
   moved the share to stage 5 (stage 5's pair rose from 0.08 to 0.18 deg for 5 mV).
 - **Edge offset: duty-cycle loop not kept.** RC averages of out_p and out_n drove an NMOS pair
   whose drains sank current from the first inverters' inputs (2.45 deg of edge offset per uA at
-  ss_cold). Four problems, all on the one-buffer copy at ss_cold: the pair's common-mode current
+  ss_cold). What went wrong, all on the one-buffer copy at ss_cold: the pair's common-mode current
   raised both first-inverter outputs and moved each output's duty cycle to 65 %, and that
   common-mode path is positive feedback (with a resistor returning the current, the averages
   fell to 0.42 V and the pair stayed off). Sensing through a divider to the header node gave a
   loop gain of only 1.3 to 3, and a 60 kOhm self-bias for more gain made the loop ring at an
   8 ns period. With mismatch the averages differ in the no-signal operating point, so the loop
   starts saturated and recovers with a 5 ns time constant: seeds 1 to 4 read 1.5 to 5.9 deg in
-  the 7 to 11 ns window, against 0.06 to 2.2 deg without the loop. A working
-  loop needs sensing without a divider (its mismatch is outside the loop), no correction while
-  the signal is absent and a gain near 10 with a sense pole near 15 ns.
+  the 7 to 11 ns window, against 0.06 to 2.2 deg without the loop. A working loop needs
+  sensing without a divider (its mismatch is outside the loop), no correction while the signal
+  is absent and a gain near 10 with a sense pole near 15 ns.
 
 ## Integration
 - **Whole-circuit transient too slow.** 108 ns at a 2 ps step took about 20 minutes (about 20 ms
