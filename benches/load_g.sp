@@ -4,10 +4,12 @@ load_g: load conductance in both ranges, tank common mode and core headroom, clo
 * current at the carrier reads G of the load and gm drains by demodulation over 10 cycles after
 * the reference has settled. A replica of the eight slices and the bleed, on their own sclk
 * between two fixed levels, gives the corner's R_eq. The diodes' own conductance (gm + gds of
-* the load, halved for the pair) times R_eq is compared with its tt value (1.4949 and 1.2232,
-* simulated at tt); the range ratio of the tank's G with the needs' 1.40 / 1.95 mS.
-* Headroom: least Vds - Vdsat of the core's non-diode devices (M2, its cascode, M3) and the
-* nb_gm copy with its cascode; the diode-connected ones are saturated by their connection.
+* the load, halved for the pair) times R_eq is compared with its tt value (1.4928 and 1.1561,
+* simulated at tt); the range ratio of the tank's G with the needs' ratio 0.666, from the trim
+* search at tt in the CI run of f21fa10 (both ranges' codes inside the trim).
+* Headroom: least Vds - Vdsat of the core's non-diode devices (M2, its cascode, M3, M4, M3's
+* cascode, the cascode bias's sink) and the nb_gm copy with its cascode; the diode-connected
+* ones are saturated by their connection.
 .include benches/lib/pindrv.spice
 .include benches/lib/refclk.spice
 .param range_lo=0
@@ -68,7 +70,7 @@ while $rng < 2
     alterparam range_lo = 1
     reset
   end
-  save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds]
+  save v(tp) v(tn) i(vl) i(vrb) @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xb.xn3c.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xb.xn3c.msky130_fd_pr__nfet_03v3_nvt[vdsat] @m.xb.xnk.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xb.xnk.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds]
   tran 10p 72n 0 10p
   let fq = 1.25e9 - $rng*0.1875e9
   let tb = 72e-9
@@ -86,21 +88,30 @@ while $rng < 2
   let mg1 = abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   meas tran hm1 avg mg1 from=$&ta to=$&tb
   let hr = (hm1 lt hr)*hm1 + (hm1 ge hr)*hr
-  let mg2 = abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+  let mg2 = abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   meas tran hm2 avg mg2 from=$&ta to=$&tb
   let hr = (hm2 lt hr)*hm2 + (hm2 ge hr)*hr
-  let mg3 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mg3 = abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xb.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   meas tran hm3 avg mg3 from=$&ta to=$&tb
   let hr = (hm3 lt hr)*hm3 + (hm3 ge hr)*hr
-  let mg4 = abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mg4 = abs(@m.xb.xn3c.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xb.xn3c.msky130_fd_pr__nfet_03v3_nvt[vdsat])
   meas tran hm4 avg mg4 from=$&ta to=$&tb
   let hr = (hm4 lt hr)*hm4 + (hm4 ge hr)*hr
+  let mg5 = abs(@m.xb.xnk.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xb.xnk.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  meas tran hm5 avg mg5 from=$&ta to=$&tb
+  let hr = (hm5 lt hr)*hm5 + (hm5 ge hr)*hr
+  let mg6 = abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmpg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm6 avg mg6 from=$&ta to=$&tb
+  let hr = (hm6 lt hr)*hm6 + (hm6 ge hr)*hr
+  let mg7 = abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmcg.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran hm7 avg mg7 from=$&ta to=$&tb
+  let hr = (hm7 lt hr)*hm7 + (hm7 ge hr)*hr
   set hr = "$&hr"
   let gdi = (@m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xl.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xl.xmp2.msky130_fd_pr__pfet_01v8_lvt[gds])/2
   meas tran gdm avg gdi from=$&ta to=$&tb
   let gdms = gdm*1e3
   set gd$rng = "$&gdms"
-  let grt = 1.4949 + (1.2232 - 1.4949)*$rng
+  let grt = 1.4928 + (1.1561 - 1.4928)*$rng
   let dev = 100*(gdms*req/grt - 1)
   let gd = $gdev
   let gd = (abs(dev) gt abs(gd))*dev + (abs(dev) le abs(gd))*gd
@@ -141,7 +152,7 @@ echo "g_load_lo_ms = $g1"
 echo "g_diode_ms = $gd0"
 echo "g_diode_lo_ms = $gd1"
 let gra = $g1/$g0
-let gre = 100*(gra/(1.40/1.95) - 1)
+let gre = 100*(gra/0.666 - 1)
 echo "g_ratio = $&gra"
 echo "g_ratio_err_pct = $&gre"
 echo "g_r_dev_pct = $gdev"

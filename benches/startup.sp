@@ -39,9 +39,9 @@ Rmp mxp 0 300
 Rmn mxn 0 300
 Xg vdd 0 mxp mxn vcmi nbg en enb tp tn gm
 Xl vdd 0 tp tn nbl rl en enb load
-* the measured copy
+* the measured copy: one tail unit (lvt, like the gm tails)
 Vsg dg vdd 0
-XUG dg nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUG dg nbg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .control
 set noaskquit
 save i(vsg) i(vbs) i(vks)

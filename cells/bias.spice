@@ -55,13 +55,23 @@ XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 
 
 * core: fingers of 2.75 um at the load diode's density, K = 4; wells on the sources (no body effect)
 XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
+* K = 48/14 set the same G but left the loop's positive feedback near one: 53 ns to settle after en
+* at ss_cold, 1.0625 GHz, against 37 ns with K = 4
 XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=154 l=0.35 nf=56 ad=44.66 as=44.66 pd=340.5 ps=340.5
-* MK, at a third of M1's density, sets pcas one (smaller) Vsg below pg: the cascodes put M2's
-* drain and the nb_gm copy's drain a little above pg, which leaves the nb_gm cascode its headroom
-XMK pcas pcas pg pg sky130_fd_pr__pfet_01v8_lvt w=115.5 l=0.35 nf=42 ad=33.49 as=33.49 pd=255.4 ps=255.4
 XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
-XM3 pcas nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
-XM4 nr nr vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+* NMOS mirror on native cascodes with their gates on nr: M3's and M4's drains sit at the same
+* voltage at every corner (M3's drain at pcas put I1/I2 at 0.94 at ss_cold)
+XN3C pg nr d3 vss sky130_fd_pr__nfet_03v3_nvt w=28 l=0.6 nf=4 ad=4.06 as=4.06 pd=34.32 ps=34.32
+XM3 d3 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=64.1 ps=64.1
+XN4C nr nr d4 vss sky130_fd_pr__nfet_03v3_nvt w=28 l=0.6 nf=4 ad=4.06 as=4.06 pd=34.32 ps=34.32
+XM4 d4 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=64.1 ps=64.1
+
+* cascode bias: a replica of pg, then MK at about a fifth of MC2's density, so M2's drain sits
+* 0.05 to 0.13 V above pg; at ff_hot a wider MK starves M2 and a denser one lifts G by DIBL
+XHK hk enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR1 pgr pgr hk hk sky130_fd_pr__pfet_01v8_lvt w=19.25 l=0.35 nf=7 ad=5.58 as=5.58 pd=42.56 ps=42.56
+XMK pcas pcas pgr pgr sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=32 ad=25.52 as=25.52 pd=194.6 ps=194.6
+XNK pcas nr vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.05 ps=32.05
 
 * switched-capacitor resistor h2-s2: eight slices, one packet a reference cycle
 XS1 h2 s2 phb1 phb5 g3 g2 g1 g0 vdd vss bias_slice
@@ -89,22 +99,24 @@ XTI3 t3 rt3 vdd vss bias_inv
 XTB3 g3 t3 vdd vss bias_drv
 
 
-* nb_gm: cascoded copy of 5 fingers (50 uA at tt) into the tail mirror's unit diode; range_lo
-* opens the fifth finger's own header (4/5, with the load's 36 of 45 fingers)
+* nb_gm: cascoded copy of 8 fingers into the tail mirror's unit diode (6.545 um, so the 18 tail
+* units carry the load's 44 fingers at M1's density); range_lo opens the two range fingers' own
+* header (3/4, with the load's 33 of 44 fingers)
 * gate pole of about 3 ns (3 kohm, 1 pF): it takes the slices' ripple at f/8 off the gm tail;
 * pgf is held at vdd in power-down with pg
 XRF pg pgf vss sky130_fd_pr__res_high_po w=1 l=9
 XCFG pgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XPU3 pgf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHG hg enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPG xg pgf hg hg sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=4 ad=3.19 as=3.19 pd=24.32 ps=24.32
-* cascode at twice M1's density: at ss_cold nb_gm is within 0.1 V of pg
-XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
-* range header: 10 uA at a few mV, so the fifth finger keeps its share within 0.5 %
+XMPG xg pgf hg hg sky130_fd_pr__pfet_01v8_lvt w=16.5 l=0.35 nf=6 ad=4.785 as=4.785 pd=36.48 ps=36.48
+* range header: a few mV, so the range fingers keep their share within 0.5 %
 XHR hr range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPR xr pgf hr hr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
-XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
-XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR xr pgf hr hr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
+* cascodes at M1's density on pcas, one for the range fingers so the others keep their density:
+* xg sits 0.05 to 0.13 V above pg, and the cascode keeps its headroom over the lvt unit diode
+XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=16.5 l=0.35 nf=6 ad=4.785 as=4.785 pd=36.48 ps=36.48
+XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
+XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=6.545 l=0.5 nf=2 ad=0.949 as=1.898 pd=7.126 ps=14.25
 
 * nb_buf: (vdd - Vgs)/R into the contract device, independent of the trim (unchanged)
 XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -130,13 +142,15 @@ XPD2 nb_gm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XPD3 nb_buf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD4 vcmi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up: sx precharged high in power-down; XMS pulls pcas down until nr turns XMD on.
+* start-up: sx precharged high in power-down; XMS and XMSG pull pcas and pg down until nr turns
+* XMD on.
 * XPW keeps it armed: a 10 us ramp does not couple sx up through XCS (seen dead at ss_cold),
 * and the core re-kicks whenever its current falls to about 1 %
 XMPRE sx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPW sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCS sx vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMS pcas sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSG pg sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME se en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD sx nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

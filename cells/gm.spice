@@ -17,21 +17,22 @@ XRD sp sn vss sky130_fd_pr__res_high_po w=8 l=0.68
 XMC1 tank_n vcas dn vss sky130_fd_pr__nfet_01v8 w=42 l=0.25 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
 XMC2 tank_p vcas dp vss sky130_fd_pr__nfet_01v8 w=42 l=0.25 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
 
-* tail sinks: 9 nb_gm units each
-XT1 sp nb_gm vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
-XT2 sn nb_gm vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
+* tail sinks: 9 nb_gm units each, lvt like the unit diode so the bias block's nb_gm cascode
+* keeps its headroom at ss_cold
+XT1 sp nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XT2 sn nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
 
 * cascode bias: vcas = v(sp replica) + 5.6 kohm x 50 uA + Vgs(cascode replica)
 * follower XNR copies the pair's source (same density and gate), XNT sinks its 50 uA and the
 * stack's 50 uA
 XNR vdd vcmi vr vss sky130_fd_pr__nfet_01v8 w=4.67 l=0.15 ad=1.354 as=1.354 pd=9.92 ps=9.92
-XNT vr nb_gm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XNT vr nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * pair headroom: 0.28 V at tt, 0.2 V at ss_cold
 XRV va vr vss sky130_fd_pr__res_high_po w=1 l=16
 * cascode replica at the cascode's density
 XNA vcas vcas va vss sky130_fd_pr__nfet_01v8 w=4.67 l=0.25 ad=1.354 as=1.354 pd=9.92 ps=9.92
 * 50 uA into the stack: one nb_gm unit, lvt mirror so it stays saturated near vdd at ss_cold
-XNC pc nb_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNC pc nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPM vcas pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * small, so 50 uA charges vcas within the wake

@@ -7,10 +7,10 @@ from . import spice
 from .trim import transient_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
-# where the search starts: the codes it chose at each corner and range in the (stopped) CI run of
-# 1ec0deb, from its command logs; a corner not listed starts where that run started
-START = {("tt", 0): (4, 10), ("tt", 1): (2, 8), ("ss_cold", 0): (6, 14),
-         ("ss_cold", 1): (3, 15), ("ff_hot", 0): (6, 1), ("ff_hot", 1): (8, 0)}
+# where the search starts: the codes that the CI run of f21fa10 chose, moved by the load's G at
+# code 10 in load_g after the core and range changes; a corner not listed starts at START_OTHER
+START = {("tt", 0): (4, 10), ("tt", 1): (2, 10), ("ss_cold", 0): (3, 15),
+         ("ss_cold", 1): (1, 15), ("ff_hot", 0): (6, 2), ("ff_hot", 1): (8, 0)}
 START_OTHER = (2, 10)
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it

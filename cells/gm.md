@@ -11,7 +11,7 @@ through 4 kohm of res_high_po, because the mux runs at a low common mode (about 
 |---|---|---|
 | mx_p, mx_n | in | clock from the quadrant mux, 0 V common mode |
 | vcmi | in | gate bias from the bias block (Vgs of the pair plus about 0.3 V) |
-| nb_gm | in | gate of the tail mirror (unit nfet_01v8 w=4 l=0.5, 50 uA at tt); 0 V turns the cell off |
+| nb_gm | in | gate of the tail mirror (unit nfet_01v8_lvt w=4 l=0.5, about 50 uA at tt); 0 V turns the cell off |
 | tank_p, tank_n | out | drains of the cascodes on the tank |
 | en, enb | in | not used |
 

@@ -269,6 +269,15 @@ against the x0.80 to x1.15 the corners need with two codes to spare. Steps are 1
 **Cause.** The slice's capacitance goes 1.52 : 1 over the codes, but the core's gm1 R_eq falls
 as its density rises (the same drift that costs 10 % at ss_cold), so G follows C only as C^0.72.
 **Fix.** Not yet. Fewer base units a slice widen the span at the cost of the step at code 0.
+**Analysis (CI run of f21fa10, bias_trim at tt).** G(code) fits (23 + code)^0.628 in units of
+one trim step (code 0 1.370, code 10 1.718, code 15 1.877 mS; the fit gives codes 2 and 13
+within 0.2 %). A trim linear in C has its largest relative step at code 0, so with that step at
+3.2 % (3.5 % at ss_cold, which runs 1.11 times tt's steps) codes 2 to 13 span at most 1.30 : 1,
+and 1.34 : 1 even if G followed C exactly. The corners need 1.44 : 1 over those codes. Only a
+trim whose steps are equal in ratio (15 thermometer units of growing size, decoded from the four
+pins) reaches it, and then only at 3.35 % a step. Note also that the rtrim rows fix the
+reference at code 10, and no integer reference code meets x0.80 at code 2 and x1.15 at code 13
+with every step at most 3.5 % (code 9 falls 0.2 % short at the top with every step at 3.5 %).
 
 ### No clock: a high current, not the bleed's
 **What.** With en high and no clock, the nb_gm unit current sat at 3.4 times (tt) and 0.6 times
@@ -305,6 +314,39 @@ ff_hot, 1.0625 GHz (ctrim 2 and 6). Something outside the load_g bench moved the
 that much; it was not traced, and the change was not kept.
 **Next.** Keep the measured error budget (the mirrors' drain matching) and re-centre the trim
 with the whole bench at every corner before a change to the core is taken.
+
+### Core tracking by its mirrors, second attempt
+**What.** The load's G R_eq still sat 9.3 % below the deck's tt value at ss_cold (load_g at
+1.25 GHz, code 10).
+**Tried.** Each change was first run on load_g's own decks from the CI run of f21fa10 (1.25 GHz
+only, tt, ss_cold and ff_hot), so the figures are against that run's tt constants.
+
+| core | G R_eq against tt: ss_cold, tt, ff_hot | I3/I4: ss_cold, tt, ff_hot | least headroom at ss_cold |
+|---|---|---|---|
+| first | -9.3, -0.6, -1.7 % | 0.941, 1.003, 1.039 | 69 mV |
+| lvt self-cascodes on M3 and M4 (48/0.5, gate nr) | -3.1, -1.4, -6.3 % | 0.977, 1.000, 1.014 | -44 mV (M3) |
+| the same, MK of 28 fingers | -1.3, +3.0, +3.1 % | 0.973, 0.999, 1.012 | -46 mV (M3) |
+| the same, MK of 21 fingers | -0.4, +6.2, +9.7 % | 0.968, 0.998, 1.010 | -48 mV (M3) |
+| M1 as a cascoded diode, MK on its own replica branch | +21, +28, +47 % | 1.000, 1.005, 1.009 | -43 mV |
+
+**Cause.** The self-cascodes hold M3's and M4's drains together, so the NMOS mirror is exact
+within 3 %. That exposed a second error of about -5 % at ff_hot that M3's drain had hidden.
+There the core runs in weak inversion and its current follows M2's drain voltage through DIBL:
+M2 sits at 0.15 V against M1's 0.38 V, and MK's width alone (42, 28, 21, 14 fingers) moved G at
+ff_hot by -6, +3, +10 and +19 %. With MK in M1's branch the self-cascodes leave M3 about 0.12 V
+of drain, inside its Vdsat. The nb_gm copy has no room for its cascode at ss_cold either way,
+because its unit diode (regular Vt) sits within 0.1 V of pg there.
+**Fix.** The core was then sized on a DC deck of the core alone, with each corner's R_eq as a
+resistor and a 45-finger load replica on the nb_gm copy (about a second a corner), and checked
+on load_g. The kept core: M3's branch ends at pg, both NMOS mirror devices (lvt) sit under
+native cascodes gated by nr, pcas comes from a replica of pg and a wide MK fed by a copy of M4,
+M2 has 48 fingers, and the nb_gm copy is cascoded at M1's density into an lvt unit diode (the
+gm's tails are lvt too). An nb_gm copy taken from the NMOS side through an L 2 PMOS mirror was
+tried first: it met the tracking in the DC deck, but its gates slewed from vdd on 40 uA and
+nb_gm settled 60 ns after en. On load_g (scratch runs of this cell before its CI run) the load's
+G R_eq against tt is -0.85 and -1.27 % at ss_cold and -1.57 and +2.19 % at ff_hot (1.25 and
+1.0625 GHz), and the least headroom at ss_cold is 182 mV.
+**Still open.** At ff_hot M2 runs at the edge of saturation, so G there leans on MK's width.
 
 ## Cascoded gm and the range switch
 
