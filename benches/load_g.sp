@@ -4,7 +4,7 @@ load_g: load conductance in both ranges, tank common mode and core headroom, clo
 * current at the carrier reads G of the load and gm drains by demodulation over 10 cycles after
 * the reference has settled. A replica of the eight slices and the bleed, on their own sclk
 * between two fixed levels, gives the corner's R_eq. The diodes' own conductance (gm + gds of
-* the load, halved for the pair) times R_eq is compared with its tt value (1.4928 and 1.1561,
+* the load, halved for the pair) times R_eq is compared with its tt value (1.3571 and 1.0510,
 * simulated at tt); the range ratio of the tank's G with the needs' ratio 0.666, from the trim
 * search at tt in the CI run of f21fa10 (both ranges' codes inside the trim).
 * Headroom: least Vds - Vdsat of the core's non-diode devices (M2, its cascode, M3, M4, M3's
@@ -111,7 +111,7 @@ while $rng < 2
   meas tran gdm avg gdi from=$&ta to=$&tb
   let gdms = gdm*1e3
   set gd$rng = "$&gdms"
-  let grt = 1.4928 + (1.1561 - 1.4928)*$rng
+  let grt = 1.3571 + (1.0510 - 1.3571)*$rng
   let dev = 100*(gdms*req/grt - 1)
   let gd = $gdev
   let gd = (abs(dev) gt abs(gd))*dev + (abs(dev) le abs(gd))*gd

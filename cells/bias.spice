@@ -99,9 +99,9 @@ XTI3 t3 rt3 vdd vss bias_inv
 XTB3 g3 t3 vdd vss bias_drv
 
 
-* nb_gm: cascoded copy of 8 fingers into the tail mirror's unit diode (6.545 um, so the 18 tail
-* units carry the load's 44 fingers at M1's density); range_lo opens the two range fingers' own
-* header (3/4, with the load's 33 of 44 fingers)
+* nb_gm: cascoded copy of 8 fingers into the tail mirror's unit diode (7.2 um, so the 18 tail
+* units carry the load's 40 fingers at M1's density); range_lo opens the two range fingers' own
+* header (3/4, with the load's 30 of 40 fingers)
 * gate pole of about 3 ns (3 kohm, 1 pF): it takes the slices' ripple at f/8 off the gm tail;
 * pgf is held at vdd in power-down with pg
 XRF pg pgf vss sky130_fd_pr__res_high_po w=1 l=9
@@ -116,7 +116,7 @@ XMPR xr pgf hr hr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.59
 * xg sits 0.05 to 0.13 V above pg, and the cascode keeps its headroom over the lvt unit diode
 XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=16.5 l=0.35 nf=6 ad=4.785 as=4.785 pd=36.48 ps=36.48
 XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
-XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=6.545 l=0.5 nf=2 ad=0.949 as=1.898 pd=7.126 ps=14.25
+XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 
 * nb_buf: (vdd - Vgs)/R into the contract device, independent of the trim (unchanged)
 XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

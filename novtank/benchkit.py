@@ -9,8 +9,8 @@ from .trim import transient_search
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
 # where the search starts: the codes that the CI run of f21fa10 chose, moved by the load's G at
 # code 10 in load_g after the core and range changes; a corner not listed starts at START_OTHER
-START = {("tt", 0): (4, 10), ("tt", 1): (2, 10), ("ss_cold", 0): (3, 15),
-         ("ss_cold", 1): (1, 15), ("ff_hot", 0): (6, 2), ("ff_hot", 1): (8, 0)}
+START = {("tt", 0): (2, 13), ("tt", 1): (2, 13), ("ss_cold", 0): (6, 15),
+         ("ss_cold", 1): (5, 15), ("ff_hot", 0): (6, 5), ("ff_hot", 1): (8, 1)}
 START_OTHER = (2, 10)
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it

@@ -22,8 +22,8 @@ copy of M4's current. MK runs at about a fifth of MC2's density, which puts M2's
 voltage through DIBL, so MK's width is the knob that sets the ff_hot corner: a wider MK starves
 M2, a denser one lifts G. K = 48/14 gave the load's G about 11 % less than K = 4 with the
 same load, but it left the loop's positive feedback so near one that the current took 53 ns to
-settle after en at ss_cold; with K = 4 the load has 44 fingers, which puts the corners' needs
-between the trim's ends (doc/failures.md).
+settle after en at ss_cold; with K = 4 the load has 40 fingers, which puts the corners' needs
+between the trim's ends as far as the trim's span allows (doc/failures.md).
 
 On load_g (code 10), the load's G R_eq stays within 1.6 % of tt at 1.25 GHz and within 2.2 %
 at 1.0625 GHz at ss_cold and ff_hot, and every non-diode core device keeps at least 0.18 V over
@@ -90,11 +90,11 @@ of pg at ss_cold and left the copy's cascode no headroom.
 
 | pin | at tt, code 10 | note |
 |---|---|---|
-| nb_gm | 8-finger copy into nfet_01v8_lvt w=6.545 l=0.5 | range_lo = 1 opens the two range fingers' header: 3/4 |
+| nb_gm | 8-finger copy into nfet_01v8_lvt w=7.2 l=0.5 | range_lo = 1 opens the two range fingers' header: 3/4 |
 | nb_buf | 50 uA, (vdd - Vgs)/R | unchanged, independent of the trim |
 | vcmi | about 150 uA into a short diode | plain 16-finger copy |
 | nb_load | vss | unused |
 
 The range ratio of the load is the needs' 0.666, taken from the trim search at tt (the plan's
 1.40 / 1.95 mS = 0.718 left the 1.0625 GHz range two codes below the other): f C gives x0.857
-with the bleed, and 3/4 of the fingers (33 of 44 in the load) gives the rest.
+with the bleed, and 3/4 of the fingers (30 of 40 in the load) gives the rest.

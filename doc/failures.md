@@ -346,7 +346,23 @@ tried first: it met the tracking in the DC deck, but its gates slewed from vdd o
 nb_gm settled 60 ns after en. On load_g (scratch runs of this cell before its CI run) the load's
 G R_eq against tt is -0.85 and -1.27 % at ss_cold and -1.57 and +2.19 % at ff_hot (1.25 and
 1.0625 GHz), and the least headroom at ss_cold is 182 mV.
+**Then.** With M2 at 48 fingers (K = 48/14, which set the load's G 11 % lower with the same
+load) the current overshot by about 60 % after en and took 53 ns to settle within 2 % at ss_cold,
+1.0625 GHz (startup bench, scratch runs), because the loop's positive feedback sat nearer one, and
+bias_trim at ss_cold read a step of -0.34 % where its first segment had not settled. K = 4
+settled in 35 ns there. With the load at 44 fingers the first search records put ff_hot,
+1.0625 GHz at 84.5 deg at rtrim 0 and tt at rtrim 9, so the load went to 40 fingers, which moves
+every corner about five codes up and leaves the top end to ctrim at ss_cold.
 **Still open.** At ff_hot M2 runs at the edge of saturation, so G there leans on MK's width.
+
+### Range ratio against the plan's needs
+**What.** In the CI run of f21fa10 the trim search chose rtrim 10 at 1.25 GHz and 8 at 1.0625 GHz
+at tt, so the lower range's load was about 5 % too strong, though load_range_ratio (against the
+plan's 1.40 / 1.95 mS = 0.718) was met.
+**Cause.** The plan's needs were calculated; the searched trim codes at tt put the ratio that the
+two ranges need at 0.666.
+**Fix.** The row's reference is the searched ratio, 0.666, and range_lo keeps 3/4 of the load's
+fingers and of the nb_gm copy (33 of 44, 6 of 8) where it kept 4/5.
 
 ## Cascoded gm and the range switch
 
