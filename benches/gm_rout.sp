@@ -50,7 +50,7 @@ alter vcmi dc = $vcm
 op
 let vcm = v(tp)
 echo "v_cm = $&vcm"
-let mt = @m.xg.xt1.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let mt = @m.xg.xt1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xg.xt1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mp = @m.xg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let mc = @m.xg.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xmc1.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
 let mtm = mt*1e3

@@ -11,9 +11,11 @@ where only a margin or a measurement is at stake.
 
 Figures are ranges over the three locked corners and both ranges where the row has them,
 from .ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of
-commit f21fa10, 2026-12-22, transistors with the extracted bank. startup has no figure at ff_hot
-in that run (its 10 us ramp ran into the bench's time-out there); the text says where a figure
-of that bench comes from the runs' own logs.
+commit f21fa10, 2026-12-22, transistors with the extracted bank, except where a cell names a
+`signoff sim` run of commit 0d207c4 (the bias core, the load and the buffer changed after that CI
+run; those runs use the same decks and the extracted bank). startup has no figure at ff_hot in
+the CI run (its 10 us ramp ran into the bench's time-out there); the text says where a figure of
+that bench comes from the runs' own logs.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +41,7 @@ of that bench comes from the runs' own logs.
      - A 0.2 mA tail gave 33 mV pk at the quadrant ends.
      - high
      - Tail about 0.9 mA at tt through the diode load; the buffer limits from the tank floor.
-     - gm_lin: tail 0.51 to 0.88 mA (gm_tail); tank 75 to 91 mV pk at mid code (gm_swing); buf_ampm 4.96 to 6.73 deg (pending)
+     - gm_lin (0d207c4): tail 0.75 to 0.84 mA (gm_tail); tank 78 to 93 mV pk at mid code (gm_swing); buf_ampm 1.43 to 3.81 deg (buffer at 797d029, pending)
    * - R4
      - Polyphase quadrature error 3.0 to 3.8 degrees at RC x1.32 and x0.73 with tied inputs.
      - high
@@ -88,30 +90,30 @@ of that bench comes from the runs' own logs.
      - medium
      - A linear first stage and a second AC coupling remove stage 1's offset; the limiting
        stages' mismatch is open.
-     - buf_ampm with 4 samples at ss_cold: edges apart 0.74 to 2.60 deg against 0.5 (buf_edge_offset, pending); rotation at tt: edge boundary steps 0.92 to 3.45 deg
+     - buf_ampm with 4 samples at ss_cold (buffer at 797d029): edges apart 0.001 to 0.34 deg against 0.5 (buf_edge_offset); a second draw of samples (seed 100, not a gate) read 0.42 to 0.61 deg; rotation at tt: edge boundary steps 0.92 to 3.45 deg
    * - R11
      - A poly-referenced load needs 3 : 1 of trim over the RC corners against 1.675 : 1, so
        coverage missed at ff_hot (85.8 and 81.0 degrees).
      - high
      - The reference's resistor is switched-capacitor, clocked by the reference, its slices
        replicas of the bank unit.
-     - whole: coverage 87.94 to 88.76 deg at five corner-ranges, 84.35 deg at ff_hot, 1.0625 GHz, with rtrim at an end at ss_cold and ff_hot (coverage, rtrim_margin, pending)
+     - whole (0d207c4): coverage 87.17 to 88.57 deg at every corner and range (coverage), with rtrim at or past code 13 at tt and ss_cold and at 0 at ff_hot, 1.0625 GHz (rtrim_margin, pending)
    * - R12
      - Six slow CML stages give 6 to 8 degrees of AM-to-PM.
      - medium
      - Large, fast gain ahead of limiting. Open after three attempts until the specification is
        built.
-     - buf_ampm: 4.96 to 6.73 deg from 35 to 150 mV pk (pending, three attempts in doc/failures.md)
+     - buf_ampm (buffer at 797d029): 1.43 to 3.81 deg from 35 to 150 mV pk (pending, three attempts in doc/failures.md)
    * - R13
      - The bias core's cascode had 4 mV of headroom at ss_cold and the core mirror was 11 % off.
      - medium
      - Wells tied to sources where body effect eats headroom; 100 mV from saturation.
-     - load_g at ss_cold: least Vds - Vdsat of the core 69.4 mV against 100 (bias_headroom, pending)
+     - load_g at ss_cold (0d207c4): least Vds - Vdsat of the core and the nb_gm copy 143 mV against 100 (bias_headroom)
    * - R14
      - range_lo scaled the load by 0.75, not 0.711: another width was another model bin.
      - medium
      - Unit fingers of one width in every ratioed pair.
-     - load_g: range ratio -2.26 to -0.21 % from the needs (load_range_ratio)
+     - load_g (0d207c4): range ratio -0.14 to +3.01 % from the searched need 0.666, over at ff_hot (load_range_ratio, pending)
    * - R15
      - settle took its final value from the cycles it judged, and swing counted overshoot.
      - medium
@@ -123,22 +125,22 @@ of that bench comes from the runs' own logs.
      - Sparse switched-capacitor packets need 10 ns of filtering, which wake cannot afford.
      - high
      - Interleaved slices put one packet on every carrier cycle; ripple judged at codes 0 and 63.
-     - whole: phase ripple 0.03 to 0.06 deg at tt and ff_hot, 0.30 and 0.44 deg at ss_cold against 0.2 at codes 0 and 63 (phase_ripple, pending: there the trim runs out, and the quadrant ends sit far off resonance); wake 19.2 to 32.9 ns
+     - whole (0d207c4): phase ripple 0.011 to 0.16 deg against 0.2 at codes 0 and 63, the largest at ss_cold, 1.0625 GHz (phase_ripple); wake 19.2 to 33.9 ns
    * - R17
      - MIM-only slices leave the Coff part of the bank step to the trim.
      - medium
      - Slices are replicas of the bank unit with its switch.
-     - the slices are bank-unit replicas, but their on units are mostly MIM, so they follow the MIM and not Cu/2 - Coff: coverage misses at ss_cold and ff_hot (pending)
+     - the slices are bank-unit replicas, but their on units are mostly MIM, so they follow the MIM and not Cu/2 - Coff: with the faithful core (0d207c4) the corners' needs span about 1.5 : 1, and rtrim ends at 15 and 0 at ss_cold and ff_hot (rtrim_margin, pending)
    * - R18
      - With no clock the switched-capacitor reference has zero current as its only state.
      - high
      - A res_high_po bleed of about 10 R; the start-up stays armed below it.
-     - startup: the clock arriving 100 ns after en, worst of four events 35.2 to 48.9 ns at tt and ss_cold against 40, over at ss_cold; at ff_hot the 10 us ramp ran into the bench's time-out on KLU; with each run on Sparse, signoff sim after that run gave 29.6 and 31.1 ns there (startup, pending)
+     - startup: the clock arriving 100 ns after en, worst of four events 35.2 to 48.9 ns at tt and ss_cold against 40, over at ss_cold; at ff_hot the 10 us ramp ran into the bench's time-out on KLU; with each run on Sparse, signoff sim after that run gave 29.6 and 31.1 ns there; on the core of 0d207c4 (signoff sim, ss_cold only) 45.6 and 54.6 ns (startup, pending)
    * - R19
      - The tank's smallest amplitude lay below the buffer's floor.
      - medium
      - The gm pair's swing restored; the buffer's AM-to-PM row spans from the tank row's floor.
-     - whole: smallest tank amplitude 29.7 to 42.9 mV pk against 35, under at ss_cold (tank_amp_min, pending); buf_ampm spans 35 to 150 mV pk
+     - whole (0d207c4): smallest tank amplitude 27.8 to 49.1 mV pk against 35, under at ss_cold (tank_amp_min, pending); buf_ampm spans 35 to 150 mV pk
    * - R20
      - A 10 us ramp through a clocked reference is 12,500 cycles per run.
      - low
@@ -150,10 +152,10 @@ of that bench comes from the runs' own logs.
      - high
      - A faithful core, a cascoded gm pair, a smaller range-switch loss, the range ratio set to
        the need.
-     - gm_rout: 4.0 to 6.1 uS (gm_output_g); tankfix_c: range switch 26 to 38 uS against 45 (range_switch_loss); load_g: G x R_eq -10.1 % at ss_cold against 3 (load_tracks_req, pending); trim span about 1.35 : 1 (rtrim rows, pending)
+     - gm_rout: 4.0 to 6.1 uS (gm_output_g); tankfix_c: range switch 26 to 38 uS against 45 (range_switch_loss); load_g (0d207c4): G x R_eq -2.68 to +2.40 % from tt (load_tracks_req); trim span about 1.38 : 1 (rtrim rows, pending)
    * - R22
      - Swing, cascode and a faithful core compete for the same headroom.
      - high
      - Degeneration about 100 ohm, density limited by the cascode, coverage landed at
        88.0 +- 0.5.
-     - gm_lin: HD3 -58 to -46 dBc; gm_rout: margins 128, 83 and 350 mV or more; load_g: tank CM 0.95 to 1.64 V (load_cm); coverage_centred met at tt only (pending)
+     - gm_lin (0d207c4): HD3 -57 to -48 dBc; gm_rout (0d207c4, ss_cold and ff_hot): margins 151, 81 and 301 mV or more; load_g (0d207c4): tank CM 0.94 V at ss_cold (load_cm); coverage_centred met at four of six corner-ranges (pending)
