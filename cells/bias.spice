@@ -55,8 +55,8 @@ XH2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 
 
 * core: fingers of 2.75 um at the load diode's density, K = 4; wells on the sources (no body effect)
 XM1 pg pg h1 h1 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
-* K = 48/14 set the same G but left the loop's positive feedback near one: 53 ns to settle after en
-* at ss_cold, 1.0625 GHz, against 37 ns with K = 4
+* K = 48/14 gave 11 % less G but left the loop's positive feedback near one: the current took
+* 53 ns to settle after en at ss_cold, 1.0625 GHz, against 35 ns with K = 4
 XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=154 l=0.35 nf=56 ad=44.66 as=44.66 pd=340.5 ps=340.5
 XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
 * NMOS mirror on native cascodes with their gates on nr: M3's and M4's drains sit at the same
@@ -67,7 +67,7 @@ XN4C nr nr d4 vss sky130_fd_pr__nfet_03v3_nvt w=28 l=0.6 nf=4 ad=4.06 as=4.06 pd
 XM4 d4 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=64.1 ps=64.1
 
 * cascode bias: a replica of pg, then MK at about a fifth of MC2's density, so M2's drain sits
-* 0.05 to 0.13 V above pg; at ff_hot a wider MK starves M2 and a denser one lifts G by DIBL
+* 0.07 to 0.15 V above pg; at ff_hot a wider MK starves M2 and a denser one lifts G by DIBL
 XHK hk enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMR1 pgr pgr hk hk sky130_fd_pr__pfet_01v8_lvt w=19.25 l=0.35 nf=7 ad=5.58 as=5.58 pd=42.56 ps=42.56
 XMK pcas pcas pgr pgr sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=32 ad=25.52 as=25.52 pd=194.6 ps=194.6
@@ -113,7 +113,7 @@ XMPG xg pgf hg hg sky130_fd_pr__pfet_01v8_lvt w=16.5 l=0.35 nf=6 ad=4.785 as=4.7
 XHR hr range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPR xr pgf hr hr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
 * cascodes at M1's density on pcas, one for the range fingers so the others keep their density:
-* xg sits 0.05 to 0.13 V above pg, and the cascode keeps its headroom over the lvt unit diode
+* xg sits 0.07 to 0.15 V above pg, and the cascode keeps its headroom over the lvt unit diode
 XMCG nb_gm pcas xg xg sky130_fd_pr__pfet_01v8_lvt w=16.5 l=0.35 nf=6 ad=4.785 as=4.785 pd=36.48 ps=36.48
 XMCR nb_gm pcas xr xr sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=2 ad=1.595 as=1.595 pd=12.16 ps=12.16
 XNG nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
@@ -123,7 +123,7 @@ XHB hb enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 XRNB hb nb_buf vss sky130_fd_pr__res_high_po w=1 l=44.23
 XNB nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vcmi: plain copy of 16 fingers, about 160 uA into a short diode at Vgs(pair) + 0.3 V; the
+* vcmi: plain copy of 16 fingers, about 170 uA into a short diode at Vgs(pair) + 0.3 V; the
 * current slews the gm's 200 fF coupling MIMs after en rises (80 uA left the gates 20 ns from
 * settled at ss_cold)
 XHV hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

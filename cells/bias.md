@@ -8,7 +8,7 @@ reference clock through sclk.
 ## Core
 
 A PMOS beta multiplier with K = 4. M1 (14 fingers of 2.75 um, pfet_01v8_lvt L 0.35) is diode
-connected like the load and runs at the load's density, about 9 uA a finger at tt. M2 (56
+connected like the load and runs at the load's density, about 11 uA a finger at tt. M2 (56
 fingers) sits above the resistor with the cascode MC2 on its drain. Every ratioed PMOS has its
 well on its source.
 
@@ -17,17 +17,19 @@ both mirrors short of that (doc/failures.md, core tracking by its mirrors). The 
 (lvt, L 1) sits under native cascodes whose gates are on nr, so M3's and M4's drains are at
 the same voltage at every corner; M3's branch ends at pg. The cascode gate pcas comes from a
 branch of its own: a replica diode of M1 (pgr, about pg) and a wide diode MK below it, fed by a
-copy of M4's current. MK runs at about a fifth of MC2's density, which puts M2's drain 0.05 to
-0.13 V above pg. At ff_hot the core runs in weak inversion and its current follows M2's drain
+copy of M4's current. MK runs at about a fifth of MC2's density, which puts M2's drain 0.07 to
+0.15 V above pg. At ff_hot the core runs in weak inversion and its current follows M2's drain
 voltage through DIBL, so MK's width is the knob that sets the ff_hot corner: a wider MK starves
 M2, a denser one lifts G. K = 48/14 gave the load's G about 11 % less than K = 4 with the
 same load, but it left the loop's positive feedback so near one that the current took 53 ns to
 settle after en at ss_cold; with K = 4 the load has 40 fingers, which puts the corners' needs
 between the trim's ends as far as the trim's span allows (doc/failures.md).
 
-On load_g (code 10), the load's G R_eq stays within 1.6 % of tt at 1.25 GHz and within 2.2 %
-at 1.0625 GHz at ss_cold and ff_hot, and every non-diode core device keeps at least 0.18 V over
-Vdsat at ss_cold (scratch runs of this cell, before its CI run).
+On load_g (code 10, `signoff sim` of commit 0d207c4) the load's G R_eq against tt is -0.96 and
+-0.86 % at 1.25 GHz and -2.68 and +2.40 % at 1.0625 GHz (ss_cold, ff_hot), and every non-diode
+core device keeps at least 143 mV over Vdsat at ss_cold. At ff_hot the lower range's load sits
+3.0 % above the needs' ratio, because the core's lower current there puts it deeper in weak
+inversion.
 
 The sampling capacitance acts as a capacitor across the resistor at high frequency, where M2
 without degeneration would give the loop a gain above one. A 1 pF MIM from pg to s2 makes s2
@@ -83,7 +85,7 @@ pcas go to vdd and the NMOS gates and outputs to vss.
 ## Outputs
 
 nb_gm is a cascoded copy of M1 (8 fingers, its gate behind the 3 ns pole) whose cascodes sit on
-pcas at M1's density, so the copy's Vsd is within 0.13 V of M1's. The two range fingers have a
+pcas at M1's density, so the copy's Vsd is within 0.15 V of M1's. The two range fingers have a
 header and a cascode of their own, so the other six keep their density in either range. The tail
 mirror's unit diode and the gm's tails are lvt: with a regular-Vt unit, nb_gm came within 0.1 V
 of pg at ss_cold and left the copy's cascode no headroom.
@@ -92,7 +94,7 @@ of pg at ss_cold and left the copy's cascode no headroom.
 |---|---|---|
 | nb_gm | 8-finger copy into nfet_01v8_lvt w=7.2 l=0.5 | range_lo = 1 opens the two range fingers' header: 3/4 |
 | nb_buf | 50 uA, (vdd - Vgs)/R | unchanged, independent of the trim |
-| vcmi | about 150 uA into a short diode | plain 16-finger copy |
+| vcmi | about 170 uA into a short diode | plain 16-finger copy |
 | nb_load | vss | unused |
 
 The range ratio of the load is the needs' 0.666, taken from the trim search at tt (the plan's

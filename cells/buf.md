@@ -24,7 +24,7 @@ at vdd with their footers off, and the outputs are held low.
 The rising against falling edge offset comes from mismatch, and most of it from the single-ended
 inverters of the two sides. When the second inverter was DC-coupled to the first one, their two
 switching points were compared on the first one's small swing, and the two sides' inverters gave
-a sigma of about 1.8 degrees at ss_cold. Now each of the first two inverters sees only its own
+a sigma of about 1.8 degrees at ss_cold. Each of the first two inverters sees only its own
 switching point, and of the CML stages only stages 5 to 7 add their offsets to the limited edges.
 The sigma is still near 0.4 degrees, so the 0.5 degree row holds on its 4 samples with little
 margin (another draw, `signoff sim --seed 100`, read 0.42 to 0.60 degrees).
@@ -34,7 +34,7 @@ the carrier and about 30 degrees of lag each, so a small tank amplitude passes f
 it limits. The three attempts to mend it and the edge offset work are in Design failures (tank
 capacitors and buffer).
 
-The figures below are from `signoff sim` of this circuit on the buffer benches (buf_ampm with its
+The figures below are from `signoff sim` of commit 9d54af5 on the buffer benches (buf_ampm with its
 4 mismatch samples at ss_cold, the others at the corners only). p_mw is one buffer's power in
 buf_ampm. Before the couplings (`signoff sim` on commit 5483254) it was 3.54 mW at tt, 2.36 mW
 at ss_cold and 5.34 mW at ff_hot, so the buffer now takes 0.11 mW more at tt, with the second
