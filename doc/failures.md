@@ -337,22 +337,25 @@ ff_hot by -6, +3, +10 and +19 %. With MK in M1's branch the self-cascodes leave 
 of drain, inside its Vdsat. The nb_gm copy has no room for its cascode at ss_cold either way,
 because its unit diode (regular Vt) sits within 0.1 V of pg there.
 **Fix.** The core was then sized on a DC deck of the core alone, with each corner's R_eq as a
-resistor and a 45-finger load replica on the nb_gm copy (about a second a corner), and checked
-on load_g. The kept core: M3's branch ends at pg, both NMOS mirror devices (lvt) sit under
-native cascodes gated by nr, pcas comes from a replica of pg and a wide MK fed by a copy of M4,
-M2 has 48 fingers, and the nb_gm copy is cascoded at M1's density into an lvt unit diode (the
-gm's tails are lvt too). An nb_gm copy taken from the NMOS side through an L 2 PMOS mirror was
-tried first: it met the tracking in the DC deck, but its gates slewed from vdd on 40 uA and
-nb_gm settled 60 ns after en. On load_g (scratch runs of this cell before its CI run) the load's
-G R_eq against tt is -0.85 and -1.27 % at ss_cold and -1.57 and +2.19 % at ff_hot (1.25 and
-1.0625 GHz), and the least headroom at ss_cold is 182 mV.
-**Then.** With M2 at 48 fingers (K = 48/14, which set the load's G 11 % lower with the same
-load) the current overshot by about 60 % after en and took 53 ns to settle within 2 % at ss_cold,
-1.0625 GHz (startup bench, scratch runs), because the loop's positive feedback sat nearer one, and
-bias_trim at ss_cold read a step of -0.34 % where its first segment had not settled. K = 4
-settled in 35 ns there. With the load at 44 fingers the first search records put ff_hot,
-1.0625 GHz at 84.5 deg at rtrim 0 and tt at rtrim 9, so the load went to 40 fingers, which moves
-every corner about five codes up and leaves the top end to ctrim at ss_cold.
+resistor and a load replica on the nb_gm copy (about a second a corner), and checked on load_g.
+The kept core: M3's branch ends at pg, both NMOS mirror devices (lvt) sit under native cascodes
+gated by nr, pcas comes from a replica of pg and a wide MK fed by a copy of M4, K = 4, and the
+nb_gm copy is cascoded at M1's density into an lvt unit diode (the gm's tails are lvt too). On
+load_g (`signoff sim` of commit 0d207c4) the load's G R_eq against tt is -0.96 and -2.68 % at
+ss_cold and -0.86 and +2.40 % at ff_hot (1.25 and 1.0625 GHz), and the least headroom at ss_cold
+is 143 mV. On the whole bench of the same runs, coverage is 87.17 to 88.57 deg at every corner
+and range and the phase ripple at most 0.16 deg; the trim's ends bound ff_hot and tt, and
+ss_cold rests on ctrim (rtrim rows).
+**Tried on the way.** An nb_gm copy taken from the NMOS side through an L 2 PMOS mirror met the
+tracking in the DC deck, but its gates slewed from vdd on 40 uA and nb_gm settled 60 ns after
+en. M2 at 48 fingers (K = 48/14, which set the load's G 11 % lower with the same load) met the
+tracking on load_g (-0.85 and -1.27 % at ss_cold, -1.57 and +2.19 % at ff_hot), but the current
+overshot by about 60 % after en and took 53 ns to settle within 2 % at ss_cold, 1.0625 GHz
+(startup bench, scratch runs), because the loop's positive feedback sat nearer one, and bias_trim
+at ss_cold read a step of -0.34 % where its first segment had not settled. K = 4 settled in 35 ns
+there. With K = 4 and the load at 44 fingers the first search records put ff_hot, 1.0625 GHz at
+84.5 deg at rtrim 0 and tt at rtrim 9, so the load went to 40 fingers, which moves every corner
+about five codes up and leaves the top end to ctrim at ss_cold.
 **Still open.** At ff_hot M2 runs at the edge of saturation, so G there leans on MK's width.
 
 ### Range ratio against the plan's needs
@@ -362,7 +365,7 @@ plan's 1.40 / 1.95 mS = 0.718) was met.
 **Cause.** The plan's needs were calculated; the searched trim codes at tt put the ratio that the
 two ranges need at 0.666.
 **Fix.** The row's reference is the searched ratio, 0.666, and range_lo keeps 3/4 of the load's
-fingers and of the nb_gm copy (33 of 44, 6 of 8) where it kept 4/5.
+fingers and of the nb_gm copy (30 of 40, 6 of 8) where it kept 4/5.
 
 ## Cascoded gm and the range switch
 
