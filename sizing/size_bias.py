@@ -7,11 +7,17 @@ Prints one line per sized device, `INSTANCE key=value ...`, each token as writte
 - The resistor is eight slices of bank units (Cu = 2 fF/um^2 x (3.65 + 0.15)^2 um^2 ~ 28.9 fF),
   one packet a reference cycle, R_eq = 1/(f C_slice). A trim unit steps C by Cu - Coff; it may be
   at most 3.5 % of the slice at code 0, which sets the base count.
-- K = 4. With the load at M1's density, G = 45 gm_finger / 2 and gm1 = 2(1 - 1/sqrt(K)) / R_eq, so
-  G goes as 1 / n1 at a given R_eq: n1 = N_CAL G_CAL / 1.95 mS from a tt run of
-  benches/load_g.sp at code 10 with N_CAL fingers.
-- nb_gm: 5 fingers (50 uA into the tail mirror's unit, nfet_01v8 w=4 l=0.5), one of them
-  switched off by range_lo (4/5, with the load's 36 of 45 fingers).
+- K = 4. With the load at M1's density, G = N_load gm_finger / 2 and gm1 = 2(1 - 1/sqrt(K)) / R_eq,
+  so G goes as 1 / n1 at a given R_eq: n1 = N_CAL G_CAL / 1.95 mS from a tt run of
+  benches/load_g.sp at code 10 with N_CAL fingers and a 45-finger load; the load's count was
+  set afterwards on the whole bench (sizing/size_load.py).
+- Mirrors held to equal drain voltages (doc/failures.md, core tracking by its mirrors): M3 and M4
+  (nfet_01v8_lvt L 1, n1 fingers of 2 um) under native cascodes gated by nr; the cascode gate pcas
+  from a replica of M1 at half its current (XMR1, XNK: half of M4) and MK, whose width was set on
+  a DC deck of the core over the three corners (a wider MK lowers G at ff_hot through M2's DIBL).
+- nb_gm: a copy of 8 fingers on cascodes at M1's density, 2 of them switched off by range_lo
+  (3/4, with the load's 30 of 40 fingers), into an lvt unit diode whose width makes the gm's 18
+  tail units of 4 um carry the load's 40 fingers at M1's density.
 - nb_buf and vcmi are as before: (vdd - Vgs)/R into the contract device, and a plain 16-finger
   copy into a short diode at Vgs(pair) + 0.3 V.
 - Bleed: 26 R_eq in res_high_po, a defined current with the clock stopped.
@@ -77,18 +83,26 @@ def main():
     n1 = round(N_CAL * G_CAL / 1.95e-3)
     print(f"XM1 w={fmt(n1 * w_ref)} l=0.35 nf={n1}")
     print(f"XM2 w={fmt(K * n1 * w_ref)} l=0.35 nf={K * n1}")
-    print(f"XMK w={fmt(3 * n1 * w_ref)} l=0.35 nf={3 * n1}")
     print(f"XMC2 w={fmt(n1 * w_ref)} l=0.35 nf={n1}")
-    print("XM3 w=24 l=1 nf=12")
-    print("XM4 w=24 l=1 nf=12")
-    print(f"XMPG w={fmt(4 * w_ref)} l=0.35 nf=4")
-    print(f"XMCG w={fmt(2 * w_ref)} l=0.35 nf=2")
-    print(f"XMPR w={fmt(w_ref)} l=0.35")
-    print(f"XMCR w={fmt(w_ref)} l=0.35")
+    print(f"XM3 w={2 * n1} l=1 nf={n1}")
+    print(f"XM4 w={2 * n1} l=1 nf={n1}")
+    print(f"XN3C w={2 * n1} l=0.6 nf=4")
+    print(f"XN4C w={2 * n1} l=0.6 nf=4")
+    print(f"XMR1 w={fmt(n1 // 2 * w_ref)} l=0.35 nf={n1 // 2}")
+    print(f"XNK w={n1} l=1 nf={n1 // 2}")
+    # DC deck of the core at K = 4: MK of 32, 40 and 48 fingers put G R_eq at ff_hot, 1.25 GHz,
+    # at -3.4, -5.6 and -7.4 % of tt (ss_cold +0.2, +1.0, +1.6 %); load_g read -0.9 % with 32
+    nk = 32
+    print(f"XMK w={fmt(nk * w_ref)} l=0.35 nf={nk}")
+    copy, copy_hi, n_load, tail_units = 8, 2, 40, 18
+    print(f"XMPG w={fmt((copy - copy_hi) * w_ref)} l=0.35 nf={copy - copy_hi}")
+    print(f"XMCG w={fmt((copy - copy_hi) * w_ref)} l=0.35 nf={copy - copy_hi}")
+    print(f"XMPR w={fmt(copy_hi * w_ref)} l=0.35 nf={copy_hi}")
+    print(f"XMCR w={fmt(copy_hi * w_ref)} l=0.35 nf={copy_hi}")
     # vcmi: 16 fingers, about 160 uA, which slews the gm's 200 fF coupling MIMs after en
     print(f"XMPV w={fmt(16 * w_ref)} l=0.35 nf=16")
     print("XHV w=20 l=0.15")
-    print("XNG w=4 l=0.5")
+    print(f"XNG w={fmt(tail_units * 4.0 * copy / (2 * n_load))} l=0.5 nf=2")
 
     # bleed at 26 R_eq, not the plan's 10: it is 4 % of the conductance, so its poly corner
     # (+-45 %) moves the load's G by +-1.6 %; without a clock it still gives 0.15 % of the current

@@ -2,13 +2,16 @@
 """Sizing of cells/load.spice: diode-connected pfet_01v8_lvt pair across the tank.
 
 Prints one line per sized device, `INSTANCE key=value ...`, each token as written in the netlist.
-- Added differential conductance 1.95 mS at 0.45 mA a side: the diode runs at gm/ID 7.5 (gm + gds
-  gives the 1.95 mS), the density of the bias block's defining device M1.
-- Fingers of W_ref (M1's finger, one model bin): the tail is 9 nb_gm units of 5 fingers' current
-  a side, so 45 fingers a side.
-- range_lo = 1 needs 1.40 mS, x0.718. The switched-capacitor reference with its bleed gives
-  x0.872 (R_eq 0.865 / 0.992 kohm, tt run of benches/load_g.sp), so the fingers go x0.823; with
-  a 5-finger copy in the bias block the nearest is 4/5: 36 of 45 fingers stay.
+- The diode runs at gm/ID 7.5, the density of the bias block's defining device M1, so its gm + gds
+  follows the core's gm1 (1.57 mS across the tank at tt, code 10, 40 fingers: load_g).
+- Fingers of W_ref (M1's finger, one model bin). 40 fingers a side: with the faithful core (K = 4)
+  44 fingers left tt near rtrim 9 and ff_hot, 1.0625 GHz, at 84.5 deg with rtrim 0 in the first
+  search records, and fewer fingers move every corner up the trim (doc/failures.md). The tail's
+  18 units carry the 8-finger nb_gm copy of the bias block.
+- range_lo = 1: the trim search at tt put the ranges' need at x0.666. The switched-capacitor
+  reference with its bleed gives x0.872 (R_eq 0.865 / 0.992 kohm, tt run of benches/load_g.sp),
+  so the fingers go x0.764; with an 8-finger copy in the bias block the nearest is 6/8: 30 of 40
+  fingers stay.
 - The switched fingers' sources share one node, a differential virtual ground, so the range
   switch carries only their common mode.
 """
@@ -32,9 +35,9 @@ def main():
     t = Table("pfet_01v8_lvt", 0.35, "tt")
     op = t.at_gmid(GMID)
     w_ref = round(I_F / (DENS_DIODE * op["id_per_um"]), 2)
-    copy = 5
-    n_side = 9 * copy
-    want = (1.40 / 1.95) / F_RATIO
+    copy = 8
+    n_side = 40
+    want = 0.666 / F_RATIO
     copy_lo = min(range(1, copy + 1), key=lambda k: abs(k / copy - want))
     n_lo = n_side * copy_lo // copy
     for inst in ("XMP1", "XMN1"):
