@@ -61,7 +61,9 @@ XM2 d2 pg s2 s2 sky130_fd_pr__pfet_01v8_lvt w=154 l=0.35 nf=56 ad=44.66 as=44.66
 XMC2 nr pcas d2 d2 sky130_fd_pr__pfet_01v8_lvt w=38.5 l=0.35 nf=14 ad=11.16 as=11.16 pd=85.12 ps=85.12
 * NMOS mirror on native cascodes with their gates on nr: M3's and M4's drains sit at the same
 * voltage at every corner (M3's drain at pcas put I1/I2 at 0.94 at ss_cold)
+* native at M4's width: Vgs 0.2 to 0.3 V, so M3 and M4 keep 0.45 to 0.55 V of drain; M3's branch ends at pg
 XN3C pg nr d3 vss sky130_fd_pr__nfet_03v3_nvt w=28 l=0.6 nf=4 ad=4.06 as=4.06 pd=34.32 ps=34.32
+* lvt, one 2 um finger per M1 finger: nr stays near 0.7 V, which leaves MC2 its headroom at ss_cold
 XM3 d3 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=64.1 ps=64.1
 XN4C nr nr d4 vss sky130_fd_pr__nfet_03v3_nvt w=28 l=0.6 nf=4 ad=4.06 as=4.06 pd=34.32 ps=34.32
 XM4 d4 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=64.1 ps=64.1
@@ -69,7 +71,9 @@ XM4 d4 nr vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=14 ad=8.12 as=8.12 pd=
 * cascode bias: a replica of pg, then MK at about a fifth of MC2's density, so M2's drain sits
 * 0.07 to 0.15 V above pg; at ff_hot a wider MK starves M2 and a denser one lifts G by DIBL
 XHK hk enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half of M1 at half its current (XNK is half of M4), so pgr sits at pg
 XMR1 pgr pgr hk hk sky130_fd_pr__pfet_01v8_lvt w=19.25 l=0.35 nf=7 ad=5.58 as=5.58 pd=42.56 ps=42.56
+* 32 fingers from the DC deck of the core: 40 and 48 put G R_eq at ff_hot 2 and 4 % lower
 XMK pcas pcas pgr pgr sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=32 ad=25.52 as=25.52 pd=194.6 ps=194.6
 XNK pcas nr vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.05 ps=32.05
 
@@ -150,6 +154,7 @@ XMPRE sx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XPW sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCS sx vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMS pcas sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pg is no longer reached through MK, so the kick pulls it directly, at XMS's size
 XMSG pg sx se vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME se en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD sx nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
