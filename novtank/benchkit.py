@@ -7,14 +7,18 @@ from . import spice
 from .trim import transient_search
 
 CARRIER = {0: 1.25e9, 1: 1.0625e9}
-# where the search starts: the codes that the CI run of f21fa10 chose, moved by the load's G at
-# code 10 in load_g after the core and range changes; a corner not listed starts at START_OTHER
-START = {("tt", 0): (2, 13), ("tt", 1): (2, 13), ("ss_cold", 0): (6, 15),
-         ("ss_cold", 1): (5, 15), ("ff_hot", 0): (6, 5), ("ff_hot", 1): (8, 1)}
+# where the search starts: the codes that the CI run of e04de20 chose; a corner not listed
+# starts at START_OTHER
+START = {("tt", 0): (2, 14), ("tt", 1): (4, 13), ("ss_cold", 0): (5, 15),
+         ("ss_cold", 1): (4, 13), ("ff_hot", 0): (6, 5), ("ff_hot", 1): (8, 0)}
 START_OTHER = (2, 10)
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it
 T_WAKE = 45 * NS            # first code held this long after en before its own cycles count
+# the short power-down and the supply ramp, each followed by T_WAKE and TAIL cycles
+T_OFF = 10 * NS
+T_RAMP = 10 * NS
+TAIL = 8
 # the main record: code 0 through the wake and 32 cycles of ripple, the step 0 -> 63 with
 # 26 cycles after it (settle needs 25), then code 32 for 16 cycles
 SCHEDULE = [(0, 32), (63, 26), (32, 16)]
@@ -50,7 +54,25 @@ class Bench:
         seg = segments(schedule, self.f)
         times = [(0.0 if k == 0 else seg[code][0], code) for k, (code, _) in enumerate(schedule)]
         t_stop = seg[schedule[-1][0]][1]
-        return self.tran_deck(name, times, t_stop, ct, rt, en_rise=T_EN, tstep=tstep), seg
+        return self.tran_deck(name, times, t_stop, ct, rt, en_edges=[T_EN], tstep=tstep), seg
+
+    def hold_rewake(self, name, held, cycles, code, ct, rt):
+        """Deck of a long-power-down wake with `held` for T_WAKE and `cycles`, then T_OFF of
+        power-down (the code turns to `code` halfway) and a wake with `code` for T_WAKE and TAIL
+        cycles. Returns (deck, segments of the first wake, time of the second en rising)."""
+        seg = segments([(held, cycles)], self.f)
+        t_off = seg[held][1]
+        t_on = t_off + T_OFF
+        t_stop = t_on + T_WAKE + TAIL / self.f
+        deck = self.tran_deck(name, [(0.0, held), (t_off + T_OFF / 2, code)], t_stop, ct, rt,
+                              en_edges=[T_EN, t_off, t_on])
+        return deck, seg, t_on
+
+    def power_up(self, name, code, ct, rt):
+        """Deck of a power-up: vdd, the pin drivers' supply and every high pin (en too) ramp
+        from 0 in T_RAMP with the clock running, then T_WAKE and TAIL cycles."""
+        t_stop = T_RAMP + T_WAKE + TAIL / self.f
+        return self.tran_deck(name, [(0.0, code)], t_stop, ct, rt, ramp=T_RAMP)
 
     def evaluate(self, ct, rt):
         """A short record at (ct, rt) for the search (see SEARCH): coverage and asymmetry
@@ -79,9 +101,12 @@ class Bench:
         ws = self.transients(decks)
         return ct, rt, cov, centre, ws.pop("main"), ws
 
-    def tran_deck(self, name, schedule, t_stop, ct, rt, en_rise=None, tstep=RECORD_STEP):
+    def tran_deck(self, name, schedule, t_stop, ct, rt, en_edges=None, ramp=None,
+                  tstep=RECORD_STEP):
         """Deck of one transient of the trimmed IP. schedule: list of (time_s, code) in
-        order, the first at 0; en is 0 until en_rise (None: high from the start)."""
+        order, the first at 0. en is 0 until the first of en_edges and toggles at each
+        (None: high from the start). ramp: the supply rises from 0 in this time, and every pin
+        that starts high rises with it."""
         pwl = {p: [] for p in spice.STATIC_PINS}
         edge = 50e-12
         prev = None
@@ -92,21 +117,26 @@ class Bench:
                     continue
                 v = self.vdd if lv[p] else 0.0
                 if prev is None:
-                    pwl[p].append((0.0, v))
+                    pwl[p] += [(0.0, 0.0), (ramp, v)] if ramp else [(0.0, v)]
                 else:
                     pv = self.vdd if prev[p] else 0.0
                     if pv != v:
                         pwl[p] += [(t, pv), (t + edge, v)]
             prev = lv
-        if en_rise is None:
-            pwl["en"] = [(0.0, self.vdd)]
+        if en_edges is None:
+            pwl["en"] = [(0.0, 0.0), (ramp, self.vdd)] if ramp else [(0.0, self.vdd)]
         else:
-            pwl["en"] = [(0.0, 0.0), (en_rise, 0.0), (en_rise + edge, self.vdd)]
+            level = 0.0
+            pwl["en"] = [(0.0, level)]
+            for t in en_edges:
+                pwl["en"] += [(t, level), (t + edge, self.vdd - level)]
+                level = self.vdd - level
         src = {p: "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
                for p, pts in pwl.items()}
+        supply = f"pwl(0 0 {ramp:.6g} {{vdd}})" if ramp else "{vdd}"
         text = "\n".join([
             f"novtank whole-circuit transient ({name})", spice.includes(self.paths),
-            spice.dut_lines(self.f, pin_src=src),
+            spice.dut_lines(self.f, pin_src=src, supply=supply),
             ".control", f"tran {tstep} {t_stop:.6g} 0 {tstep}", "let idd = -i(vdd)",
             f"wrdata {name}.dat " + " ".join(f"v({v})" for v in VECS[:-1]) + " idd",
             ".endc", ".end", ""])

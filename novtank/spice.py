@@ -57,14 +57,15 @@ def includes(paths):
     return "\n".join(lines)
 
 
-def dut_lines(fclk, tr2080="50p", pin_src=None):
+def dut_lines(fclk, tr2080="50p", pin_src=None, supply="{vdd}"):
     """The IP with its bench: reference source, coil, sampler load, pin drivers.
 
-    pin_src maps each static pin to the source text of its level node (DC or PWL)."""
+    pin_src maps each static pin to the source text of its level node (DC or PWL); supply is
+    the source text of vdd and of the pin drivers' supply."""
     pins = " ".join(STATIC_PINS)
     out = [
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
+        f"Vdd vdd 0 {supply}",
+        f"Vdrv vdrv 0 {supply}",
         f"Xref clk_p clk_n ref_p ref_n 0 refclk f={fclk} tr2080={tr2080}",
         f"Xdut vdd 0 clk_p clk_n {pins} tank_p tank_n out_p out_n novtank",
         f"Xcoil tank_p tank_n 0 coil fc={fclk}",

@@ -2,26 +2,29 @@
 
 After the search, the main record of the chosen trim (power-down, en rising with code 0, the
 step 0 -> 63, code 32) runs beside a separate record that holds code 63 from en, the settled
-value that settle is judged against (design review finding R15). Exits non-zero when a simulation fails
-or its data cannot be read."""
+value that settle is judged against (design review finding R15), then powers down briefly and
+wakes with code 0, and beside a power-up with code 0 and en following vdd. Exits non-zero when
+a simulation fails or its data cannot be read."""
 import sys
 
 import numpy as np
 
 from . import phase as ph
-from .benchkit import (NS, SCHEDULE, T_EN, Bench, delay, emit, segments, track, window)
+from .benchkit import (NS, SCHEDULE, T_EN, T_RAMP, T_WAKE, TAIL, Bench, delay, emit, segments,
+                       track, window)
 from .spice import SimError
 
 TOL_DEG = 2.0
-HOLD63 = [(63, 32)]
+HOLD63_CYCLES = 32
 
 
 def main():
     b = Bench()
     f = b.f
     ct, rt, cov_search, centre, w, extra = b.trim(
-        [lambda c, r: b.record("hold63", HOLD63, c, r)[0]])
-    seg_h = segments(HOLD63, f)
+        [lambda c, r: b.hold_rewake("hold63", 63, HOLD63_CYCLES, 0, c, r)[0],
+         lambda c, r: b.power_up("powerup0", 0, c, r)])
+    _, seg_h, t_rewake = b.hold_rewake("hold63", 63, HOLD63_CYCLES, 0, ct, rt)
     wh = extra["hold63"]
     seg = segments(SCHEDULE, f)
 
@@ -61,14 +64,37 @@ def main():
     m = window(w, 0.5 * NS, T_EN - 0.1 * NS)
     emit("ipd_ua", float(np.mean(w["idd"][m])) * 1e6)
 
-    # wake: from en rising until the phase stays within 2 deg of code 0's settled phase
-    pts = track(w, f, T_EN, seg[0][1])
-    emit("wake_ns", (ph.settle_time(pts, d[0], TOL_DEG) - T_EN) / NS)
+    # wake: until the phase stays within 2 deg of code 0's settled phase after a long
+    # power-down; from en rising, after a short power-down, and from the end of a supply ramp
+    wakes = [wake_ns("wake_long", w, f, T_EN, seg[0][1], d[0]),
+             wake_ns("wake_short", wh, f, t_rewake, t_rewake + T_WAKE + TAIL / f, d[0]),
+             wake_ns("wake_power_up", extra["powerup0"], f, T_RAMP,
+                     T_RAMP + T_WAKE + TAIL / f, d[0])]
+    emit("wake_ns", max(wakes))
 
     # settle: the step 0 -> 63 against the separate hold of code 63
     pts = track(w, f, *seg[63])
     emit("settle_cycles", ph.settle_cycles(pts, d63, TOL_DEG, seg[63][0], f))
     return 0
+
+
+def wake_ns(name, w, f, t_from, t_to, final):
+    """Time from t_from until the phase stays within TOL_DEG of final, printed as NAME_ns. A
+    record still outside at its end prints its own length, a lower bound, and says so."""
+    pts = track(w, f, t_from, t_to)
+    try:
+        t = ph.settle_time(pts, final, TOL_DEG)
+    except ph.PhaseError as e:
+        if "not settled" not in str(e):
+            raise
+        off = abs(ph.wrap180(pts[-1][1] - final)) if pts[-1][1] is not None else float("nan")
+        sys.stderr.write(f"whole: {name} not within {TOL_DEG} deg by the end of its record "
+                         f"({off:.2f} deg off); its figure is the record's length, a lower "
+                         "bound\n")
+        t = pts[-1][0]
+    value = (t - t_from) / NS
+    emit(f"{name}_ns", value)
+    return value
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ at a 10 ps time step like the judged records), fits a local surface (asymmetry l
 rtrim and quadratic off centre) and measures next the pair that the selection rule prefers on
 that surface. It first centres ctrim at its starting rtrim and moves rtrim alone, so that both slopes are
 measured apart. It starts at the pair it chose at the same corner and range in the CI run of
-1ec0deb (novtank/benchkit.py, START), so that a search whose answer has not moved ends after
+e04de20 (novtank/benchkit.py, START), so that a search whose answer has not moved ends after
 one or two records. The rule of design review finding R9 picks, among pairs within 88.0 +- 0.5
 degrees (else 87.3 to 88.7), the least off-centre and then the nearest to 88.0. The search
 stops when its choice was measured already, or after four records.
