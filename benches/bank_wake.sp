@@ -48,8 +48,10 @@ meas tran trel when v(ga5)=$&vh fall=1
 let hold_ns = (trel - 2.025e-9)*1e9
 let t5 = trel + 5n
 let t10 = trel + 10n
+let t10a = t10 - 4*per
 let t15 = trel + 15n
-meas tran pl find v(xba.xu5_00.pa) at=$&t10
+* the off plate carries the tank's swing through its MIM: its level is the mean of whole cycles
+meas tran pl avg v(xba.xu5_00.pa) from=$&t10a to=$&t10
 meas tran ca5 when dva=0 rise=1 from=$&t5
 meas tran cr5 when dvr=0 rise=1 from=$&t5
 meas tran ca10 when dva=0 rise=1 from=$&t10

@@ -40,8 +40,11 @@ XPS3 s3 s3b vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.18 nf=1 ad=2.871 as=2.871 
 * the inverter D (about 18 ns at tt, bank_wake). While hold is high every bank,
 * ctrim and range unit is on (plates at vss) so the tank common mode can fall at wake
 * without pushing the floating plates below vss. No DC path: the RC ends on a MIM.
+* XCH hangs from vdd so hrc rises with the supply and the timer starts held at power-up;
+* XPHR refills hrc within about 2 ns of en falling, so a short power-down rearms the full hold.
 XRH en_a hrc vss sky130_fd_pr__res_high_po w=0.35 l=40.83
-XCH hrc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCH hrc vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XPHR hrc en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 XNHD en_d hrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPHD en_d hrc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold NAND (en_b = en buffered, from the enb chain)

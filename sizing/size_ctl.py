@@ -23,10 +23,13 @@ bank bus + 20 fF here (g5 about 0.52 pF); ctrim bit k 2^k units of a 15 um switc
 gates of 10 um (~60 fF) + 10 fF.
 
 Wake hold: hold = not(en and en_d), en_d = en delayed by an RC (res_high_po R_HOLD into a MIM
-C_HOLD, then an inverter: delay K_HOLD x ln 2 x R C, K_HOLD from the bank_wake bench). While hold is high (en low, and
-about T_HOLD after en rises) every bank, ctrim and range unit is on, so the floating plates sit
-at vss while the tank common mode falls from near vdd to its running value (about 0.5 V at tt,
-whole bench: settled within 20 mV 13 ns after en at tt); then the off units are released at rest.
+C_HOLD, then an inverter: delay K_HOLD x ln 2 x R C, K_HOLD from the bank_wake bench). While hold
+is high (en low, and about T_HOLD after en rises) every bank, ctrim and range unit is on, so the
+floating plates sit at vss while the tank common mode falls from near vdd to its running value
+(about 0.5 V at tt, whole bench: settled within 20 mV 13 ns after en at tt); then the off units
+are released at rest. The MIM hangs from vdd, so the RC node starts high at power-up, and a PMOS
+refills it while en is low, within T_REARM to 5 % (ln 20 time constants, R_eff as for the
+drivers at ss_cold), so that any power-down longer than T_REARM rearms the whole hold.
 Prints: INSTANCE key=value ... exactly as in the netlist.
 """
 import math
@@ -50,6 +53,7 @@ K_HOLD = 1.37                # measured / ln2 RC: bank_wake at tt gave 21.9 ns f
 R_SHEET = 325.0              # res_high_po ohm/sq
 W_R = 0.35
 C_HOLD_W = 15.66             # MIM side, 2 fF/um^2 x (w + 0.15)^2 = 500 fF
+T_REARM = 2e-9               # hold refilled to within 5 % of vdd this long after en falls
 
 tn = Table("nfet_01v8", LN, "ss_cold").at_vgs(VDD)["id_per_um"]
 tp = Table("pfet_01v8", LP, "ss_cold").at_vgs(VDD)["id_per_um"]
@@ -120,6 +124,9 @@ r_hold = T_HOLD / K_HOLD / math.log(2) / (2e-15 * (C_HOLD_W + 0.15) ** 2)
 l_r = round(r_hold / R_SHEET * W_R, 2)
 out.append(("XRH", f"w={W_R:g} l={l_r:g}"))
 out.append(("XCH", f"w={C_HOLD_W:g} l={C_HOLD_W:g}"))
+c_hold = 2e-15 * (C_HOLD_W + 0.15) ** 2
+w_rearm = up(K_EFF * VDD / tp / (T_REARM / math.log(20) / c_hold), 0.5)
+out.append(("XPHR", fet(w_rearm, LP)))      # refill of the RC node while en is low
 out.append(("XNHD", fet(WMIN, LN)))          # delayed-en inverter on the RC node: minimum
 out.append(("XPHD", fet(1.0, LP)))
 for st in ("A", "B"):                       # hold NAND: drives the holdb inverter (~13 fF)

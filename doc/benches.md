@@ -149,10 +149,12 @@ prints the 20 to 80 % edges of g5 (g5_edge_ps, the worse), the charge into g5 ov
 
 **bank_wake** compares a bank and tankfix that wake (copy A: the ctl holds every unit on while
 the tank common mode falls by 0.55 V, then releases them) with an identical pair that never
-slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (a plate of copy A 10 ns
-after the release) and the tank phase of A minus R 5, 10 and 15 ns after the release
-(drift_5_deg, drift_10_deg, drift_15_deg). It runs at an 8 ps step: at tt drift_15_deg read
-0.1800 against 0.1755 at 4 ps and plate_mv 11.159 against 11.171, in 151 against 287 s.
+slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (the mean of a plate of
+copy A over the 4 carrier cycles that end 10 ns after the release) and the tank phase of A minus
+R 5, 10 and 15 ns after the release (drift_5_deg, drift_10_deg, drift_15_deg). An off plate
+carries about 52 mV pk-pk of the tank's swing through its MIM, so only a whole-cycle mean gives
+its level. It runs at an 8 ps step: at tt drift_15_deg read 0.1800 against 0.1755 at 4 ps, in
+151 against 287 s.
 
 **startup** runs the bias block with sclk on the 50 ohm reference, its real loads (the gm
 pair, the diode load, a buffer mirror stand-in on nb_buf) and one nb_gm unit device whose drain
