@@ -19,13 +19,15 @@ bank, its benches and its sign-off configuration.
 ## Status
 
 **Transistors with the extracted bank, not signed off: SIGNOFF OPEN, with coverage met at
-every corner and range (87.17 to 88.57 degrees against 87 to 89) and the trim at its ends at
-tt, ss_cold and ff_hot.** The reference's resistor is switched-capacitor, clocked by the
+tt, ss_cold and ff_hot in both ranges (87.17 to 88.57 degrees against 87 to 89) and the trim at
+its ends there.** The reference's resistor is switched-capacitor, clocked by the
 reference itself, and the bank is drawn, DRC and LVS clean (SIGNOFF PASS on signoff/bank.toml).
 In the CI run of e04de20, coverage, settling, wake, swing, power, power-down, phase ripple and
 the quadrant boundaries are met at every corner where the rows apply. Start-up at ss_cold (54.6
 ns against 40) and the tank amplitude at ss_cold (27.8 mV against 35) miss, and the trim spans
-about 1.38 : 1 where the corners need about 1.5 : 1.
+about 1.38 : 1 where the corners need about 1.5 : 1. At the crossing of slow transistors with
+low passives (1.62 V, -40 C), coverage misses in both ranges, and the trim cannot bring it to 87
+degrees.
 Everything not met, with its figure, and every part not built yet (the Verilog-A model, the
 steps over all 256 codes, the pre-distortion table, the datasheet) stands in
 [signoff/pending](signoff/pending), which CI prints. Only SIGNOFF PASS is signed off.
@@ -169,3 +171,7 @@ measured and measures the pair that the selection rule prefers on it (design rev
 R9 and R22). Among pairs within 88.0 +- 0.5 degrees, else 87.3 to 88.7, the least off-centre one
 wins, then the one nearest 88.0. The whole and rotation benches each run the search and print
 the codes they hold.
+
+A trim pair holds at the supply and temperature where it was chosen. Held while they move,
+coverage leaves 87 to 89 degrees and a quadrant boundary step can turn negative, so the codes
+are chosen again when the supply or temperature moves.

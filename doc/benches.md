@@ -214,7 +214,9 @@ after the run's reset: on KLU its 10 us ramp at ff_hot ran past the bench's 30-m
 ## Not covered by these runs
 
 - The crossings of the corners (slow and cold at high supply, fast and hot at low supply, the
-  passives against the transistors) are run by `make crossings` outside CI (doc/crossings.md).
+  passives against the transistors) are run by `make crossings` outside CI (doc/crossings.md),
+  which has not completed a run. At the crossing of slow transistors with low passives
+  (1.62 V, -40 C), coverage misses in both ranges, and the trim cannot bring it to 87 degrees.
 - Phase noise is not simulated: ngspice has no periodic noise analysis, and the jitter row is an
   estimate from .noise.
 - The 10 us supply ramp with the clock running throughout is a make target (startup-slow); its
