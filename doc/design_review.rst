@@ -1,21 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn (R1 to R10), a second review of the plan
-added two cases (S1, S2), the first circuit was reviewed on its netlists and sign-off run (R11
-to R15), and the change of the reference and the buffer that it led to was reviewed twice (R16
-to R22). Each row gives the failing case, its severity, the fix or the reason for none, and the
-row or run that covers it with today's figure. Severity is *high* where a binding row of the
-specification fails without the fix, *medium* where a project row or a budget fails, and *low*
-where only a margin or a measurement is at stake.
+The plan was reviewed before any circuit was drawn (R1 to R10), a second review of the plan added
+two cases (S1, S2), the first circuit was reviewed on its netlists and sign-off run (R11 to R15),
+and the change of the reference and the buffer that it led to was reviewed twice (R16 to R22). R34
+is a fault of the wake hold found in the landed circuit. Each row gives the failing case, its
+severity, the fix or the reason for none, and the row or run that covers it with today's figure.
+Severity is *high* where a binding row of the specification fails without the fix, *medium* where a
+project row or a budget fails, and *low* where only a margin or a measurement is at stake.
 
-Figures are ranges over the three locked corners and both ranges where the row has them,
-from .ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of
-commit f21fa10, 2026-12-22, transistors with the extracted bank, except where a cell names a
-`signoff sim` run of commit 0d207c4 (the bias core, the load and the buffer changed after that CI
-run; those runs use the same decks and the extracted bank). startup has no figure at ff_hot in
-the CI run (its 10 us ramp ran into the bench's time-out there); the text says where a figure of
-that bench comes from the runs' own logs.
+Figures are ranges over the three locked corners and both ranges where the row has them, from
+.ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of commit
+f21fa10, 2026-12-22, transistors with the extracted bank, except where a cell names a `signoff sim`
+run of commit 0d207c4 (the bias core, the load and the buffer changed after that CI run; those runs
+use the same decks and the extracted bank) or of commit 45eb1c1 (the wake hold). startup has no
+figure at ff_hot in the CI run (its 10 us ramp ran into the bench's time-out there); the text says
+where a figure of that bench comes from the runs' own logs.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ that bench comes from the runs' own logs.
      - A DC-coupled buffer input has no tail headroom at ss_cold's 0.53 V tank common mode.
      - high
      - The buffer input is AC-coupled.
-     - buf_zin: 0.60 to 0.64 % of G (buf_coupling_loss); buf_wake 6.5 to 9.1 ns; wake 19.2 to 32.9 ns
+     - buf_zin: 0.60 to 0.64 % of G (buf_coupling_loss); buf_wake 6.5 to 9.1 ns; whole (45eb1c1): wake 19.8 to 33.9 ns
    * - R8
      - A model without the phase between the ppf and the tank misses agreement by 2.3 to 3.5
        degrees.
@@ -83,8 +83,8 @@ that bench comes from the runs' own logs.
    * - S1
      - Off bank units keep a charge after wake, 4 to 6 degrees 40 ns later.
      - high
-     - ctl holds every unit on through power-down and about 18 ns after en.
-     - bank_wake on the extracted bank: 0.18 to 0.19 deg after the release (bank_wake_drift); plates 2 to 13 mV; hold 14.4 to 27.4 ns
+     - ctl holds every unit on through power-down and about 19 ns after en.
+     - bank_wake (45eb1c1) on the extracted bank: 0.17 to 0.18 deg after the release (bank_wake_drift); plates -20 to -15 mV; hold 14.8 to 27.8 ns
    * - S2
      - A buffer offset moves the rising and falling edges apart at a quadrant boundary.
      - medium
@@ -125,7 +125,7 @@ that bench comes from the runs' own logs.
      - Sparse switched-capacitor packets need 10 ns of filtering, which wake cannot afford.
      - high
      - Interleaved slices put one packet on every carrier cycle; ripple judged at codes 0 and 63.
-     - whole (0d207c4): phase ripple 0.011 to 0.16 deg against 0.2 at codes 0 and 63, the largest at ss_cold, 1.0625 GHz (phase_ripple); wake 19.2 to 33.9 ns
+     - whole (0d207c4): phase ripple 0.011 to 0.16 deg against 0.2 at codes 0 and 63, the largest at ss_cold, 1.0625 GHz (phase_ripple); whole (45eb1c1): wake 19.8 to 33.9 ns
    * - R17
      - MIM-only slices leave the Coff part of the bank step to the trim.
      - medium
@@ -159,3 +159,8 @@ that bench comes from the runs' own logs.
      - Degeneration about 100 ohm, density limited by the cascode, coverage landed at
        88.0 +- 0.5.
      - gm_lin (0d207c4): HD3 -57 to -48 dBc; gm_rout (0d207c4, ss_cold and ff_hot): margins 151, 81 and 301 mV or more; load_g (0d207c4): tank CM 0.94 V at ss_cold (load_cm); coverage_centred met at four of six corner-ranges (pending)
+   * - R34
+     - After 10 ns of power-down the hold lasted 0.6 ns, and at power-up it never asserted.
+     - high
+     - Timer MIM tied to vdd, refilled by a PMOS while en is low.
+     - whole (45eb1c1): wake_short_powerdown and wake_power_up, 16.0 to 33.9 ns

@@ -132,15 +132,13 @@ long after g falls through mid-swing:
 Bits 5 and 4 are the slowest at every corner.
 
 With these resistors benches/ctl_edges.sp reads a static ctl current of 0.45 nA at tt, 0.41 nA at
-ss_cold and 124 nA at ff_hot (junction leakage, as on the schematic), against 4.4 to 4.8 uA with
+ss_cold and 125 nA at ff_hot (junction leakage, as on the schematic), against 4.4 to 4.8 uA with
 the earlier 50 kOhm resistors, and the g5 edge is 64, 76 and 62 ps (63 ps at tt before). The wake
-rows of benches/bank_wake.sp hold at every corner:
+rows of benches/bank_wake.sp hold at every corner (both benches by signoff sim of 45eb1c1; the
+plate is its mean over whole carrier cycles):
 
 | corner | drift after 15 ns (deg) | plate (mV) | hold (ns) |
 |---|---|---|---|
-| tt | 0.19 | 4.2 | 18.4 |
-| ss_cold | 0.23 | 3.1 | 27.4 |
-| ff_hot | 0.16 | -1.9 | 14.4 |
-
-The plates now sit closer to vss after the release (20 mV at tt and 16 mV at ss_cold before),
-while the drift grew from 0.09 and 0.12 deg, still well inside its 0.5 deg.
+| tt | 0.17 | -17.3 | 18.9 |
+| ss_cold | 0.18 | -15.4 | 27.8 |
+| ff_hot | 0.17 | -20.0 | 14.8 |

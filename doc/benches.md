@@ -22,10 +22,13 @@ are of the gm at the reference's operating point, not of the reference.
 ## Whole circuit
 
 **whole** (novtank/whole.py) runs the trim search and then judges the trimmed circuit. Every
-record starts in power-down, and en rises at 2 ns with the code already set. The main record
+record but the power-up starts in power-down, and en rises at 2 ns with the code already set. The main record
 holds code 0 for 45 ns and 32 more cycles, steps all six bits to code 63 and holds it for 26
 cycles, and ends on code 32 for 16 cycles. A separate record holds code 63 from en for 45 ns
-and 32 cycles; the two run side by side once the search has chosen its pair.
+and 32 cycles, then powers down for 10 ns (the code turns to 0 halfway) and wakes with code 0
+for 45 ns and 8 cycles. A third record ramps vdd, the pin drivers' supply and every high pin
+(en among them) from 0 in 10 ns with the clock running, and holds code 0 for 45 ns and 8 cycles
+after the ramp. The three run side by side once the search has chosen its pair.
 
 | figure | definition |
 |---|---|
@@ -40,7 +43,10 @@ and 32 cycles; the two run side by side once the search has chosen its pair.
 | ripple0_deg, ripple63_deg, phase_ripple_deg | peak-to-peak of the per-cycle delay over 32 cycles at codes 0 and 63 |
 | p_mw | mean supply power over the last 5 ns of code 32 |
 | ipd_ua | mean supply current in power-down, 0.5 to 1.9 ns |
-| wake_ns | from en rising until every later cycle is within 2 degrees of code 0's settled delay |
+| wake_long_ns | from en rising after the long power-down until every later cycle is within 2 degrees of code 0's settled delay (d0_deg) |
+| wake_short_ns | the same from en rising after the 10 ns power-down |
+| wake_power_up_ns | the same from the end of the supply ramp |
+| wake_ns | the worst of the three; a record still outside the band at its end prints its own length, a lower bound, and says so |
 | settle_cycles | cycles from the 0 to 63 step until every later cycle is within 2 degrees of the separate hold's code-63 delay; at least 25 cycles must follow the step |
 
 The search (novtank/trim.py, transient_search) cannot use the .ac: the reference's resistor is
@@ -219,5 +225,8 @@ after the run's reset: on KLU its 10 us ramp at ff_hot ran past the bench's 30-m
   (1.62 V, -40 C), coverage misses in both ranges, and the trim cannot bring it to 87 degrees.
 - Phase noise is not simulated: ngspice has no periodic noise analysis, and the jitter row is an
   estimate from .noise.
+- The wake is judged with code 0 only, after a long and a 10 ns power-down and after a 10 ns
+  supply ramp. Shorter power-downs and slower ramps are not run on the whole circuit; ctl alone
+  holds for the same time after 2 ns and 10 ns of power-down.
 - The 10 us supply ramp with the clock running throughout is a make target (startup-slow); its
   one run, at tt on an earlier slice clock, is in doc/startup-slow.md.

@@ -86,6 +86,23 @@ name the bench and corner that showed them; "schematic" throughout.
   gate follows the switch's through 50 kOhm, so they turn off after it.
 - **Hold delay longer than designed** (21.9 ns against 16 ns at tt): the RC estimate left out the
   inverter's switching point. Fix: a calibration factor in size_ctl.py and a shorter resistor.
+- **Hold not rearmed after a short power-down, and absent at power-up.** The resistor that timed
+  the hold after en rose also recharged the timer's MIM while en was low, so a power-down
+  shorter than about four time constants (19 ns each) left it part-charged: after 10 ns off the
+  hold lasted 0.6 ns instead of 18.3 ns (ctl alone, tt). At power-up with en high the MIM, tied
+  to vss, started empty and the hold never asserted. Either way the off plates were released
+  while the tank common mode still moved. No whole-circuit record had powered down twice or
+  ramped the supply. whole at tt (signoff sim of 6ea00f1's circuit, the short power-down then in
+  a record of its own after 45 ns of code 0): code 0 still 2.26 deg from its phase after a long
+  power-down 57.6 ns after a 10 ns power-down (1.25 GHz), and 5.23 and 5.08 deg off 57.6 and
+  59.3 ns after a 10 ns supply ramp. Fix: the MIM hangs from vdd, so the timer starts held at
+  power-up, and a 10.5 um PMOS refills it while en is low. whole (signoff sim of 45eb1c1), worst
+  of both ranges: 24.5, 33.9 and 19.8 ns after a 10 ns power-down and 20.7, 32.0 and 16.0 ns
+  after the ramp (tt, ss_cold, ff_hot), against 40.
+- **Plate level read at one instant.** bank_wake's plate_mv sampled a floating plate that
+  carries about 52 mV pk-pk of the tank's swing, so the 0.4 ns later release of the rearmed
+  hold moved it from 11.2 to -42.2 mV at tt while the plate's mean moved from -13.0 to
+  -17.3 mV. Fix: the mean over the 4 carrier cycles that end 10 ns after the release.
 - **Load and gm junctions overcounted.** Multi-finger drains were estimated as 0.29 W; now
   counted per diffusion strip.
 - **No buffer output at ss_cold in the whole circuit.** Vtn + |Vtp| of the regular devices
