@@ -37,10 +37,10 @@ XP3NB s3b q0_i vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.7
 XNS3 s3 s3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS3 s3 s3b vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.18 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
 * --- wake hold: hold = not(en and en_d); en_d is en delayed by XRH into XCH (tau 19 ns) and
-* the inverter D (about 18 ns at tt, bank_wake). While hold is high every bank,
+* the inverter D (cells/ctl.md). While hold is high every bank,
 * ctrim and range unit is on (plates at vss) so the tank common mode can fall at wake
 * without pushing the floating plates below vss. No DC path: the RC ends on a MIM.
-* XCH hangs from vdd so hrc rises with the supply and the timer starts held at power-up;
+* XCH hangs from vdd, so hrc rises with the supply and the timer starts held at power-up.
 * XPHR refills hrc within about 2 ns of en falling, so a short power-down rearms the full hold.
 XRH en_a hrc vss sky130_fd_pr__res_high_po w=0.35 l=40.83
 XCH hrc vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
