@@ -15,9 +15,13 @@ START_OTHER = (2, 10)
 NS = 1e-9
 T_EN = 2 * NS               # en rises; power-down before it
 T_WAKE = 45 * NS            # first code held this long after en before its own cycles count
-# the short power-down and the supply ramp, each followed by T_WAKE and TAIL cycles
+# the short power-down and the two supply ramps, each followed by T_WAKE and TAIL cycles
 T_OFF = 10 * NS
 T_RAMP = 10 * NS
+T_RAMP_SLOW = 1000 * NS
+# the 1 us power-up and its own reference record (code 0 after a long power-down) at a larger
+# step, in about half the time (doc/benches.md, simulator settings)
+SLOW_STEP = "40p"
 TAIL = 8
 # the main record: code 0 through the wake and 32 cycles of ripple, the step 0 -> 63 with
 # 26 cycles after it (settle needs 25), then code 32 for 16 cycles
@@ -68,11 +72,11 @@ class Bench:
                               en_edges=[T_EN, t_off, t_on])
         return deck, seg, t_on
 
-    def power_up(self, name, code, ct, rt):
+    def power_up(self, name, code, ct, rt, ramp=T_RAMP, tstep=RECORD_STEP):
         """Deck of a power-up: vdd, the pin drivers' supply and every high pin (en too) ramp
-        from 0 in T_RAMP with the clock running, then T_WAKE and TAIL cycles."""
-        t_stop = T_RAMP + T_WAKE + TAIL / self.f
-        return self.tran_deck(name, [(0.0, code)], t_stop, ct, rt, ramp=T_RAMP)
+        linearly from 0 in `ramp` with the clock running, then T_WAKE and TAIL cycles."""
+        t_stop = ramp + T_WAKE + TAIL / self.f
+        return self.tran_deck(name, [(0.0, code)], t_stop, ct, rt, ramp=ramp, tstep=tstep)
 
     def evaluate(self, ct, rt):
         """A short record at (ct, rt) for the search (see SEARCH): coverage and asymmetry
@@ -85,20 +89,44 @@ class Bench:
                          f"asymmetry {upper - lower:+.2f} deg\n")
         return upper + lower, upper - lower
 
-    def trim(self, extra=()):
+    def trim(self, extra=(), early=()):
         """Joint search (design review findings R9, R22) on transients of the whole circuit:
         the switched-capacitor reference has no .ac bias point. The main record of the chosen
-        pair then runs side by side with the extra decks made by each of extra(ct, rt).
-        Returns (ct, rt, search coverage, centre, the main record's waveform, {name: waveform}
-        of the extras)."""
-        ct, rt, cov, centre, seen = transient_search(self.evaluate, *self.start,
-                                                     max_evals=MAX_RECORDS)
+        pair then runs side by side with the extra decks made by each of extra(ct, rt). Each
+        deck of early(ct, rt), a long one, starts at the search's first pair while the search
+        runs; it is kept if the search chooses that pair, and run again at the chosen pair
+        with the main record if not. Returns (ct, rt, search coverage, centre, the main
+        record's waveform, {name: waveform} of the extra and early decks)."""
+        jobs = []
+        for f in early:
+            name, text = f(*self.start)
+            jobs.append((f, name, spice.start(text, self.folder, name)))
+        try:
+            ct, rt, cov, centre, seen = transient_search(self.evaluate, *self.start,
+                                                         max_evals=MAX_RECORDS)
+        except BaseException:
+            for _, _, job in jobs:
+                spice.stop(job)
+            raise
         sys.stderr.write(f"trim: chose ctrim {ct} rtrim {rt} ({cov:.2f} deg, centre "
                          f"{centre:.2f}) after {len(seen)} records\n")
         self.records = len(seen)
         decks = [self.record("main", SCHEDULE, ct, rt)[0]]
         decks += [f(ct, rt) for f in extra]
-        ws = self.transients(decks)
+        if (ct, rt) != tuple(self.start):
+            for f, _, job in jobs:
+                spice.stop(job)
+                decks.append(f(ct, rt))
+            jobs = []
+        try:
+            ws = self.transients(decks)
+        except BaseException:
+            for _, _, job in jobs:
+                spice.stop(job)
+            raise
+        for _, name, job in jobs:
+            spice.finish(job)
+            ws[name] = spice.read_wrdata(os.path.join(self.folder, f"{name}.dat"), VECS)
         return ct, rt, cov, centre, ws.pop("main"), ws
 
     def tran_deck(self, name, schedule, t_stop, ct, rt, en_edges=None, ramp=None,

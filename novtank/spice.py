@@ -122,6 +122,15 @@ def finish(job):
     return log
 
 
+def stop(job):
+    """End a job from start() that is no longer wanted, and close its log."""
+    proc, logf, _ = job
+    if proc.poll() is None:
+        proc.kill()
+    proc.wait()
+    logf.close()
+
+
 def run(deck_text, folder, name):
     """Run one deck to the end; return its log text."""
     return finish(start(deck_text, folder, name))

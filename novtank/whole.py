@@ -3,19 +3,23 @@
 After the search, the main record of the chosen trim (power-down, en rising with code 0, the
 step 0 -> 63, code 32) runs beside a separate record that holds code 63 from en, the settled
 value that settle is judged against (design review finding R15), then powers down briefly and
-wakes with code 0, and beside a power-up with code 0 and en following vdd. Exits non-zero when
-a simulation fails or its data cannot be read."""
+wakes with code 0, and beside two power-ups with code 0 and en following vdd, through supply
+ramps of 10 ns and of 1 us. The 1 us one runs at a larger step with its own reference record
+of code 0 after a long power-down, and both start while the trim search runs. Exits non-zero
+when a simulation fails or its data cannot be read."""
 import sys
 
 import numpy as np
 
 from . import phase as ph
-from .benchkit import (NS, SCHEDULE, T_EN, T_RAMP, T_WAKE, TAIL, Bench, delay, emit, segments,
-                       track, window)
+from .benchkit import (NS, SCHEDULE, SLOW_STEP, T_EN, T_RAMP, T_RAMP_SLOW, T_WAKE, TAIL, Bench,
+                       delay, emit, segments, track, window)
 from .spice import SimError
 
 TOL_DEG = 2.0
 HOLD63_CYCLES = 32
+# the 1 us power-up's reference: code 0 held from en after a long power-down, at its step
+SLOW_REF = [(0, 4)]
 
 
 def main():
@@ -23,7 +27,10 @@ def main():
     f = b.f
     ct, rt, cov_search, centre, w, extra = b.trim(
         [lambda c, r: b.hold_rewake("hold63", 63, HOLD63_CYCLES, 0, c, r)[0],
-         lambda c, r: b.power_up("powerup0", 0, c, r)])
+         lambda c, r: b.power_up("powerup0", 0, c, r)],
+        early=[lambda c, r: b.power_up("powerup0_slow", 0, c, r, ramp=T_RAMP_SLOW,
+                                       tstep=SLOW_STEP),
+               lambda c, r: b.record("wake0_slow_step", SLOW_REF, c, r, tstep=SLOW_STEP)[0]])
     _, seg_h, t_rewake = b.hold_rewake("hold63", 63, HOLD63_CYCLES, 0, ct, rt)
     wh = extra["hold63"]
     seg = segments(SCHEDULE, f)
@@ -64,12 +71,18 @@ def main():
     m = window(w, 0.5 * NS, T_EN - 0.1 * NS)
     emit("ipd_ua", float(np.mean(w["idd"][m])) * 1e6)
 
+    # the 1 us power-up's reference, at the same step
+    d0_slow = delay(extra["wake0_slow_step"], f, segments(SLOW_REF, f)[0][1])
+    emit("d0_slow_step_deg", d0_slow)
+
     # wake: until the phase stays within 2 deg of code 0's settled phase after a long
-    # power-down; from en rising, after a short power-down, and from the end of a supply ramp
+    # power-down; from en rising, after a short power-down, and from the end of each supply ramp
     wakes = [wake_ns("wake_long", w, f, T_EN, seg[0][1], d[0]),
              wake_ns("wake_short", wh, f, t_rewake, t_rewake + T_WAKE + TAIL / f, d[0]),
              wake_ns("wake_power_up", extra["powerup0"], f, T_RAMP,
-                     T_RAMP + T_WAKE + TAIL / f, d[0])]
+                     T_RAMP + T_WAKE + TAIL / f, d[0]),
+             wake_ns("wake_slow_power_up", extra["powerup0_slow"], f, T_RAMP_SLOW,
+                     T_RAMP_SLOW + T_WAKE + TAIL / f, d0_slow)]
     emit("wake_ns", max(wakes))
 
     # settle: the step 0 -> 63 against the separate hold of code 63
