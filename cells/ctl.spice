@@ -36,22 +36,45 @@ XP3NA s3b q1_i vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.7
 XP3NB s3b q0_i vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNS3 s3 s3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS3 s3 s3b vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.18 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
-* --- wake hold: hold = not(en and en_d); en_d is en delayed by XRH into XCH (tau 19 ns) and
-* the inverter D (cells/ctl.md). While hold is high every bank,
-* ctrim and range unit is on (plates at vss) so the tank common mode can fall at wake
-* without pushing the floating plates below vss. No DC path: the RC ends on a MIM.
+* --- wake hold: hold = not(en and en_d and hpd); en_d is en delayed by XRH into XCH (tau 19 ns)
+* and the inverter D; hpd is low during a short re-hold after the supply rises (cells/ctl.md).
+* While hold is high every bank, ctrim and range unit is on (plates at vss) so the tank common
+* mode can move without leaving charge on the floating plates. No DC path: the RC ends on a MIM.
 * XCH hangs from vdd, so hrc rises with the supply and the timer starts held at power-up.
 * XPHR refills hrc within about 2 ns of en falling, so a short power-down rearms the full hold.
 XRH en_a hrc vss sky130_fd_pr__res_high_po w=0.35 l=40.83
 XCH hrc vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XPHR hrc en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+* supply-rise detector: while hold is high XPRW powers the diode XPRM, so rm settles one
+* PMOS drop below vdd on XCRM; when hold falls rm is held there. XPRS has rm's gate drive too:
+* once the supply has risen by about 0.1 V since, XPRS carries about e^(0.1/nUt) times the
+* current it had, more than XRRD's I = V_T / R, and rd trips T, whose rtb fills hp: a re-hold,
+* during which rm follows the supply again. Off the hold no device conducts but XPRS's rest
+* current. Leakage into rm (p+ in the well at vdd) only raises it, away from a trigger.
+* Sizes (sizing/size_ctl.py): XPRS at 8 times XPRM and XRRD (300 kOhm, the trip current) set
+* the step; XCRM 50 fF keeps a fast ramp's trigger within the RC hold; L = 0.5 um to match them.
+XCRM rm vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XPRW rw holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRM rm rm rw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRS rd rm vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XRRD rd vss vss sky130_fd_pr__res_high_po w=0.35 l=323.08
+XNRT rtb rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRT rtb rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* re-hold timer: XPRP fills hp, which decays through XRRP into XCRP (about 3.6 ns at tt)
+XPRP hp rtb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRRP en_a hp vss sky130_fd_pr__res_high_po w=0.35 l=40.84
+XCRP hp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XNRD hpd hp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRD hpd hp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNHD en_d hrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPHD en_d hrc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold NAND (en_b = en buffered, from the enb chain)
+* hold NAND3 (en_b = en buffered, from the enb chain)
 XNHA hold en_b nh1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHB nh1 en_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHB nh1 en_d nh2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHC nh2 hpd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPHA hold en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPHB hold en_d vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPHC hold hpd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * holdb drives the eleven driver NANDs (45 um of gate)
 XNHI holdb hold vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XPHI holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=0.18 nf=1 ad=3.074 as=3.074 pd=21.78 ps=21.78
@@ -187,6 +210,7 @@ XNENBC enb en_b vss vss sky130_fd_pr__nfet_01v8 w=5.85 l=0.15 nf=1 ad=1.6965 as=
 XPENBC enb en_b vdd vdd sky130_fd_pr__pfet_01v8 w=29.55 l=0.18 nf=1 ad=8.5695 as=8.5695 pd=59.68 ps=59.68
 * estimated wire load: pins 5 fF; bank gate bus 20 fF; ctrim, range, enb 15 fF; selects 5 fF
 CWhrc hrc vss 5f
+CWhp hp vss 5f
 CWq1 q1 vss 5f
 CWq0 q0 vss 5f
 CWb5 b5 vss 5f

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn (R1 to R10), a second review of the plan added
 two cases (S1, S2), the first circuit was reviewed on its netlists and sign-off run (R11 to R15),
 and the change of the reference and the buffer that it led to was reviewed twice (R16 to R22). R34
-is a fault of the wake hold found in the landed circuit. Each row gives the failing case, its
+and R35 are faults of the wake hold found in the landed circuit. Each row gives the failing case, its
 severity, the fix or the reason for none, and the row or run that covers it with today's figure.
 Severity is *high* where a binding row of the specification fails without the fix, *medium* where a
 project row or a budget fails, and *low* where only a margin or a measurement is at stake.
@@ -164,3 +164,8 @@ the text says where a figure of that bench comes from the runs' own logs.
      - high
      - Timer MIM tied to vdd, refilled by a PMOS while en is low.
      - whole (CI run of 7381660): wake_short_powerdown and wake_power_up, 16.0 to 33.9 ns
+   * - R35
+     - Through a 1 us ramp with en high the hold ended 471 ns early: code 0 3.0 deg off.
+     - high
+     - A short re-hold on each 0.1 V of supply rise.
+     - whole (signoff sim at ss_cold): wake_slow_power_up 15.2 to 17.9 ns; ctl_ramp

@@ -30,6 +30,18 @@ floating plates sit at vss while the tank common mode falls from near vdd to its
 are released at rest. The MIM hangs from vdd, so the RC node starts high at power-up, and a PMOS
 refills it while en is low, within T_REARM to 5 % (ln 20 time constants, R_eff as for the
 drivers at ss_cold), so that any power-down longer than T_REARM rearms the whole hold.
+
+Supply-rise re-arm: the RC hold covers power-up only when the supply rises fast against its
+19 ns. A detector re-arms a short hold (T_REHOLD, its own RC: R_REHOLD into C_REHOLD) each time
+the supply has risen by about 0.1 V (ctl_ramp and ctl alone through ramps of 30 ns to 100 us)
+since the last hold ended, so that the plates are clamped again while the tank common mode
+follows the supply, whatever the ramp's time. A diode-connected PMOS (XPRM) powered only while
+hold is high sets rm one PMOS drop below vdd on C_RM; XPRS, N_RS times wider, has the same gate
+drive, so after a rise dV its current grows by exp(dV / n Ut) until it passes I_TRIP =
+V_T / R_RD and trips inverter T. The fill PMOS of hp follows the XPHR rule. After a fast ramp
+the trigger lasts about N_RS C_RM n Ut / I_TRIP (t_c, printed), which must end within the RC
+hold (9 ns after a 10 ns ramp's end at ff_hot). Nothing conducts at rest but XPRS's current
+after the last hold, which the row ctl_static holds under 1 uA.
 Prints: INSTANCE key=value ... exactly as in the netlist.
 """
 import math
@@ -54,6 +66,13 @@ R_SHEET = 325.0              # res_high_po ohm/sq
 W_R = 0.35
 C_HOLD_W = 15.66             # MIM side, 2 fF/um^2 x (w + 0.15)^2 = 500 fF
 T_REARM = 2e-9               # hold refilled to within 5 % of vdd this long after en falls
+T_REHOLD = 3.6e-9            # re-hold after a supply-rise trigger, tt (K_HOLD ln2 R C)
+C_REHOLD_W = 6.92            # its MIM: 2 fF/um^2 x (w + 0.15)^2 = 100 fF
+C_RM_W = 4.85                # detector MIM: 50 fF
+L_RM = 0.5                   # XPRM, XPRS: matched pair
+N_RS = 8                     # XPRS / XPRM
+R_RD = 300e3                 # trip resistor
+N_UT = 1.4 * 0.0259          # subthreshold slope factor x kT/q, tt
 
 tn = Table("nfet_01v8", LN, "ss_cold").at_vgs(VDD)["id_per_um"]
 tp = Table("pfet_01v8", LP, "ss_cold").at_vgs(VDD)["id_per_um"]
@@ -129,9 +148,28 @@ w_rearm = up(K_EFF * VDD / tp / (T_REARM / math.log(20) / c_hold), 0.5)
 out.append(("XPHR", fet(w_rearm, LP)))      # refill of the RC node while en is low
 out.append(("XNHD", fet(WMIN, LN)))          # delayed-en inverter on the RC node: minimum
 out.append(("XPHD", fet(1.0, LP)))
-for st in ("A", "B"):                       # hold NAND: drives the holdb inverter (~13 fF)
+for st in ("A", "B", "C"):                  # hold NAND3: drives the holdb inverter (~13 fF)
     out.append((f"XNH{st}", fet(1.0, LN)))
     out.append((f"XPH{st}", fet(2.5, LP)))
+
+# supply-rise re-arm: re-hold RC, its fill PMOS (the XPHR rule), detector inverter R (lvt)
+c_rehold = 2e-15 * (C_REHOLD_W + 0.15) ** 2
+r_rehold = T_REHOLD / K_HOLD / math.log(2) / c_rehold
+out.append(("XRRP", f"w={W_R:g} l={round(r_rehold / R_SHEET * W_R, 2):g}"))
+out.append(("XCRP", f"w={C_REHOLD_W:g} l={C_REHOLD_W:g}"))
+out.append(("XPRP", fet(up(K_EFF * VDD / tp / (T_REARM / math.log(20) / c_rehold), 0.5), LP)))
+out.append(("XNRD", fet(WMIN, LN)))          # re-hold inverter on hp: as the delayed-en one
+out.append(("XPRD", fet(1.0, LP)))
+c_rm = 2e-15 * (C_RM_W + 0.15) ** 2
+out.append(("XCRM", f"w={C_RM_W:g} l={C_RM_W:g}"))
+out.append(("XPRW", fet(WMIN, LP)))          # powers XPRM while hold is high: a switch
+out.append(("XPRM", fet(WMIN, L_RM)))
+out.append(("XPRS", fet(N_RS * WMIN, L_RM)))
+out.append(("XRRD", f"w={W_R:g} l={round(R_RD / R_SHEET * W_R, 2):g}"))
+i_trip = 0.4 * VDD / R_RD                    # inverter T (0.42/0.15 against 0.42/0.18) trips
+t_c = N_RS * c_rm * N_UT / i_trip            # near 0.4 vdd
+out.append(("XNRT", fet(WMIN, LN)))
+out.append(("XPRT", fet(WMIN, LP)))
 c_nand = nand_in * 1.0e-15 + 30e-15          # about 1 fF per um of gate + 30 fF of wire
 wni, wpi = final_stage(c_nand, 150e-12)
 out.append(("XNHI", fet(wni, LN)))
@@ -158,6 +196,7 @@ for k in range(4):
 
 print(f"# ss_cold: I_dsat {tn * 1e6:.0f} uA/um (nfet L {LN}), {tp * 1e6:.0f} uA/um (pfet L {LP}); "
       f"edge target {EDGE_TARGET * 1e12:.0f} ps 20-80 %; g5 load {loads['g5'] * 1e15:.0f} fF; "
-      f"hold R {r_hold / 1e3:.1f} kOhm, NAND inputs {nand_in:.1f} um")
+      f"hold R {r_hold / 1e3:.1f} kOhm, NAND inputs {nand_in:.1f} um; re-hold R "
+      f"{r_rehold / 1e3:.1f} kOhm; detector trip {i_trip * 1e6:.2f} uA, t_c {t_c * 1e9:.1f} ns")
 for inst, tok in out:
     print(f"{inst} {tok}")

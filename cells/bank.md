@@ -34,9 +34,12 @@ already ties the plates together.
 ## Wake
 
 The control block holds every gate high while en is low and for about 19 ns after en rises,
-after a power-down of any length and at power-up (cells/ctl.md), so all plates sit at vss while
-the tank common mode falls to its running value. When released, the plates are at their resting
-level (junction and pull-down leakage to vss). Without the hold, a
+after a power-down of any length, so all plates sit at vss while the tank common mode falls to
+its running value. At power-up with en high it holds them again for a few nanoseconds each time
+the supply has risen by about 0.1 V since the hold last ended, whatever the ramp time
+(cells/ctl.md), so the plates never keep more than the last such step of the common mode. When
+released, the plates are at their resting level (junction and pull-down leakage to vss).
+Without the hold, a
 0.5 V fall of the tank common mode left the floating plates near -0.38 V for microseconds, and
 the code-0 phase was 15.7 deg (1.25 GHz) from its recovered value 45 ns after en rose (whole
 bench, tt). A 500 kohm bleed per plate cost 0.8 % of G and 2 fF of Coff and was not kept.

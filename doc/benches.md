@@ -22,13 +22,17 @@ are of the gm at the reference's operating point, not of the reference.
 ## Whole circuit
 
 **whole** (novtank/whole.py) runs the trim search and then judges the trimmed circuit. Every
-record but the power-up starts in power-down, and en rises at 2 ns with the code already set. The main record
+record but the two power-ups starts in power-down, and en rises at 2 ns with the code already set. The main record
 holds code 0 for 45 ns and 32 more cycles, steps all six bits to code 63 and holds it for 26
 cycles, and ends on code 32 for 16 cycles. A separate record holds code 63 from en for 45 ns
 and 32 cycles, then powers down for 10 ns (the code turns to 0 halfway) and wakes with code 0
 for 45 ns and 8 cycles. A third record ramps vdd, the pin drivers' supply and every high pin
-(en among them) from 0 in 10 ns with the clock running, and holds code 0 for 45 ns and 8 cycles
-after the ramp. The three run side by side once the search has chosen its pair.
+(en among them) linearly from 0 in 10 ns with the clock running, and holds code 0 for 45 ns and
+8 cycles after the ramp. The three run side by side once the search has chosen its pair. A
+fourth record is the same power-up through a 1 us ramp. It runs at a 40 ps largest step with a
+reference record of its own at that step, code 0 from en after the long power-down for 45 ns
+and 4 cycles (simulator settings, below). These two start at the search's first pair while the
+search runs, and run again at the chosen pair if the search moves.
 
 | figure | definition |
 |---|---|
@@ -45,8 +49,10 @@ after the ramp. The three run side by side once the search has chosen its pair.
 | ipd_ua | mean supply current in power-down, 0.5 to 1.9 ns |
 | wake_long_ns | from en rising after the long power-down until every later cycle is within 2 degrees of code 0's settled delay (d0_deg) |
 | wake_short_ns | the same from en rising after the 10 ns power-down |
-| wake_power_up_ns | the same from the end of the supply ramp |
-| wake_ns | the worst of the three; a record still outside the band at its end prints its own length, a lower bound, and says so |
+| wake_power_up_ns | the same from the end of the 10 ns supply ramp |
+| d0_slow_step_deg | code 0's delay in the reference record at 40 ps |
+| wake_slow_power_up_ns | the same from the end of the 1 us supply ramp, against d0_slow_step_deg |
+| wake_ns | the worst of the four; a record still outside the band at its end prints its own length, a lower bound, and says so |
 | settle_cycles | cycles from the 0 to 63 step until every later cycle is within 2 degrees of the separate hold's code-63 delay; at least 25 cycles must follow the step |
 
 The search (novtank/trim.py, transient_search) cannot use the .ac: the reference's resistor is
@@ -153,6 +159,11 @@ prints the 20 to 80 % edges of g5 (g5_edge_ps, the worse), the charge into g5 ov
 (c_g5_ff) and the mean supply current in 1 ns quiet windows with b5 high and low
 (idd_static_na, the larger).
 
+**ctl_ramp** ramps vdd linearly from 0 in 1 us (the parameter tramp) into ctl alone, 50 fF on
+each output, every pin through two kit inverters on the ramping supply and en's input tied to
+vdd. It prints release_ns, the hold's last end (g5 falling through half the supply) from the
+ramp's end, and rest_mv, the supply's rise after it, which is what the floating plates keep.
+
 **bank_wake** compares a bank and tankfix that wake (copy A: the ctl holds every unit on while
 the tank common mode falls by 0.55 V, then releases them) with an identical pair that never
 slept (copy R). It prints hold_ns (en rising to g5 falling), plate_mv (the mean of a plate of
@@ -205,7 +216,13 @@ figures as Sparse, a fifth faster). The judged records of whole and rotation run
 largest step: the main record at the same pair gave at 5 and 10 ps a coverage step of 88.664
 and 88.704 deg, ripple 0.0164 deg, wake 22.4 ns, settle 6 cycles and swing 100 % at both,
 tank amplitudes within 0.1 mV, in 7.8 and 4.6 min. A 20 ps search record moved the asymmetry
-by 0.38 deg and was not kept.
+by 0.38 deg and was not kept. The 1 us power-up and its reference record run at a 40 ps largest
+step. At tt, 1.25 GHz, 40 ps moved code 0's delay after a long power-down by +2.38 deg against
+10 ps, which the reference record at the same step takes out. The power-up's offset from its
+reference read 2.96 deg at 40 ps against 3.53 at 10 ps on the earlier ctl, whose hold ended
+471 ns before the ramp's end, and -0.08 against -0.17 deg on a scratch detector (wake 3.2 ns at
+both); 40 ps reads the offset up to a sixth low. The 1 us record took about 20 minutes against 47
+(scratch runs beside other jobs; the 10 ps one against the main record at 10 ps).
 
 The transients that only bias a block from the real reference before a .ac or .noise
 (gm_rout, qmux_gmin, jitter) and load_g run at a 10 ps largest step, against 5 ps before. At
@@ -225,8 +242,11 @@ after the run's reset: on KLU its 10 us ramp at ff_hot ran past the bench's 30-m
   (1.62 V, -40 C), coverage misses in both ranges, and the trim cannot bring it to 87 degrees.
 - Phase noise is not simulated: ngspice has no periodic noise analysis, and the jitter row is an
   estimate from .noise.
-- The wake is judged with code 0 only, after a long and a 10 ns power-down and after a 10 ns
-  supply ramp. Shorter power-downs and slower ramps are not run on the whole circuit; ctl alone
-  holds for the same time after 2 ns and 10 ns of power-down.
+- The wake is judged with code 0 only, after a long and a 10 ns power-down and after linear
+  supply ramps of 10 ns and 1 us. Shorter power-downs, other ramp times and ramps that stop and
+  start again are not run on the whole circuit; ctl alone holds for the same time after 2 ns and
+  10 ns of power-down, and ctl_ramp runs ctl alone through one 1 us ramp in CI.
+- A supply that rises in operation is not run: ctl re-arms its short hold after a rise of about
+  0.1 V (cells/ctl.md), and the phase through that hold is not judged.
 - The 10 us supply ramp with the clock running throughout is a make target (startup-slow); its
   one run, at tt on an earlier slice clock, is in doc/startup-slow.md.

@@ -103,6 +103,22 @@ name the bench and corner that showed them; "schematic" throughout.
   carries about 52 mV pk-pk of the tank's swing, so the 0.4 ns later release of the rearmed
   hold moved it from 11.2 to -42.2 mV at tt while the plate's mean moved from -13.0 to
   -17.3 mV. Fix: the mean over the 4 carrier cycles that end 10 ns after the release.
+- **Hold ended early through a slow power-up.** With en following vdd, en's complement is low from
+  the start of a ramp, so the timer's resistor drained its node while the supply still rose:
+  through a 1 us ramp the hold ended 471 ns before the ramp's end at tt, at vdd 0.95 V (ctl
+  alone), and the plates kept the tank common mode's later rise. No record had ramped the supply
+  slower than the timer. whole at tt, 1.25 GHz (signoff sim of 5ab8aa7, the earlier ctl): code 0
+  2.96 deg (3.53 at a 10 ps step, scratch) from its phase after a long power-down at the end of
+  its record, 51 ns after the end of a 1 us ramp. Fix: a supply-rise detector re-arms a short hold
+  (about 4 ns) each time the supply has risen by about 0.1 V since the hold last ended, so the
+  plates keep at most the last step. Two detectors were not kept. An auto-zeroed inverter (a step
+  of 0.03 to 0.1 V; in scratch whole runs at 1.25 GHz code 0 was within 0.6 deg of its reference
+  40 ns after the ramp at the three corners) drew 2.4 to 18 uA with en high, against ctl_static's
+  1 uA. A diode-and-mirror PMOS pair that refilled the 19 ns timer held its trigger past the end
+  of a 10 ns ramp and lengthened that hold by about 9 ns at tt and ss_cold (ctl alone); with the
+  pair filling a short hold of its own, the 10 ns ramp's hold ends within 5 ns of where it did.
+  whole at ss_cold (signoff sim of the mended circuit): 15.2 and 17.9 ns after the 1 us ramp (1.25
+  and 1.0625 GHz), against 40.
 - **Load and gm junctions overcounted.** Multi-finger drains were estimated as 0.29 W; now
   counted per diffusion strip.
 - **No buffer output at ss_cold in the whole circuit.** Vtn + |Vtp| of the regular devices
