@@ -165,7 +165,8 @@ class Bench:
         text = "\n".join([
             f"novtank whole-circuit transient ({name})", spice.includes(self.paths),
             spice.dut_lines(self.f, pin_src=src, supply=supply),
-            ".control", f"tran {tstep} {t_stop:.6g} 0 {tstep}", "let idd = -i(vdd)",
+            ".control", "save " + " ".join(VECS[:-1]) + " vdd#branch",
+            f"tran {tstep} {t_stop:.6g} 0 {tstep}", "let idd = -i(vdd)",
             f"wrdata {name}.dat " + " ".join(f"v({v})" for v in VECS[:-1]) + " idd",
             ".endc", ".end", ""])
         return name, text

@@ -222,7 +222,11 @@ step. At tt, 1.25 GHz, 40 ps moved code 0's delay after a long power-down by +2.
 reference read 2.96 deg at 40 ps against 3.53 at 10 ps on the earlier ctl, whose hold ended
 471 ns before the ramp's end, and -0.08 against -0.17 deg on a scratch detector (wake 3.2 ns at
 both); 40 ps reads the offset up to a sixth low. The 1 us record took about 20 minutes against 47
-(scratch runs beside other jobs; the 10 ps one against the main record at 10 ps).
+(scratch runs beside other jobs; the 10 ps one against the main record at 10 ps). Every record
+saves only the vectors that it writes out: without that, each ngspice kept every node, about
+1 GB a record, and beside the rest of CI the 1 us record at ff_hot was ended by the kernel for
+want of memory. whole's time-out is 90 minutes: beside the rest of CI the 1 us records took 40
+to 44 minutes.
 
 The transients that only bias a block from the real reference before a .ac or .noise
 (gm_rout, qmux_gmin, jitter) and load_g run at a 10 ps largest step, against 5 ps before. At
