@@ -225,8 +225,8 @@ both); 40 ps reads the offset up to a sixth low. The 1 us record took about 20 m
 (scratch runs beside other jobs; the 10 ps one against the main record at 10 ps). Every record
 saves only the vectors that it writes out: without that, each ngspice kept every node, about
 1 GB a record, and beside the rest of CI the 1 us record at ff_hot was ended by the kernel for
-want of memory. whole's time-out is 90 minutes: beside the rest of CI the 1 us records took 40
-to 44 minutes.
+want of memory (CI run of 82ca6fb). whole's time-out is 90 minutes: beside the rest of CI the
+1 us records took 40 to 44 minutes in that run and 35 to 40 in the CI run of 612ec9d.
 
 The transients that only bias a block from the real reference before a .ac or .noise
 (gm_rout, qmux_gmin, jitter) and load_g run at a 10 ps largest step, against 5 ps before. At

@@ -117,8 +117,8 @@ name the bench and corner that showed them; "schematic" throughout.
   1 uA. A diode-and-mirror PMOS pair that refilled the 19 ns timer held its trigger past the end
   of a 10 ns ramp and lengthened that hold by about 9 ns at tt and ss_cold (ctl alone); with the
   pair filling a short hold of its own, the 10 ns ramp's hold ends within 5 ns of where it did.
-  whole at ss_cold (signoff sim of the mended circuit): 15.2 and 17.9 ns after the 1 us ramp (1.25
-  and 1.0625 GHz), against 40.
+  whole (CI run of 612ec9d): 0.8 to 17.9 ns after the 1 us ramp, against 40, and code 0 within 0.4
+  deg of its reference at each record's end (read from that run's records).
 - **Load and gm junctions overcounted.** Multi-finger drains were estimated as 0.29 W; now
   counted per diffusion strip.
 - **No buffer output at ss_cold in the whole circuit.** Vtn + |Vtp| of the regular devices
