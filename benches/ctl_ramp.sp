@@ -21,27 +21,20 @@ Xdc0 lo pc0 vdd 0 pindrv
 Xden vdd pen vdd 0 pindrv
 Xctl vdd 0 pq1 pq0 pb5 pb4 pb3 pb2 pb1 pb0 prl pc3 pc2 pc1 pc0 pen
 + s0 s1 s2 s3 s0b s1b s2b s3b g5 g4 g3 g2 g1 g0 gc3 gc2 gc1 gc0 gr enb ctl
-* 50 fF on each output
-Cs0 s0 0 50f
-Cs1 s1 0 50f
-Cs2 s2 0 50f
-Cs3 s3 0 50f
-Cs0b s0b 0 50f
-Cs1b s1b 0 50f
-Cs2b s2b 0 50f
-Cs3b s3b 0 50f
-Cg5 g5 0 50f
-Cg4 g4 0 50f
-Cg3 g3 0 50f
-Cg2 g2 0 50f
-Cg1 g1 0 50f
-Cg0 g0 0 50f
-Cgc3 gc3 0 50f
-Cgc2 gc2 0 50f
-Cgc1 gc1 0 50f
-Cgc0 gc0 0 50f
-Cgr gr 0 50f
-Cenb enb 0 50f
+* the real next stages, as in ctl_edges: bank and tankfix (tank pins at their running level,
+* following the supply), the power-down switches on enb and the quadrant mux switch gates
+Vtk tk 0 pwl(0 0 {tramp} {vdd-0.55})
+XBK tk tk 0 g5 g4 g3 g2 g1 g0 bank
+XTF tk tk 0 gc3 gc2 gc1 gc0 gr tankfix
+XLE 0 enb 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XLS0 0 s0 0 0 sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XLS1 0 s1 0 0 sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XLS2 0 s2 0 0 sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XLS3 0 s3 0 0 sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XLB0 vdd s0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB1 vdd s1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB2 vdd s2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLB3 vdd s3b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .save v(g5) v(vdd)
 .csparam vddc={vdd}
 .csparam trampc={tramp}

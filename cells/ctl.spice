@@ -54,17 +54,17 @@ XPHR hrc en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 nf=1 ad=3.045 as=3.0
 * Sizes (sizing/size_ctl.py): XPRS at 8 times XPRM and XRRD (300 kOhm, the trip current) set
 * the step; XCRM 50 fF keeps a fast ramp's trigger within the RC hold; L = 0.5 um to match them.
 XCRM rm vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XPRW rw holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRW rw holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a switch: minimum
 XPRM rm rm rw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRS rd rm vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XRRD rd vss vss sky130_fd_pr__res_high_po w=0.35 l=323.08
-XNRT rtb rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRT rtb rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ T: minimum, trips near 0.4 vdd
 XPRT rtb rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * re-hold timer: XPRP fills hp, which decays through XRRP into XCRP (about 3.6 ns at tt)
 XPRP hp rtb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRRP en_a hp vss sky130_fd_pr__res_high_po w=0.35 l=40.84
+XRRP en_a hp vss sky130_fd_pr__res_high_po w=0.35 l=40.84 $ 3.6 ns with XCRP (100 fF), K_HOLD ln2 RC
 XCRP hp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XNRD hpd hp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRD hpd hp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNHD
 XPRD hpd hp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNHD en_d hrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPHD en_d hrc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -159,9 +159,10 @@ prints the 20 to 80 % edges of g5 (g5_edge_ps, the worse), the charge into g5 ov
 (c_g5_ff) and the mean supply current in 1 ns quiet windows with b5 high and low
 (idd_static_na, the larger).
 
-**ctl_ramp** ramps vdd linearly from 0 in 1 us (the parameter tramp) into ctl alone, 50 fF on
-each output, every pin through two kit inverters on the ramping supply and en's input tied to
-vdd. It prints release_ns, the hold's last end (g5 falling through half the supply) from the
+**ctl_ramp** ramps vdd linearly from 0 in 1 us (the parameter tramp) into ctl with its real
+next stages as in ctl_edges (the bank and tankfix, their tank pins following the supply 0.55 V
+below it, the power-down switches on enb and the mux switch gates), every pin through two kit
+inverters on the ramping supply and en's input tied to vdd. It prints release_ns, the hold's last end (g5 falling through half the supply) from the
 ramp's end, and rest_mv, the supply's rise after it, which is what the floating plates keep.
 
 **bank_wake** compares a bank and tankfix that wake (copy A: the ctl holds every unit on while

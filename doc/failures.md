@@ -119,6 +119,14 @@ name the bench and corner that showed them; "schematic" throughout.
   pair filling a short hold of its own, the 10 ns ramp's hold ends within 5 ns of where it did.
   whole (CI run of 612ec9d): 0.8 to 17.9 ns after the 1 us ramp, against 40, and code 0 within 0.4
   deg of its reference at each record's end (read from that run's records).
+- **Whole CI run out of memory.** Each whole-bench ngspice kept every node (no save line), about
+  1 GB a record; with the 1 us records started beside the searches, about twenty ran at once and
+  the kernel ended the 1 us record at ff_hot, 1.25 GHz (CI run of 82ca6fb). Fix: each record
+  saves only the vectors it writes; the same search record reads the same figures.
+- **ctl_ramp first loaded ctl with 50 fF a line,** not with its next stages. Fix: the bank,
+  tankfix, enb's switches and the mux gates as in ctl_edges; at 1 us the last hold then ends
+  -22.0, +5.0 and -15.0 ns from the ramp's end with 40, 0 and 30 mV left (tt, ss_cold, ff_hot;
+  signoff sim), against -14.0, +6.4, -13.5 ns and 25, 0, 27 mV with 50 fF (CI run of 612ec9d).
 - **Load and gm junctions overcounted.** Multi-finger drains were estimated as 0.29 W; now
   counted per diffusion strip.
 - **No buffer output at ss_cold in the whole circuit.** Vtn + |Vtp| of the regular devices
