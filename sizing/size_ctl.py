@@ -152,7 +152,7 @@ for st in ("A", "B", "C"):                  # hold NAND3: drives the holdb inver
     out.append((f"XNH{st}", fet(1.0, LN)))
     out.append((f"XPH{st}", fet(2.5, LP)))
 
-# supply-rise re-arm: re-hold RC, its fill PMOS (the XPHR rule), detector inverter R (lvt)
+# supply-rise re-arm: re-hold RC, its fill PMOS (the XPHR rule), the detector pair and inverter T
 c_rehold = 2e-15 * (C_REHOLD_W + 0.15) ** 2
 r_rehold = T_REHOLD / K_HOLD / math.log(2) / c_rehold
 out.append(("XRRP", f"w={W_R:g} l={round(r_rehold / R_SHEET * W_R, 2):g}"))
@@ -168,6 +168,9 @@ out.append(("XPRS", fet(N_RS * WMIN, L_RM)))
 out.append(("XRRD", f"w={W_R:g} l={round(R_RD / R_SHEET * W_R, 2):g}"))
 i_trip = 0.4 * VDD / R_RD                    # inverter T (0.42/0.15 against 0.42/0.18) trips
 t_c = N_RS * c_rm * N_UT / i_trip            # near 0.4 vdd
+T_HOLD_LEFT_FF = 9e-9                        # the RC hold after a 10 ns ramp's end, ff_hot
+if t_c > T_HOLD_LEFT_FF:
+    raise SystemExit(f"detector: t_c {t_c * 1e9:.1f} ns outlasts the RC hold after a fast ramp")
 out.append(("XNRT", fet(WMIN, LN)))
 out.append(("XPRT", fet(WMIN, LP)))
 c_nand = nand_in * 1.0e-15 + 30e-15          # about 1 fF per um of gate + 30 fF of wire

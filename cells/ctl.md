@@ -29,8 +29,9 @@ PMOS drop below vdd on a MIM. When the hold ends, that node is held, and a PMOS 
 with the same gate drive carries about e^(dV / n Ut) times its rest current after the supply
 rises by dV. Once that current passes a trip current set by 300 kohm, an inverter fills the
 short timer. So whatever the ramp time, the last hold ends with at most about one step of the
-supply still to come. ctl_ramp (ctl alone, en following vdd through two kit inverters; signoff
-sim with tramp swept, on the circuit of this page):
+supply still to come. The ctl_ramp deck as it stood at 82ca6fb, with 50 fF on each output in
+place of the next stages (ctl alone, en following vdd through two kit inverters; signoff sim
+with tramp swept, on the circuit of this page):
 
 | ramp | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,7 +41,10 @@ sim with tramp swept, on the circuit of this page):
 | 3 us | -83 ns, 50 mV | -114 ns, 62 mV | +3.2 ns, 0 mV |
 | 100 us | -2.5 us, 45 mV | -3.3 us, 53 mV | -0.9 us, 18 mV |
 
-Each cell is the hold's last end from the ramp's end, then the supply's rise after it. In
+Each cell is the hold's last end from the ramp's end, then the supply's rise after it. With
+its real next stages (bank, tankfix, enb's switches, the mux gates; ctl_ramp now, signoff sim
+at 1 us) the hold last ends -22.0, +5.0 and -15.0 ns from the ramp's end with 40, 0 and 30 mV
+left (tt, ss_cold, ff_hot); the other ramp times were not rerun with those loads. In
 ctl-alone decks of the same set-up at 1 and 10 us (scratch runs, not in the project), the step
 between holds above 1 V of supply was 0.04 to 0.12 V. A supply rise of that size in operation
 re-arms the short hold too, which turns every unit on for a few nanoseconds (not run on the

@@ -250,7 +250,7 @@ after the run's reset: on KLU its 10 us ramp at ff_hot ran past the bench's 30-m
 - The wake is judged with code 0 only, after a long and a 10 ns power-down and after linear
   supply ramps of 10 ns and 1 us. Shorter power-downs, other ramp times and ramps that stop and
   start again are not run on the whole circuit; ctl alone holds for the same time after 2 ns and
-  10 ns of power-down, and ctl_ramp runs ctl alone through one 1 us ramp in CI.
+  10 ns of power-down, and ctl_ramp runs ctl with its next stages through one 1 us ramp in CI.
 - A supply that rises in operation is not run: ctl re-arms its short hold after a rise of about
   0.1 V (cells/ctl.md), and the phase through that hold is not judged.
 - The 10 us supply ramp with the clock running throughout is a make target (startup-slow); its
