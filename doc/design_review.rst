@@ -13,7 +13,7 @@ Figures are ranges over the three locked corners and both ranges where the row h
 .ci/run (`signoff run signoff/novtank.toml` and `signoff/bank.toml`) on a clean clone of commit
 f21fa10, 2026-12-22, transistors with the extracted bank, except where a cell names a `signoff sim`
 run of commit 0d207c4 (the bias core, the load and the buffer changed after that CI run; those runs
-use the same decks and the extracted bank) or the CI run of 612ec9d (the wake hold).
+use the same decks and the extracted bank) or the CI run of 0a2dc61 (the wake hold).
 startup has no figure at ff_hot in the CI run (its 10 us ramp ran into the bench's time-out there);
 the text says where a figure of that bench comes from the runs' own logs.
 
@@ -63,7 +63,7 @@ the text says where a figure of that bench comes from the runs' own logs.
      - A DC-coupled buffer input has no tail headroom at ss_cold's 0.53 V tank common mode.
      - high
      - The buffer input is AC-coupled.
-     - buf_zin: 0.60 to 0.64 % of G (buf_coupling_loss); buf_wake 6.5 to 9.1 ns; whole (CI run of 612ec9d): wake 20.0 to 34.8 ns
+     - buf_zin: 0.60 to 0.64 % of G (buf_coupling_loss); buf_wake 6.5 to 9.1 ns; whole (CI run of 0a2dc61): wake 20.0 to 34.8 ns
    * - R8
      - A model without the phase between the ppf and the tank misses agreement by 2.3 to 3.5
        degrees.
@@ -84,7 +84,7 @@ the text says where a figure of that bench comes from the runs' own logs.
      - Off bank units keep a charge after wake, 4 to 6 degrees 40 ns later.
      - high
      - ctl holds every unit on through power-down and about 19 ns after en.
-     - bank_wake (CI run of 612ec9d) on the extracted bank: 0.18 deg after the release (bank_wake_drift); plates -19 to -13 mV; hold 15.2 to 28.4 ns
+     - bank_wake (CI run of 0a2dc61) on the extracted bank: 0.18 deg after the release (bank_wake_drift); plates -19 to -13 mV; hold 15.2 to 28.4 ns
    * - S2
      - A buffer offset moves the rising and falling edges apart at a quadrant boundary.
      - medium
@@ -125,7 +125,7 @@ the text says where a figure of that bench comes from the runs' own logs.
      - Sparse switched-capacitor packets need 10 ns of filtering, which wake cannot afford.
      - high
      - Interleaved slices put one packet on every carrier cycle; ripple judged at codes 0 and 63.
-     - whole (CI run of 612ec9d): phase ripple 0.011 to 0.18 deg against 0.2 at codes 0 and 63, the largest at ss_cold, 1.0625 GHz (phase_ripple); wake 20.0 to 34.8 ns
+     - whole (CI run of 0a2dc61): phase ripple 0.011 to 0.18 deg against 0.2 at codes 0 and 63, the largest at ss_cold, 1.0625 GHz (phase_ripple); wake 20.0 to 34.8 ns
    * - R17
      - MIM-only slices leave the Coff part of the bank step to the trim.
      - medium
@@ -163,9 +163,9 @@ the text says where a figure of that bench comes from the runs' own logs.
      - After 10 ns of power-down the hold lasted 0.6 ns, and at power-up it never asserted.
      - high
      - Timer MIM tied to vdd, refilled by a PMOS while en is low.
-     - whole (CI run of 612ec9d): wake_short_powerdown and wake_power_up, 18.8 to 34.8 ns
+     - whole (CI run of 0a2dc61): wake_short_powerdown and wake_power_up, 18.8 to 34.8 ns
    * - R35
      - Through a 1 us ramp with en high the hold ended 471 ns early: code 0 3.0 deg off.
      - high
      - A short re-hold on each 0.1 V of supply rise.
-     - whole (CI run of 612ec9d): wake_slow_power_up 0.8 to 17.9 ns; ctl_ramp 0 to 27 mV left
+     - whole (CI run of 0a2dc61): wake_slow_power_up 0.8 to 17.9 ns; ctl_ramp 0 to 40 mV left

@@ -117,8 +117,8 @@ name the bench and corner that showed them; "schematic" throughout.
   1 uA. A diode-and-mirror PMOS pair that refilled the 19 ns timer held its trigger past the end
   of a 10 ns ramp and lengthened that hold by about 9 ns at tt and ss_cold (ctl alone); with the
   pair filling a short hold of its own, the 10 ns ramp's hold ends within 5 ns of where it did.
-  whole (CI run of 612ec9d): 0.8 to 17.9 ns after the 1 us ramp, against 40, and code 0 within 0.4
-  deg of its reference at each record's end (read from that run's records).
+  whole (CI run of 0a2dc61): 0.8 to 17.9 ns after the 1 us ramp, against 40, and code 0 within 0.4
+  deg of its reference at each record's end (read from the records of the CI run of 612ec9d, whose whole figures 0a2dc61 repeats).
 - **Whole CI run out of memory.** Each whole-bench ngspice kept every node (no save line), about
   1 GB a record; with the 1 us records started beside the searches, about twenty ran at once and
   the kernel ended the 1 us record at ff_hot, 1.25 GHz (CI run of 82ca6fb). Fix: each record
